@@ -1,25 +1,24 @@
 * board.inc: the board around mash11 in every whole-circuit bench (architecture §2 "Pins").
-* The supply vdd from an ideal source. References from ideal sources behind 10 ohm with 100 nF
-* on the board, reached through 1 ohm (the part's ESR, trace and bond wire); a bare 100 nF, or
-* 50 mohm, made ngspice stop with 'timestep too small' at vrefp in cases that 1 ohm passed, though
-* not in all (docs/failures.md). ibias 10 uA from vdd with a 10 Mohm shunt. Needs .param vdd
-* (signoff's). Each deck makes its own clock (clk_s), which reaches the pin clk through 50 ohm
-* here; its edges are 1 ns.
+* Needs .param vdd (signoff's) and tpwr > 0, the power-up ramp: every source of the board starts
+* at 0 V (or 0 A) and ramps linearly with vdd to its value at t = tpwr, so the operating point is
+* all zeros and the run shows the start-up (design review R16: a DC operating point leaves both
+* comparators metastable and both DAC gates half on, and found none at ss_cold).
+* The supply vdd from an ideal source. Each reference from an ideal source behind 1 ohm: the
+* impedance that the board's 100 nF decoupling (with its ESR, trace and bond wire) leaves at the
+* clock frequency (architecture §2). The 100 nF itself is not simulated: at the clock edges' tiny
+* timesteps its companion conductance swamped vrefp and ngspice stopped with 'timestep too small'
+* (docs/failures.md), and behind the reference's 10 ohm it would take ~10 us (10 time constants)
+* to charge after power-up. ibias 10 uA from vdd with a 10 Mohm shunt. Each deck makes its own
+* clock (clk_s), which reaches the pin clk through 50 ohm here; its edges are 1 ns.
 .param vrefp_v=0.80 vrefn_v=0.30 vcm_v=0.55
-Vdd vdd 0 {vdd}
-Vrefp vrefp_s 0 {vrefp_v}
-Rrefp vrefp_s vrefp 10
-Crefp vrefp vrefp_c 100n
-Resr_vrefp vrefp_c 0 1
-Vrefn vrefn_s 0 {vrefn_v}
-Rrefn vrefn_s vrefn 10
-Crefn vrefn vrefn_c 100n
-Resr_vrefn vrefn_c 0 1
-Vcm vcm_s 0 {vcm_v}
-Rcm vcm_s vcm 10
-Ccm vcm vcm_c 100n
-Resr_vcm vcm_c 0 1
-Ibias vdd ibias 10u
+Vdd vdd 0 pwl(0 0 {tpwr} {vdd})
+Vrefp vrefp_s 0 pwl(0 0 {tpwr} {vrefp_v})
+Rrefp vrefp_s vrefp 1
+Vrefn vrefn_s 0 pwl(0 0 {tpwr} {vrefn_v})
+Rrefn vrefn_s vrefn 1
+Vcm vcm_s 0 pwl(0 0 {tpwr} {vcm_v})
+Rcm vcm_s vcm 1
+Ibias vdd ibias pwl(0 0 {tpwr} 10u)
 Rbsh vdd ibias 10meg
 Rclk clk_s clk 50
 

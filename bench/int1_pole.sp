@@ -2,25 +2,33 @@ int1_pole: first-integrator pole error from the decay of two runs' difference
 * Method (architecture §6, design review R1, R4; second review case 2): int1 at its operating
 * point (references 0.80/0.30/0.55 V, input shorted to vcm by short_in), its phases from the
 * transistor clkgen and bias (only clk, ibias and the y1 pattern come from the bench), v1 loaded
-* by int2's sampling network and a comparator as in the modulator. y1 follows one fixed alternating pattern in two
-* runs preset to v1 = +0.2 and -0.2 V: the DAC and every per-cycle offset are the same in both
-* and cancel in the difference, which decays as (1 - beta)^n. bench/post_pole.py fits beta over
-* 64 cycles and prints beta = abs(beta), beta_signed, a1_eff and the x common mode.
+* by int2's sampling network and a comparator as in the modulator. Both runs start from power-up
+* (no .ic) and follow one fixed alternating y1 pattern; they differ only in when rst lets go:
+* run A in cycle 8, where y1 = +1 (s1 = -1), run B one cycle later. From then on both see the same
+* y1, so their states differ by one DAC step (A between -1 and 0, B between 0 and +1: the same
+* swing about zero) and the DAC and every per-cycle offset cancel in the difference, which decays
+* as (1 - beta)^n. bench/post_pole.py fits beta over 32 cycles and prints beta = abs(beta),
+* beta_signed, a1_eff and the x common mode.
 
-* --- Include: the board (references, ibias, clk, drivers)
-.param tclk=195.3125n preset=0.2
+* --- Include: the board (powered up from 0 over tpwr) and the clock
+.param tclk=195.3125n tpwr=200n
 .include board.inc
-
-* --- Force: clk 5.12 MHz, high (phi1) first from 10 ns (bench/clock.inc); input at vcm through the driver's 100 ohm, short_in high, rst low
 .include clock.inc
+* rst lets go 2 ns into phi1 of cycle 8 (run A); the control section moves it one cycle on (B)
+.param trel={tck0+8*tclk+2n}
+.csparam trel_b={tck0+9*tclk+2n}
+
+* --- Force: clk 5.12 MHz, high (phi1) first from tck0 = 250 ns (bench/clock.inc); input at vcm
+* through the driver's 100 ohm, short_in high, rst high from power-up until trel
 Rinp vcm vinp 100
 Rinn vcm vinn 100
-Vtest tst_s 0 {vdd}
+Vtest tst_s 0 pwl(0 0 {tpwr} {vdd})
 xdsh tst_s short_in vdd 0 drv
-Vrst rst_s 0 0
+Vrst rst_s 0 pwl(0 0 {tpwr} {vdd} {trel} {vdd} {trel+1n} 0)
 xdrst rst_s rst vdd 0 drv
-* y1: toggles every period, 15 ns into phi1 (where the comparator would decide)
-Vy y_s 0 pulse(0 {vdd} {10n+15n} 1n 1n {tclk-1n} {2*tclk})
+* y1: high in the even cycles from the first, changing 15 ns into phi1 (where the comparator
+* would decide)
+Vy y_s 0 pulse(0 {vdd} {tck0+15n} 1n 1n {tclk-1n} {2*tclk})
 xdy y_s y1 vdd 0 drv
 xdyb y_s y1_b vdd 0 drvn
 
@@ -49,22 +57,22 @@ xc1 vdd 0 v1p v1n pc yc yc_b comp
 Cyc yc 0 20f
 Cycb yc_b 0 20f
 
-* --- the preset: v1 = ±preset differential, x at vrefn
-.ic v(v1p)={0.55+preset/2} v(v1n)={0.55-preset/2} v(xi1.xa)=0.30 v(xi1.xb)=0.30
-
-* --- Measure: 4 cycles to settle, then 68 sampled (64 fitted after the first 4)
+* --- Measure: 45 clk falling edges in each run (bench/post_pole.py skips the first 12: reset,
+* the two releases and two cycles to settle, and fits the next 33). 32 fitted cycles resolve
+* beta far below the row: the first runs of this form read -1.27e-5 over 32 cycles and -1.24e-5
+* over 64 at tt, 1.61e-4 and 1.73e-4 at ss_cold (docs/failures.md)
 .control
 save v(clk) v(v1p) v(v1n) v(y1) v(xi1.xa) v(xi1.xb)
-tran 0.2n 14.2u 0 4n
+tran 0.2n 9.1u 0 4n
 let v1d = v(v1p) - v(v1n)
 let xcm = (v(xi1.xa) + v(xi1.xb))/2
 set wr_singlescale
 set wr_vecnames
 wrdata pole_a.txt v(clk) v1d xcm v(y1)
 rusage time
-alterparam preset=-0.2
+alterparam trel=$&trel_b
 reset
-tran 0.2n 14.2u 0 4n
+tran 0.2n 9.1u 0 4n
 let v1d = v(v1p) - v(v1n)
 let xcm = (v(xi1.xa) + v(xi1.xb))/2
 wrdata pole_b.txt v(clk) v1d xcm v(y1)

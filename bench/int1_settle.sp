@@ -1,31 +1,46 @@
 int1_settle: first integrator settling after the largest feedback step
 * Method (architecture §6, budget R7): int1 with the transistor clkgen and bias, loaded by int2 and
-* a comparator. v1 is preset to +0.25 V differential (s1 = +1) with x = -1 (vinp = 0.30 V,
-* vinn = 0.80 V); y1 = -1 for three cycles (x - y = 0: v1 stays), then y1 = +1, so the next phi2
-* integrates x - y = -2: v1 steps by -0.5 V differential, the full-scale feedback step, after the
-* wrong-way kick through Ci1 at p2d. That phi2 is held 400 ns; its end is the final value.
-* bench/post_settle.py prints t_settle_ns: from p2d rising to within 0.1% of the step for good.
+* a comparator, started from power-up (no .ic: a DC operating point failed at ss_cold). rst holds
+* the differential charge at zero for 8 cycles; then one cycle with the input at vcm (x = 0) and
+* y1 = -1 brings v1 to +0.25 V differential (s1 = +1); the input then goes to x = -1
+* (vinp = 0.30 V, vinn = 0.80 V) and y1 stays -1 for two more cycles (x - y = 0: v1 stays). Then
+* y1 = +1, so the next phi2 integrates x - y = -2: v1 steps by -0.5 V differential, the full-scale
+* feedback step, after the wrong-way kick through Ci1 at p2d. That phi2 is held 400 ns; its end is
+* the final value. bench/post_settle.py prints t_settle_ns: from p2d rising to within 0.1% of the
+* step for good.
 
-* --- Include: the board
-.param tclk=195.3125n
-.param t3={10n+3*tclk} thold=400n
-.csparam tstop={t3+tclk/2+thold}
+* --- Include: the board, powered up from 0 over tpwr
+.param tclk=195.3125n tpwr=200n tck0=250n
 .include board.inc
+* rst released 2 ns into the phi1 of cycle 8; the step's phi1 starts at t3 (cycle 11)
+.param trel={tck0+8*tclk+2n} tin={tck0+8.75*tclk} t3={tck0+11*tclk} thold=400n
+.csparam tstop={t3+tclk/2+thold}
 
-* --- Force: three normal periods, then one phi1 and a phi2 held 400 ns (1 ns edges)
-Vclk clk_s 0 pwl(0 0 10n 0 11n {vdd} {10n+tclk/2} {vdd} {11n+tclk/2} 0
-+ {10n+tclk} 0 {11n+tclk} {vdd} {10n+1.5*tclk} {vdd} {11n+1.5*tclk} 0
-+ {10n+2*tclk} 0 {11n+2*tclk} {vdd} {10n+2.5*tclk} {vdd} {11n+2.5*tclk} 0
+* --- Force: eleven normal periods from tck0, then one phi1 and a phi2 held 400 ns (1 ns edges)
+Vclk clk_s 0 pwl(0 0 {tck0} 0
++ {tck0+0*tclk} 0 {tck0+0*tclk+1n} {vdd} {tck0+0.5*tclk} {vdd} {tck0+0.5*tclk+1n} 0
++ {tck0+1*tclk} 0 {tck0+1*tclk+1n} {vdd} {tck0+1.5*tclk} {vdd} {tck0+1.5*tclk+1n} 0
++ {tck0+2*tclk} 0 {tck0+2*tclk+1n} {vdd} {tck0+2.5*tclk} {vdd} {tck0+2.5*tclk+1n} 0
++ {tck0+3*tclk} 0 {tck0+3*tclk+1n} {vdd} {tck0+3.5*tclk} {vdd} {tck0+3.5*tclk+1n} 0
++ {tck0+4*tclk} 0 {tck0+4*tclk+1n} {vdd} {tck0+4.5*tclk} {vdd} {tck0+4.5*tclk+1n} 0
++ {tck0+5*tclk} 0 {tck0+5*tclk+1n} {vdd} {tck0+5.5*tclk} {vdd} {tck0+5.5*tclk+1n} 0
++ {tck0+6*tclk} 0 {tck0+6*tclk+1n} {vdd} {tck0+6.5*tclk} {vdd} {tck0+6.5*tclk+1n} 0
++ {tck0+7*tclk} 0 {tck0+7*tclk+1n} {vdd} {tck0+7.5*tclk} {vdd} {tck0+7.5*tclk+1n} 0
++ {tck0+8*tclk} 0 {tck0+8*tclk+1n} {vdd} {tck0+8.5*tclk} {vdd} {tck0+8.5*tclk+1n} 0
++ {tck0+9*tclk} 0 {tck0+9*tclk+1n} {vdd} {tck0+9.5*tclk} {vdd} {tck0+9.5*tclk+1n} 0
++ {tck0+10*tclk} 0 {tck0+10*tclk+1n} {vdd} {tck0+10.5*tclk} {vdd} {tck0+10.5*tclk+1n} 0
 + {t3} 0 {t3+1n} {vdd} {t3+tclk/2} {vdd} {t3+tclk/2+1n} 0)
-Vinp vinp_s 0 0.30
+* the input through a driver's 100 ohm: ramped with vdd to vcm (x = 0), then to x = -1 in the
+* phi2 of cycle 8, while the top plates sit on the DAC
+Vinp vinp_s 0 pwl(0 0 {tpwr} {vcm_v} {tin} {vcm_v} {tin+1n} 0.30)
 Rinp vinp_s vinp 100
-Vinn vinn_s 0 0.80
+Vinn vinn_s 0 pwl(0 0 {tpwr} {vcm_v} {tin} {vcm_v} {tin+1n} 0.80)
 Rinn vinn_s vinn 100
 Vtest tst_s 0 0
 xdsh tst_s short_in vdd 0 drv
-Vrst rst_s 0 0
+Vrst rst_s 0 pwl(0 0 {tpwr} {vdd} {trel} {vdd} {trel+1n} 0)
 xdrst rst_s rst vdd 0 drv
-* y1 low until 15 ns into the fourth phi1, then high
+* y1 low until 15 ns into the step's phi1, then high (y1_b ramps with vdd)
 Vy y_s 0 pwl(0 0 {t3+15n} 0 {t3+16n} {vdd})
 xdy y_s y1 vdd 0 drv
 xdyb y_s y1_b vdd 0 drvn
@@ -44,14 +59,7 @@ xc1 vdd 0 v1p v1n pc yc yc_b comp
 Cyc yc 0 20f
 Cycb yc_b 0 20f
 
-* --- preset: v1 = +0.25 V differential, x at vrefn
-.ic v(v1p)=0.675 v(v1n)=0.425 v(xi1.xa)=0.30 v(xi1.xb)=0.30
-
-* --- Options: the 0.1% band wants the default truncation-error control (trtol 7), not the
-* project's trtol 25, which is set for the long runs' sake
-.options reltol=1e-4 trtol=7
-
-* --- Measure
+* --- Measure: a maximum step of 0.2 ns throughout (the 0.1% band of the step)
 .control
 save v(clk) v(v1p) v(v1n) v(p2d)
 tran 0.05n $&tstop 0 0.2n

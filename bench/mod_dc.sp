@@ -5,21 +5,24 @@ mod_dc: the whole mash11 on transistors at a DC input
 * and fits stage 2's update from v1, v2, y1, y2 (second review case 1). The deck prints power_mw:
 * supply, ibias and the three references over the counted cycles.
 
-* --- Include: the board, and the top (its leaf cells come from signoff)
-.param tclk=195.3125n xin=0.25
-.param trel={10n+8*tclk} tend={10n+8*tclk+256*tclk+tclk/2+5n}
-.csparam trel={trel} tend={tend}
+* --- Include: the board (powered up from 0 over tpwr), the clock, and the top (its leaf cells
+* come from signoff)
+.param tclk=195.3125n xin=0.25 tpwr=200n
 .include board.inc
+.include clock.inc
+.param trel={tck0+8*tclk} tend={tck0+8*tclk+256*tclk+tclk/2+5n}
+.csparam trel={trel} tend={tend}
 .include ../spice/mash11.spice
 
-* --- Force: clk 5.12 MHz from 10 ns (phi1 first, bench/clock.inc); the input from a driver's 100 ohm
-.include clock.inc
-Vinp vinp_s 0 {vcm_v+xin*0.25}
+* --- Force: clk 5.12 MHz from tck0 = 250 ns, 50 ns after the power-up ramp (phi1 first,
+* bench/clock.inc); the input from a driver's 100 ohm, ramped with vdd
+Vinp vinp_s 0 pwl(0 0 {tpwr} {vcm_v+xin*0.25})
 Rinp vinp_s vinp 100
-Vinn vinn_s 0 {vcm_v-xin*0.25}
+Vinn vinn_s 0 pwl(0 0 {tpwr} {vcm_v-xin*0.25})
 Rinn vinn_s vinn 100
-* rst high for 8 cycles, released 2 ns after clk rises (start of phi1); short_in low
-Vrst rst_s 0 pwl(0 {vdd} {trel+2n} {vdd} {trel+3n} 0)
+* rst high (ramped with vdd) from power-up until 8 cycles after the first clk edge, released 2 ns
+* after clk rises (start of phi1); short_in low
+Vrst rst_s 0 pwl(0 0 {tpwr} {vdd} {trel+2n} {vdd} {trel+3n} 0)
 xdrst rst_s rst vdd 0 drv
 Vtest tst_s 0 0
 xdsh tst_s short_in vdd 0 drv

@@ -1,0 +1,197 @@
+"""gateoff: run a whole-circuit deck on a copy of the kit's low-voltage MOS models with only the
+gate-current flag off (swigate = 0), the stand-in for the locked rows whose runs ngspice stops.
+
+Why: with the kit's models as signoff loads them (PSP 103.6, swigate = 1), ngspice stops the
+whole-modulator transients with "timestep too small" 0.3 ns into a clk edge, in run after run
+and at a different edge with every change of circuit or tolerance; with the gate current off in a
+copy of the low-voltage cards those runs go through (docs/failures.md, "whole-circuit runs").
+What the stand-in leaves out, the gate leakage on the design's high-impedance nodes, is measured
+on its own by bench/gate_leak.sp.
+
+Usage (a command bench of signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_VDD and one SIGNOFF_<PARAMETER> for each `at` parameter of the rows):
+    python3 bench/gateoff.py bench/mod_dc.sp bench/post_mod_dc.py
+
+In SIGNOFF_DIR it copies the kit's cornerMOSlv.lib and sg13g2_moslv_*.lib from $PDK_ROOT (never
+into the project), sets every swigate = 1.0 there to 0.0 (and fails unless it found some),
+writes the corner's header with that copy in place of the kit's, checks by a .op of one NMOS and
+one PMOS that the copy's gate current is below 1% of the kit's, joins header, netlist and the
+deck's body into run.sp (the deck's own .include lines made absolute, its parameters set last),
+runs ngspice in that folder into run.log, then the post script there. It prints the deck's and the
+post script's "name = value" lines and exits non-zero when ngspice reports an error or stops,
+when the post script fails, or when neither printed a figure.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+GATE_FLAG = re.compile(r"(swigate\s*=\s*)1\.0\b")
+KIT_MOS = re.compile(r"^\.lib\s+(\S*/cornerMOSlv\.lib)\s+(\S+)\s*$", re.M)
+STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted|Error:|no simulations run", re.I)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class StandInError(Exception):
+    """The stand-in can't run: a missing input, an unexpected kit file, or a failed simulation."""
+
+
+def copy_models(kit_dir, folder):
+    """Copies the low-voltage MOS cards into folder/models_gateoff with the gate current off;
+    returns the path of the copied cornerMOSlv.lib and the number of flags set. Each .include of
+    one copied file by another is made absolute, to the copy: ngspice looks a relative name up on
+    its source path before the including file's folder, and found the kit's own cards there (the
+    first runs of this stand-in drew the kit's gate current, docs/failures.md). Refuses a kit
+    whose cards hold no swigate = 1.0."""
+    out = os.path.join(os.path.abspath(folder), "models_gateoff")
+    os.makedirs(out, exist_ok=True)
+    names = sorted(n for n in os.listdir(kit_dir) if n == "cornerMOSlv.lib" or re.fullmatch(r"sg13g2_moslv_\w+\.lib", n))
+    if "cornerMOSlv.lib" not in names:
+        raise StandInError(f"{kit_dir}: no cornerMOSlv.lib")
+    include = re.compile(r"^(\s*\.include\s+)[\"']?(" + "|".join(map(re.escape, names)) + r")[\"']?\s*$", re.M | re.I)
+    flags = 0
+    for name in names:
+        text = open(os.path.join(kit_dir, name)).read()
+        text, count = GATE_FLAG.subn(r"\g<1>0.0", text)
+        flags += count
+        text = include.sub(lambda m: m.group(1) + os.path.join(out, m.group(2)), text)
+        open(os.path.join(out, name), "w").write(text)
+    if flags == 0:
+        raise StandInError(f"{kit_dir}: no 'swigate = 1.0' in the low-voltage MOS cards; the stand-in would change nothing")
+    return os.path.join(out, "cornerMOSlv.lib"), flags
+
+
+def header_gateoff(header_text, corner_lib):
+    """The corner's header with the kit's cornerMOSlv.lib replaced by the copy (section kept)."""
+    found = KIT_MOS.findall(header_text)
+    if len(found) != 1:
+        raise StandInError(f"the header names cornerMOSlv.lib {len(found)} times, once wanted")
+    return KIT_MOS.sub(lambda m: f".lib {corner_lib} {m.group(2)}", header_text), os.path.dirname(found[0][0])
+
+
+CHECK = """gate current of one NMOS and one PMOS in inversion, {what}
+.include {header}
+Vgn gn 0 {{vdd}}
+xn 0 gn 0 0 sg13_lv_nmos w=10u l=0.13u
+Vgp gp 0 0
+Vsp sp 0 {{vdd}}
+xp sp gp sp sp sg13_lv_pmos w=10u l=0.13u
+.control
+op
+print i(Vgn) i(Vgp)
+.endc
+.end
+"""
+
+
+def gate_currents(folder, header, what):
+    """(NMOS, PMOS) gate currents in A of a 10u/0.13u device in inversion, from a .op on header."""
+    name = f"gatecheck_{what}.sp"
+    open(os.path.join(folder, name), "w").write(CHECK.format(what=what, header=header))
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=300)
+    found = dict(re.findall(r"^i\((vg[np])\)\s*=\s*(\S+)", done.stdout, re.M | re.I))
+    try:
+        return abs(float(found["vgn"])), abs(float(found["vgp"]))
+    except (KeyError, ValueError):
+        raise StandInError(f"the gate-current check on the {what} models printed no currents (see {folder}/{name})") from None
+
+
+def check_gate_off(kit, off):
+    """Refuses a copy whose gate current is not off: each device's must fall below 1% of the
+    kit's, and the kit's must be there to compare (above 1 pA)."""
+    for device, on, gone in zip(("NMOS", "PMOS"), kit, off):
+        if on < 1e-12:
+            raise StandInError(f"the kit's {device} shows no gate current ({on:.3g} A): nothing to compare")
+        if gone >= 0.01 * on:
+            raise StandInError(f"the copy's {device} gate current {gone:.3g} A is not off (kit {on:.3g} A)")
+
+
+def deck_body(deck_path):
+    """The deck's lines after its title, up to .end, with relative .include paths made absolute."""
+    lines = open(deck_path).read().split("\n")
+    base = os.path.dirname(os.path.abspath(deck_path))
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower() == ".end":
+            break
+        match = re.match(r"^(\.include\s+)(\S+)\s*$", line, re.I)
+        if match and not os.path.isabs(match.group(2)):
+            line = match.group(1) + os.path.normpath(os.path.join(base, match.group(2)))
+        body.append(line)
+    return body
+
+
+def parameters(env):
+    """.param lines for vdd and each SIGNOFF_<PARAMETER> that is not a corner setting."""
+    skip = {"DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "SEED", "RES", "CAP", "HBT"}
+    params = {"vdd": env["SIGNOFF_VDD"]}
+    for key, value in env.items():
+        if key.startswith("SIGNOFF_") and key[8:] not in skip:
+            params[key[8:].lower()] = value
+    return [f".param {name}={value}" for name, value in sorted(params.items())]
+
+
+def figures(text):
+    """The "name = number" lines of a text, in order."""
+    return [f"{m.group(1)} = {m.group(2)}" for m in map(FIGURE.match, text.split("\n")) if m]
+
+
+def main(argv, env):
+    if len(argv) != 3:
+        raise StandInError("usage: gateoff.py DECK POST_SCRIPT")
+    deck, post = argv[1], argv[2]
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not env.get(name):
+            raise StandInError(f"{name} is not set")
+    for path in (deck, post, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]):
+        if not os.path.exists(path):
+            raise StandInError(f"{path}: no such file")
+    folder = env["SIGNOFF_DIR"]
+    header, kit_dir = header_gateoff(open(env["SIGNOFF_HEADER"]).read(), "CORNER_LIB")
+    corner_lib, flags = copy_models(kit_dir, folder)
+    header = header.replace("CORNER_LIB", corner_lib)
+    open(os.path.join(folder, "header_gateoff.spice"), "w").write(header)
+    title = f"{os.path.basename(deck)} on the kit's MOS models with the gate current off (swigate = 0)"
+    text = [title, f".include {os.path.join(folder, 'header_gateoff.spice')}",
+            f".include {os.path.abspath(env['SIGNOFF_NETLIST'])}"] + deck_body(deck) + parameters(env) + [".end", ""]
+    open(os.path.join(folder, "run.sp"), "w").write("\n".join(text))
+    kit_init = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    init += [f"osdi {os.path.join(kit_init, name)}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    init += [f"setcs sourcepath = ( $sourcepath '{os.getcwd()}' )"]
+    open(os.path.join(folder, ".spiceinit"), "w").write("\n".join(init) + "\n")
+    print(f"gateoff: {flags} swigate flags set to 0 in the copied low-voltage MOS cards", file=sys.stderr)
+    kit = gate_currents(folder, os.path.abspath(env["SIGNOFF_HEADER"]), "kit")
+    off = gate_currents(folder, os.path.join(folder, "header_gateoff.spice"), "gateoff")
+    check_gate_off(kit, off)
+    print(f"gateoff: gate current of a 10u/0.13u NMOS, PMOS: kit {kit[0]:.3g}, {kit[1]:.3g} A; copy {off[0]:.3g}, {off[1]:.3g} A",
+          file=sys.stderr)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = open(os.path.join(folder, "run.log")).read()
+    stop = STOPPED.search(log_text)
+    if result.returncode != 0 or stop:
+        line = next((l for l in log_text.split("\n") if STOPPED.search(l)), f"exit code {result.returncode}")
+        raise StandInError(f"ngspice failed: {line.strip()} (see {folder}/run.log)")
+    printed = figures(log_text)
+    post_env = dict(env, SIGNOFF_DIR=folder)
+    post_run = subprocess.run(post.split() if " " in post else [sys.executable, post], env=post_env,
+                              capture_output=True, text=True)
+    sys.stderr.write(post_run.stderr)
+    if post_run.returncode != 0:
+        raise StandInError(f"{post} failed (exit {post_run.returncode})")
+    printed += figures(post_run.stdout)
+    if not printed:
+        raise StandInError("neither the deck nor its post script printed a figure")
+    for line in printed:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv, dict(os.environ)))
+    except StandInError as error:
+        print(f"gateoff: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -119,3 +119,66 @@ CI run's mod_dc at ff_hot, xin = -0.5 (stopped at 1.96 us) to 2.3 us and at tt, 
 decks, cut short, with only the maximum step changed. None of these has been run over a whole CI
 run yet. Next: the maximum step under the clock's 1 ns edge, tried on every bench and corner,
 and the operating-point failure at ss_cold.
+
+## Power-up start: the references took microseconds to charge
+Run: a copy of mod_dc at tt, xin = -0.25, cut to 6.2 us, the first power-up form of bench/board.inc
+(every source ramped from 0 over 200 ns): power_mw read 5.66 (0.79 mW in the runs before).
+Cause: each reference charged its 100 nF through the board's 10 ohm (tau = 1 us): at the end of
+the ramp vrefp was at ~0.08 V and still 0.15 V short when the counting began. Fix: each reference
+from its source behind 1 ohm, the impedance that the decoupling leaves at the clock frequency
+(architecture §2), and no 100 nF in the simulation (it also made ngspice stop at clock edges).
+The same copy then read 0.787 mW and ran at 6.8 s a cycle.
+
+## int1_settle and int1_pole: presets by .ic, and no operating point at ss_cold
+Runs: `signoff sim signoff/mash11.toml int1_settle --corner tt` stopped at its first timepoint;
+at ss_cold the operating point failed (gmin and source stepping, then the transient op). Cause: a
+DC operating point with the comparators' latches and the DAC gates half on (design review R16),
+and the .ic presets on top of it. Fix: both benches start from power-up with no .ic. int1_settle
+reaches s1 = +1 by one cycle at x = 0 with y1 = -1 after reset, then holds it at x = -1 until the
+full-scale step; int1_pole's two runs leave reset one cycle apart (one DAC step between them, the
+same y1 pattern after). Runs: int1_settle 54.0 ns (tt), 60.1 ns (ss_cold), 50.4 ns (ff_hot);
+int1_pole at tt beta 1.24e-5 (signed -1.24e-5), x common mode 8.0 mV off vrefn.
+
+## Whole-circuit runs still stop at clock edges on the kit's models: the stand-in
+Runs, each a whole mod_dc at tt with the power-up start, trap, reltol 1e-4, trtol 7, abstol 1 nA,
+vntol 10 uV and 1 ohm references (the recipe that ran five of seven runs in the plan's second
+review): xin = 0.5 stopped at 8.746 us and xin = -0.75 at 14.215 us ("timestep too small ...
+trouble with node vrefp"), each 0.30 ns after a clk edge began; xin = -0.25, 0.25 and 0.75 were
+cut by the bench's 30 minutes (nine runs shared eight cores). Diagnosis, on copies of the
+xin = 0.5 deck run to 20 us with the gate current off (swigate = 0 in a copy of the cards) in one
+part of the circuit at a time: clkgen alone stopped at 9.723 us and the amplifiers with bias
+alone at 10.700 us, again 0.30 ns into clk edges; the comparators alone and the switches with
+their select gates alone both ran to 20 us. The comparator by itself, clocked through 50 ohm for
+200 cycles, ran. Attempt of this project (one, as the plan allows after the review's own): a
+clock with no breakpoints (a smooth tanh edge from a B source, 1 ns) in place of the PWL clock,
+on the same xin = 0.5 case: it stopped sooner, at 1.711 us, 3.7 ns before a clk edge. Cause: the
+kit's gate-current model, in more than one block; no circuit change of ours removes it. Fix, as
+the plan lays down for this case: the locked rows of mod_dc stay in signoff/pending with 'tool:'
+reasons, CI bounds the kit's mod_dc runs to 5 minutes, and the command bench mod_dc_gateoff runs
+the same deck on a copy of the kit's low-voltage MOS cards made in its run folder with only the
+gate-current flag off, feeding rows of the project's own at the same limits. bench/gate_leak.sp
+measures what it leaves out: at 85 C OTA1's virtual ground leaks 1.42 nA (tt), 3.33 nA (ff_hot),
+0.96 nA (ss_cold), 69-162 uV at the input if all of it were differential.
+
+## Tolerances and speed of the whole-modulator run
+Runs: copies of mod_dc at tt, xin = 0.5, 31.7 cycles (6.2 us), gate current off, one core each,
+four side by side: trap with trtol 7 (the project's options) 7.5 s a cycle (17,083 points); trap
+with trtol 25 5.3 s (9,478 points); gear with trtol 7 9.4 s; trap with reltol 1e-3 3.5 s. Against
+the first, gear moved v1's sampled values by at most 7 uV and v2's by 0.15 mV; trtol 25 moved
+v2's by 1.3 mV; reltol 1e-3 changed the decisions within the 31 cycles. The points gather at the
+clock's events (about 40-60 at each of ~10 edges a cycle, ~10 ps apart), one every 4 ns between
+them. Kept: trap, reltol 1e-4, trtol 7.
+int1_pole's length: its first power-up runs fitted 64 cycles (77 clk edges a run, ~7 min a run
+at tt); refitting the same records over their first 32 cycles read beta -1.27e-5 against -1.24e-5
+at tt and 1.61e-4 against 1.73e-4 at ss_cold (the second 32 cycles there: 1.75e-4), far finer
+than the row's 5e-4, so the bench now fits 32 cycles (45 edges a run).
+
+## The stand-in's first runs drew the kit's gate current
+Runs: the first `signoff sim signoff/mash11.toml mod_dc_gateoff` (all ten corners and inputs):
+tt at xin = 0.5 and -0.75 stopped at 8.746 and 14.215 us, the very times of the kit's runs. A
+.op of one 40u/0.13u NMOS on the copied header read the kit's 1.54 nA of gate current. Cause: the
+copied cornerMOSlv.lib and sg13g2_moslv_mod.lib name the cards they include by relative name, and
+ngspice found those on its source path, in the kit, not beside the copy. Fix: bench/gateoff.py
+makes each such include absolute, to the copy, and every run now checks by a .op of one NMOS and
+one PMOS that the copy's gate current is below 1% of the kit's (it reads 0 A; the kit's 0.37 nA
+and 0.17 nA at tt). The ten runs then went through to their ends (docs/runs.md).
