@@ -20,19 +20,26 @@ D[n] = y1[n-1] + y2[n] - y2[n-1] (values -3, -1, 1, 3) and the decimation filter
 
 ## Results
 
-signoff's spec table from the CI run of commit dfc7b19 (`bash .ci/run` on a clean clone,
-2026-12-23: `signoff run signoff/mash11.toml`; schematic with estimated wire loads; corners tt,
-ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C). "Not measured" means that no run of the
-row's bench gave a value at some corner: ngspice stopped the whole-circuit transients at clock
-edges, found no operating point at ss_cold, or timed out; `signoff/pending` says which, row by
-row, with the figures of the runs that did finish. That run ended SIGNOFF FAIL because
-`signoff/pending` did not yet list every row that the run showed open; the list now does.
+signoff's spec table from the CI run of commit f2444d6 (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-23, 101 minutes on 8 cores: `signoff run signoff/mash11.toml`; schematic with
+estimated wire loads; corners tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C). It ended
+**SIGNOFF OPEN**: every item that failed stands in `signoff/pending`, with its reason; nothing is
+signed off. One row's words were changed after that run (the stand-in pole row's about, shown here
+as it reads now); no figure or limit changed.
+
+"Not measured" means that some run of the row's bench gave no value. On the kit's models as
+loaded, ngspice stops the whole-modulator runs at clock edges, so CI bounds them to 5 minutes and
+the locked rows of mod_dc stand open with 'tool:' reasons; one of int1_pole's ten mismatch samples
+stops likewise. At ff_hot int1_pole refuses its beta because x's common mode sits 20.3 mV off
+vrefn (the bench's limit is 20 mV): a design miss, open. Rows marked "MOS gate current off" are the
+project's own stand-ins (bench/gateoff.py): the same decks on a copy of the kit's low-voltage MOS
+cards with only the gate-current flag off; they are not the specification's rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | first-integrator pole error | at most 0.0005 |  |  |  |  |  | not measured |
 | first-integrator pole error over the mismatch run | at most 0.0005 |  |  |  |  |  | not measured |
-| first integrator settles to 0.1% after a full-scale feedback step | at most 80 |  | ns |  |  |  | not measured |
+| first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 60.07 | ns | ss_cold | 50.38 | 60.07 | met on the schematic |
 | OTA1 loop phase margin | at least 60 | 77.415 | deg | ss_cold | 77.415 | 93.487 | met |
 | OTA1 CMFB loop phase margin | at least 55 | 88.899 | deg | ff_hot | 88.899 | 96.769 | met |
 | OTA2 loop phase margin | at least 60 | 76.261 | deg | ff_hot | 76.261 | 83.162 | met |
@@ -40,8 +47,8 @@ row, with the figures of the runs that did finish. That run ended SIGNOFF FAIL b
 | compensation buffer loop phase margin | at least 60 | 60.497 | deg | ss_cold | 60.497 | 78.946 | met |
 | compensation buffer common-mode loop phase margin | at least 55 | 61.945 | deg | tt | 61.945 | 89.025 | met |
 | OTA1 input offset sigma | at most 3 | 1.1621 | mV | tt, sigma of 30 samples | 1.1621 | 1.1621 | met |
-| OTA2 input offset sigma | at most 3 | 1.8335 | mV | tt, sigma of 30 samples | 1.8335 | 1.8335 | met |
-| comparator offset sigma | at most 10 | 3.1968 | mV | tt, sigma of 30 samples | 3.1968 | 3.1968 | met on the schematic |
+| OTA2 input offset sigma | at most 3 | 1.8334 | mV | tt, sigma of 30 samples | 1.8334 | 1.8334 | met |
+| comparator offset sigma | at most 10 | 3.2069 | mV | tt, sigma of 30 samples | 3.2069 | 3.2069 | met on the schematic |
 | stage-1 ones in 256 cycles at +0.25 FS, off ideal 160 | at most 2 |  | counts |  |  |  | not measured |
 | stage-1 ones in 256 cycles at -0.5 FS, off ideal 64 | at most 2 |  | counts |  |  |  | not measured |
 | stage-1 ones in 256 cycles, DC sweep at typical | at most 2 |  | counts |  |  |  | not measured |
@@ -57,11 +64,21 @@ row, with the figures of the runs that did finish. That run ended SIGNOFF FAIL b
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 |  | mV |  |  |  | not measured |
-| p1b width, the time cbuf has to settle (design review R2) | at least 50 | 59.059 | ns | ss_cold | 59.059 | 65.56 | met on the schematic |
-| smallest non-overlap gap between phases (design review R2) | at least 1 | 1.2236 | ns | tt | 1.2236 | 1.6411 | met on the schematic |
+| p1b width, the time cbuf has to settle (design review R2) | at least 50 | 59.041 | ns | ss_cold | 59.041 | 65.534 | met on the schematic |
+| smallest non-overlap gap between phases (design review R2) | at least 1 | 1.2252 | ns | tt | 1.2252 | 1.6363 | met on the schematic |
 | stage-2 pole error fitted from the whole modulator's v2 (second review case 1) | at most 0.005 |  |  |  |  |  | not measured |
 | stage-2 input and DAC gains fitted from the whole modulator, largest relative error (second review case 1) | at most 0.02 |  |  |  |  |  | not measured |
-| cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 4.5096e-07 | mV | tt, sigma of 30 samples | 4.5096e-07 | 4.5096e-07 | met |
+| stage-1 ones in 256 cycles at +0.25 FS, off ideal 160; MOS gate current off (stand-in for density_p25, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=0.25 | 0 | 0 | met on the schematic |
+| stage-1 ones in 256 cycles at -0.5 FS, off ideal 64; MOS gate current off (stand-in for density_m50, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=-0.5 | 0 | 0 | met on the schematic |
+| stage-1 ones in 256 cycles, DC sweep at typical; MOS gate current off (stand-in for main_tt, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=-0.75 | 0 | 0 | met on the schematic |
+| power from supply, bias and references; MOS gate current off (stand-in for power, whose kit runs ngspice stops) | at most 1 | 0.78719 | mW | tt xin=0.25 | 0.78719 | 0.78719 | met on the schematic |
+| stage-2 pole error fitted from the whole modulator's v2; MOS gate current off (stand-in for s2_pole) | at most 0.005 | 0.02634 |  | ss_cold xin=-0.5 | 0.00087 | 0.02634 | missed on the schematic |
+| stage-2 input and DAC gains fitted from the whole modulator, largest relative error; MOS gate current off (stand-in for s2_gain) | at most 0.02 | 0.04905 |  | ss_cold xin=0.25 | 0.00159 | 0.04905 | missed on the schematic |
+| first-integrator pole error; MOS gate current off (stand-in for pole_error, on the same deck as int1_pole) | at most 0.0005 |  |  |  |  |  | not measured |
+| first-integrator pole error over the mismatch run; MOS gate current off (stand-in for pole_error_mc, some of whose kit runs ngspice stops) | at most 0.0005 | 3.0256e-05 |  | tt sample 6 | 1.7988e-07 | 3.0256e-05 | met on the schematic |
+| int1_pole's x common mode off vrefn (design review R1); MOS gate current off (stand-in for xcm) | at most 20 |  | mV |  |  |  | not measured |
+| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count): what the gate-current-off stand-in leaves out | at most 390 | 162.43 | uV | ff_hot temp=85 | 46.678 | 162.43 | met on the schematic |
+| cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 4.5474e-07 | mV | tt, sigma of 30 samples | 4.5474e-07 | 4.5474e-07 | met |
 
 ## Use
 
@@ -71,11 +88,15 @@ and pytest, GNU make, and **`signoff`**, the sign-off command this project is ju
 SIGNOFF ERROR; **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, the list of what is not met or not built yet.
 
-    make          # the whole modulator on transistors at tt, xin = +0.25: prints its ones-density
+    make          # the whole modulator on transistors at tt, xin = +0.25, to its end: prints its counts
     make test     # unit tests of the measurement code, then `signoff run` on every configuration
 
-In this first cut the run that `make` starts stops at 6.8 us, before its counted cycles end
-(ngspice's "timestep too small" at a clock edge, docs/failures.md), so it prints no count yet.
+`make` runs the stand-in bench `mod_dc_gateoff`: the whole modulator on the kit's MOS models with
+only their gate-current flag off, in a copy that bench/gateoff.py makes in the run folder, since
+on the kit's models as loaded ngspice stops such runs with "timestep too small" at clock edges
+(docs/failures.md). Its design run printed ones1 = 160 (ideal 160) and 0.787 mW in 32 minutes of
+one core. `make mod-kit` starts the same run on the kit's models as loaded, bounded to 5 minutes
+as in CI; it prints no count.
 
 `make bench B=int1_pole C=ss_cold` runs one bench at one corner while designing. CI (`.ci/run`)
 installs what it needs and runs `make test`.
@@ -117,10 +138,17 @@ has its bench. What is open is exactly what `signoff/pending` lists (CI prints i
 or not measured at some corner, each with its figure and reason, and what is not built yet: the
 SystemVerilog model and its bench (sndr, agree_p25, agree_m50, sqnr_gap), the production-test
 logic and its flow (logic_bench, logic_reset, flow_*), the drawn first integrator
-(layout/int1.py, signoff/int1.toml) and the planted faults that belong to those parts. Long
-transients of the whole circuit are numerically fragile in ngspice here: some runs stop with
-"timestep too small" at a clock edge, and at ss_cold some find no operating point
-(docs/failures.md); those rows are listed as not measured where that happened.
+(layout/int1.py, signoff/int1.toml) and the planted faults that belong to those parts.
+
+Whole-circuit benches start from power-up (every board source ramped from 0 over 200 ns), so no
+DC operating point is needed. On the kit's models as signoff loads them (PSP 103.6 with its gate
+current), ngspice stops the whole-modulator runs and one mismatch sample of int1_pole with
+"timestep too small" at clock edges; the rows that need those runs stand in `signoff/pending`
+with reasons that start with 'tool:'. The stand-in benches `mod_dc_gateoff` and
+`int1_pole_gateoff` run the same decks with only the gate-current flag off and hold the project's
+own rows (`*_gateoff`) at the specification's limits; `gate_leak` measures, with the gate current
+on, the leakage they leave out. Those stand-in figures are not the specification's rows: only
+SIGNOFF PASS is signed off.
 
 | view | state |
 |---|---|
@@ -135,6 +163,6 @@ transients of the whole circuit are numerically fragile in ngspice here: some ru
 |---|---|
 | spice/ | one block a file: hand-written subcircuits with the reasons for their sizes |
 | bench/ | ngspice decks, one a bench, and the measurement scripts they run (`measure.py`) |
-| signoff/ | the configuration (`mash11.toml`), the lock's copy (`mash11.limits.toml`), `pending` |
-| tests/ | unit tests of the measurement code (`cases/`: own inputs), planted faults (`faults/`) |
-| docs/ | datasheet, design-review table, failures met |
+| signoff/ | the configuration (`mash11.toml`), the lock's copies (`mash11.limits.toml`, `int1.limits.toml`), `pending` |
+| tests/ | unit tests of the measurement code and the stand-in (`cases/`: own inputs), planted faults (`faults/`) |
+| docs/ | datasheet, design-review table, failures met, long runs in CI (`runs.md`) |

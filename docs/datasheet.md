@@ -32,7 +32,7 @@ schematic, tt unless named); the CI run's figures, at every corner, are in the R
 | comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset: sigma 3.22 mV over 30 samples, 1 mV decided in 0.71 ns (ss_cold 1.28 ns) |
 | clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters, p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases: p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 63.4 (59.1, 65.5), gap 1.22 (1.63, 1.26) ns, 41 uW |
 | bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc: within 1.3% (ss_cold 3.3%, ff_hot 2.0%), 12 uW |
-| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole at tt in its first form (all of int2 as load, default truncation control, PULSE clock): beta 7.4e-6, a1_eff 0.4994, x common mode 0.304 V; the CI run's six mismatch samples that ran: beta 3.2e-6 to 2.6e-5. int1_settle: 54.3 ns at tt (design run; 1%: 42.1 ns), 61.0 ns at ss_cold and 50.5 ns at ff_hot (CI run) |
+| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole (power-up start, two runs leaving reset one cycle apart, 32 fitted cycles): beta 1.27e-5 (signed negative) at tt, 1.61e-4 at ss_cold; at ff_hot no beta, as x's common mode sits 20.3 mV off vrefn (the bench's limit is 20); stand-in (gate current off) over ten mismatch samples at tt: 1.8e-7 to 3.0e-5. int1_settle (power-up start): 54.0 ns at tt (1%: 41.9 ns), 60.1 ns at ss_cold, 50.4 ns at ff_hot |
 | noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C): 13.9 uV (ss_cold 12.6, ff_hot 16.2) |
 
 
@@ -42,17 +42,32 @@ The production test (not built yet) counts ones with the input shorted; a dead c
 changes those counts by 2 at most (design review R13). The compensation's health is shown only by
 the pole-error rows (int1_pole at every corner and over mismatch) and, later, by the model.
 
-## Simulation time (design review R14)
+## The whole modulator on transistors
 
-Measured with the analysis times that ngspice reports (one core a run):
-- int1_pole at ss_cold, the CI run of commit dfc7b19 (8 runs on 8 cores): 469 s for the first
-  of its two 72-cycle runs, 6.5 s a cycle.
-- mod_dc at tt, a design run (a copy of the deck cut to 8 us, reltol 1e-4 and trtol 25 as in
-  CI but vntol at its default and a 50 mohm reference ESR, a few other runs beside it): 308 s
-  for 41 cycles, 7.5 s a cycle. A whole mod_dc run (265
-  cycles) thus takes 30-40 min; two of the CI run's mod_dc runs at tt had not finished in the
-  bench's 30 minutes.
-- The CI run's spec check took 55 min on 8 cores; the whole `signoff run` with the planted fault
-  about 70 min, over the 30 min aim (design review R14 planned 12 min a modulator run at
-  ss_cold; it is about three times that). No mod_dc run at ss_cold reached its first cycle (no
-  operating point), so there is no ss_cold figure for it yet.
+Design runs of `mod_dc_gateoff` (`signoff sim signoff/mash11.toml mod_dc_gateoff`, all its
+corners and inputs; the kit's MOS models with only the gate-current flag off, bench/gateoff.py):
+
+| corner | xin | ones1 (ideal) | ones2 | power, mW | stage-2 pole error | stage-2 gain error | s a cycle |
+|---|---|---|---|---|---|---|---|
+| tt | -0.75 | 32 (32) | 126 | 0.785 | 0.09% | 0.16% | 6.6 |
+| tt | -0.5 | 64 (64) | 130 | 0.786 | 0.09% | 0.16% | 7.6 |
+| tt | -0.25 | 96 (96) | 126 | 0.787 | 0.09% | 0.17% | 6.7 |
+| tt | 0.25 | 160 (160) | 130 | 0.787 | 0.09% | 0.16% | 7.3 |
+| tt | 0.5 | 192 (192) | 126 | 0.787 | 0.09% | 0.16% | 6.5 |
+| tt | 0.75 | 224 (224) | 130 | 0.785 | 0.09% | 0.16% | 6.4 |
+| ss_cold | -0.5 | 64 (64) | 131 | 0.676 | 2.63% | 4.40% | 8.0 |
+| ss_cold | 0.25 | 160 (160) | 132 | 0.677 | 2.47% | 4.91% | 7.9 |
+| ff_hot | -0.5 | 64 (64) | 128 | 0.897 | 0.25% | 0.41% | 7.5 |
+| ff_hot | 0.25 | 160 (160) | 131 | 0.898 | 0.24% | 0.41% | 7.8 |
+
+Stage 2 misses its own rows at ss_cold (OTA2's gain and swing at 1.08 V, -40 C). The same runs on
+the kit's models as loaded stop at clock edges (docs/failures.md); CI bounds them to 5 minutes.
+The leakage that the stand-in leaves out, with the gate current on, at 85 C (gate_leak design
+runs): OTA1's virtual ground 1.42 nA at tt, 3.33 nA at ff_hot, 0.96 nA at ss_cold, at most 162 uV
+at the input over a period if all of it were differential (row 390 uV).
+
+## Simulation time (design review R14, R21)
+
+docs/runs.md lists every long run of CI with its measured seconds. A whole-modulator cycle costs
+6.4-8.0 s of one core (trap, reltol 1e-4, trtol 7), most of it at the clock's edges; a whole
+mod_dc run 29-35 minutes.
