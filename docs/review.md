@@ -31,4 +31,4 @@ by the run that made them.
 | R19 planted faults aimed where they can't be caught | cbuf_outputs_crossed stays aimed at pole_error, which now has passing items at tt and ss_cold on the kit's models (ff_hot stops); the model and logic faults are not built yet | see signoff/pending for the fault's state in the CI run |
 | R20 the model bench with no path if transistor runs need the stand-in | bench/gateoff.py takes any deck and post script, so the model's transistor runs can use it; the model bench is not built yet | not built yet |
 | R21 CI's time with stand-ins and faults | docs/runs.md: every long run in CI with its measured seconds; the kit's mod_dc runs bounded to 5 minutes; one stand-in run a corner and input feeds all its rows; int1_pole fits 32 cycles (45 a run, from 77) | measured in the CI run; over the 240 core-minute budget (docs/runs.md) |
-| R22 the work does not fit the sessions in its order | int1.limits.toml copied from the lock (signoff/int1.limits.toml); the drawing, the model and the logic are not started | not built yet |
+| R22 the work does not fit its written order | int1.limits.toml copied from the lock (signoff/int1.limits.toml); the drawing, the model and the logic are not started | not built yet |
