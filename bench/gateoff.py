@@ -23,7 +23,6 @@ when the post script fails, or when neither printed a figure.
 """
 import os
 import re
-import shutil
 import subprocess
 import sys
 

@@ -94,8 +94,9 @@ stands in `signoff/pending`, the list of what is not met or not built yet.
 `make` runs the stand-in bench `mod_dc_gateoff`: the whole modulator on the kit's MOS models with
 only their gate-current flag off, in a copy that bench/gateoff.py makes in the run folder, since
 on the kit's models as loaded ngspice stops such runs with "timestep too small" at clock edges
-(docs/failures.md). Its design run printed ones1 = 160 (ideal 160) and 0.787 mW in 32 minutes of
-one core. `make mod-kit` starts the same run on the kit's models as loaded, bounded to 5 minutes
+(docs/failures.md). Its design run at tt, xin = 0.25 (`signoff sim signoff/mash11.toml
+mod_dc_gateoff`, 2026-12-23) printed ones1 = 160 (ideal 160) and 0.787 mW in 32 minutes of one
+core. `make mod-kit` starts the same run on the kit's models as loaded, bounded to 5 minutes
 as in CI; it prints no count.
 
 `make bench B=int1_pole C=ss_cold` runs one bench at one corner while designing. CI (`.ci/run`)
