@@ -5,11 +5,18 @@
 #                   stops such runs at clock edges (docs/failures.md); it prints no count
 #   make test       unit tests of the measurement code, then `signoff run` on every configuration
 #   make bench B=int1_pole [C=ss_cold] [AT=xin=0.25]   one bench at one corner (while designing)
+#   make model      the real-number model at the design runs' tt figures: SNDR at -6 dBFS, the
+#                   noiseless gap to an ideal MASH 1-1, ones-density at +0.25 and -0.5 FS
+#   make model-sweep   SNDR against input level, -100..0 dBFS (docs/model_sndr_vs_level.csv and
+#                   docs/img/*.png; needs matplotlib)
+#   make logic      the production-test logic's bench around the model (Icarus)
+#   make logic-spread  the good-part spread behind mash_test's windows (200 seeded dies a corner)
+#   make flow       the stock OpenROAD flow on rtl/mash_test.sv (violations, setup and hold slack)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 PYTHON ?= python3
 
-.PHONY: all mod mod-kit test unit signoff bench clean
+.PHONY: all mod mod-kit test unit signoff bench model model-sweep logic logic-spread flow clean
 all: mod
 
 mod:
@@ -29,6 +36,22 @@ signoff:
 
 bench:
 	signoff sim signoff/mash11.toml $(B) --corner $(C) $(if $(AT),--at $(AT))
+
+# The model's parameters at tt from the design runs of the schematic (docs/datasheet.md names them)
+model:
+	$(PYTHON) model/run_model.py --beta1=-1.27e-5 --s2_p 0.9991 --vos_c1 3.2e-3 --vos_c2 3.2e-3 --vn_uv 13.9 --workdir build/model
+
+model-sweep:
+	$(PYTHON) model/sweep.py --workdir build/model_sweep
+
+logic:
+	$(PYTHON) bench/logic_tb.py
+
+logic-spread:
+	$(PYTHON) tb/spread.py --dies 200
+
+flow:
+	signoff sim signoff/mash11.toml flow --corner tt
 
 clean:
 	rm -rf build spec

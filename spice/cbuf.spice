@@ -19,9 +19,9 @@
 * the loop drives (ina - inb) - (oap - oan) to zero; g = (gmA/gmB)*T/(1+T).
 * Stage 2: NMOS common source with PMOS current sources, Miller caps with nulling resistors.
 * CMFB: two PMOS pairs compare each output with vrefn and steer all of the stage-1 load current.
-* Current at tt: 10 (ib diode) + 2x45 (pair tails) + 2x25 (stage 2) + 2x15 (CMFB) = 180 uA,
-* 0.215 mW (the chopper's logic draws only at its edges). Operating point at tt: X and outputs
-* 0.30 V, output CM 305 mV.
+* Current at tt: 10 (ib diode) + 2x45 (pair tails) + 2x50 (stage 2) + 2x15 (CMFB) = 230 uA,
+* 0.277 mW (cbuf_loop; the chopper's logic draws only at its edges). Output CM (cbuf_loop):
+* 292.3 mV at tt, 292.5 at ss_cold, 288.0 at ff_hot.
 .subckt cbuf_amp vdd vss inp inn oap oan fbp fbn vrefn ib
 * --- bias: the 10 uA sunk out of ib sets a PMOS diode; every current is a mirror of it
 xmb  ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2
@@ -39,39 +39,47 @@ xm2b ap fbn tb vdd sg13_lv_pmos w=60u l=0.5u ng=12
 * --- stage-1 loads, 45 uA per side: 3x the CMFB-driven diode cs (15 uA). L = 2u and a small W/L
 * raise Vov, so their gm and white noise are well below the pairs'. All of the load follows
 * cs, none is fixed: with the outputs high and pair B cut off, pair A still lifts ap/an and turns
-* stage 2 on, so there is no latched state with the outputs at vdd.
-xmlp ap cs vss vss sg13_lv_nmos w=4.5u l=2u ng=1
-xmln an cs vss vss sg13_lv_nmos w=4.5u l=2u ng=1
-* --- stage 2: NMOS common source, 25 uA from PMOS sources (2.5x the diode); gm2 ~0.37 mS. Its
-* gate voltage (0.37 V) sits near the CMFB diode's (0.35 V), so the 3:1 load mirror is accurate
-* (output CM within ~4 mV of vrefn at tt)
+* stage 2 on, so there is no latched state with the outputs at vdd. ng=3: three 1.5u fingers, the
+* diode's own finger, so the 3:1 ratio holds (one 4.5u finger against 1.5u read 3.3:1 at tt from
+* the narrow-width Vt shift, and the CMFB made it up by pulling the output CM 22 mV low at ff_hot).
+xmlp ap cs vss vss sg13_lv_nmos w=4.5u l=2u ng=3
+xmln an cs vss vss sg13_lv_nmos w=4.5u l=2u ng=3
+* --- stage 2: NMOS common source, 50 uA from PMOS sources (5x the diode); gm2 ~0.58 mS. Its gate
+* (ap, an) is the loads' drain: at 25 uA it sat at 0.29 V at ff_hot against the loads' 0.56 V gate
+* (loads in triode, output CM 278 mV); at 50 uA it sits at 0.35 V (ff_hot) to 0.50 V (ss_cold).
+* The same density at L = 2u (ap = cs exactly) cost stage 2 its gm and the loop its margin (37 deg).
 xm2p oap ap vss vss sg13_lv_nmos w=7.5u l=0.5u ng=3
 xm2n oan an vss vss sg13_lv_nmos w=7.5u l=0.5u ng=3
-xmsp oap ib vdd vdd sg13_lv_pmos w=20u l=1u ng=5
-xmsn oan ib vdd vdd sg13_lv_pmos w=20u l=1u ng=5
-* --- Miller compensation: Cc ~ 1 pF (26x26 um MIM, raised from 0.6 pF with the pairs' gm: the idle
-* loop at ss_cold kept 60 deg); Rz ~ 7.3 kohm (28 sq rppd) > 1/gm2 puts a left-half-plane zero
-* below the crossover, the phase lead the p1b loop (output pole gm2/Cs1) needs
-xccp oap czp cap_cmim w=26u l=26u
-xrzp czp ap vss rppd w=0.5u l=14u
-xccn oan czn cap_cmim w=26u l=26u
-xrzn czn an vss rppd w=0.5u l=14u
+xmsp oap ib vdd vdd sg13_lv_pmos w=40u l=1u ng=10
+xmsn oan ib vdd vdd sg13_lv_pmos w=40u l=1u ng=10
+* --- Miller compensation: Cc ~ 1.45 pF (31x31 um MIM); Rz ~ 6.3 kohm (24 sq rppd) > 1/gm2 puts a
+* left-half-plane zero below the crossover, the phase lead the p1b loop (output pole gm2/Cs1)
+* needs. With gm2 doubled, Rz 7.3 kohm left the idle loop 44 deg at ss_cold and 5.2 kohm the CM
+* p1b loop 52 deg at ff_hot; Cc up from 1 pF lowers the bandwidth over which p1b samples cbuf's
+* noise (ff_hot: 11.2 -> 10.6 uV) at the cost of rho at ss_cold (1.5 -> 2.2%, cbuf_loop)
+xccp oap czp cap_cmim w=31u l=31u
+xrzp czp ap vss rppd w=0.5u l=12u
+xccn oan czn cap_cmim w=31u l=31u
+xrzn czn an vss rppd w=0.5u l=12u
 * --- CMFB: two pairs, 15 uA tails; the output-side halves into the diode cs (15 uA), the vrefn
-* halves into the dummy diode cr. Small strong-inversion devices (gm/Id ~ 8) keep the CM loop's
-* gain, and so its crossover, below the p1b output pole; the diode node cs (~0.2 pF) stays above it.
+* halves into the dummy diode cr. The pairs' gm sets the output CM error: any mismatch between the
+* tails' and the loads' currents (a few %) needs dI/gm of CM to balance. 4u/0.5u (gm/Id ~ 11, about
+* twice the first cut's 2u/1u) holds the output CM within 12 mV of vrefn at every corner; wider and
+* longer (8u/1u) put more cap on cs and cost the CM p1b loop its margin at ff_hot.
 * Sign: outputs high -> less current into cs -> less load current -> stage 2 sinks more
 xmtc1 tc1 ib vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 xmtc2 tc2 ib vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-xmc1 cs fbp tc1 vdd sg13_lv_pmos w=2u l=1u ng=1
-xmc2 cr vrefn tc1 vdd sg13_lv_pmos w=2u l=1u ng=1
-xmc3 cs fbn tc2 vdd sg13_lv_pmos w=2u l=1u ng=1
-xmc4 cr vrefn tc2 vdd sg13_lv_pmos w=2u l=1u ng=1
+xmc1 cs fbp tc1 vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmc2 cr vrefn tc1 vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmc3 cs fbn tc2 vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmc4 cr vrefn tc2 vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xmcs cs cs vss vss sg13_lv_nmos w=1.5u l=2u ng=1
 xmcr cr cr vss vss sg13_lv_nmos w=1.5u l=2u ng=1
-* --- output caps, ~250 fF (13x13 um MIM): hold the idle loop's crossover (outputs bare but for
-* ~40 fF) below ~200 MHz once Rz's zero has flattened its gain; nothing next to Cs1 in p1b
-xcop oap vss cap_cmim w=13u l=13u
-xcon oan vss cap_cmim w=13u l=13u
+* --- output caps, ~730 fF (22x22 um MIM): hold the idle loop's crossover (outputs bare but for
+* ~40 fF) below ~200 MHz once Rz's zero has flattened its gain (stage 2's gm doubled with its
+* current); nothing next to Cs1 in p1b
+xcop oap vss cap_cmim w=22u l=22u
+xcon oan vss cap_cmim w=22u l=22u
 .ends cbuf_amp
 
 * cbuf_inv: a minimum static inverter (the chopper's logic)

@@ -83,7 +83,8 @@ cards with only the gate-current flag off; they are not the specification's rows
 ## Use
 
 Needs: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with NumPy
-and pytest, GNU make, and **`signoff`**, the sign-off command this project is judged by (read
+and pytest, Icarus Verilog 13 (`iverilog -g2012`), Yosys with read_slang, OpenROAD-flow-scripts
+under `$FLOW_HOME` with its ihp-sg13g2 platform, GNU make, and **`signoff`**, the sign-off command this project is judged by (read
 `signoff help`). `signoff run` ends in one line: SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF FAIL or
 SIGNOFF ERROR; **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, the list of what is not met or not built yet.
@@ -99,8 +100,11 @@ mod_dc_gateoff`, 2026-12-23) printed ones1 = 160 (ideal 160) and 0.787 mW in 32 
 core. `make mod-kit` starts the same run on the kit's models as loaded, bounded to 5 minutes
 as in CI; it prints no count.
 
-`make bench B=int1_pole C=ss_cold` runs one bench at one corner while designing. CI (`.ci/run`)
-installs what it needs and runs `make test`.
+`make bench B=int1_pole C=ss_cold` runs one bench at one corner while designing. `make model`
+runs the real-number model (model/mash11_model.sv) at the design runs' tt figures and prints its
+SNDR at -6 dBFS; `make model-sweep` writes SNDR against input level (needs matplotlib);
+`make logic` runs the production-test logic's bench around the model; `make flow` runs the stock
+OpenROAD flow on it. CI (`.ci/run`) installs what it needs and runs `make test`.
 
 ## Signal interface
 
@@ -137,9 +141,9 @@ This is a first cut on transistors, at the schematic level with estimated wire l
 analog block is a circuit of the kit's devices, and every transistor row of the specification
 has its bench. What is open is exactly what `signoff/pending` lists (CI prints it): rows missed
 or not measured at some corner, each with its figure and reason, and what is not built yet: the
-SystemVerilog model and its bench (sndr, agree_p25, agree_m50, sqnr_gap), the production-test
-logic and its flow (logic_bench, logic_reset, flow_*), the drawn first integrator
-(layout/int1.py, signoff/int1.toml) and the planted faults that belong to those parts.
+command bench `model` that feeds the model from each corner's transistor runs (sndr, agree_p25,
+agree_m50, sqnr_gap), the drawn first integrator (layout/int1.py, signoff/int1.toml) and the
+planted faults that belong to those parts.
 
 Whole-circuit benches start from power-up (every board source ramped from 0 over 200 ns), so no
 DC operating point is needed. On the kit's models as signoff loads them (PSP 103.6 with its gate
@@ -155,8 +159,9 @@ SIGNOFF PASS is signed off.
 |---|---|
 | schematic (spice/) | all blocks; simulated at tt, ss_cold, ff_hot |
 | layout, DRC, LVS, extraction | not started (int1 is the block to be drawn) |
-| model (SystemVerilog) | not started |
-| production-test logic and flow | not started |
+| model (SystemVerilog) | model/mash11_model.sv with its spectrum measurement and tests, run in Icarus; not yet fed from each corner's transistor runs (the `model` bench) |
+| production-test logic | rtl/mash_test.sv; self-checking bench and reset test around the model (logic_tb) |
+| flow | the stock OpenROAD flow on rtl/mash_test.sv (flow/), slow and fast corners, 5% derate |
 
 ## Layout of the repository
 
@@ -165,5 +170,8 @@ SIGNOFF PASS is signed off.
 | spice/ | one block a file: hand-written subcircuits with the reasons for their sizes |
 | bench/ | ngspice decks, one a bench, and the measurement scripts they run (`measure.py`) |
 | signoff/ | the configuration (`mash11.toml`), the lock's copies (`mash11.limits.toml`, `int1.limits.toml`), `pending` |
-| tests/ | unit tests of the measurement code and the stand-in (`cases/`: own inputs), planted faults (`faults/`) |
-| docs/ | datasheet, design-review table, failures met, long runs in CI (`runs.md`) |
+| model/ | the real-number model, its Icarus top, the spectrum measurement, run_model.py and the level sweep |
+| rtl/, tb/ | the production-test logic and its Icarus benches (tb/spread.py: the windows' good-part spread) |
+| flow/ | config.mk, constraints and the script (run_flow.py) for the stock OpenROAD flow |
+| tests/ | unit tests of the measurement code, the model, the logic bench's and the flow's report reading and the stand-in (`cases/`: own inputs), planted faults (`faults/`) |
+| docs/ | datasheet, design-review table, failures met, long runs in CI (`runs.md`), crossings (`crossings.md`), img/ (the datasheet's plots) |

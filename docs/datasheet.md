@@ -28,19 +28,55 @@ schematic, tt unless named); the CI run's figures, at every corner, are in the R
 |---|---|---|---|
 | ota1 | PMOS-input folded cascode, NMOS cascodes gain-boosted, SC CMFB (Cc 200 fF, Cs 100 fF) | A0 ≥ 50 dB, GBW ≥ 40 MHz, 0.45 mW | ota1_loop: A0 65.7 dB (ss_cold 62.8, ff_hot 56.4), phi2 crossover 39.3 MHz, pm 93.5° (hold network), CMFB pm 96.8°; ota_offset: 0.416 mW |
 | ota2 | ota1 at 1/8 the current | A0 ≥ 50 dB, 0.08 mW | ota2_loop: A0 67.4 dB, pm 83.2°, CMFB pm 85.8°; ota_offset: 0.067 mW |
-| cbuf | chopped DDA follower (inputs and outputs swapped every sample), Miller two-stage, 1-square output resistors | g ≥ 0.99, rho ≤ 1% in p1b, 0.15 mW | cbuf_loop: g 0.9975, rho_50ns 0.11% (ss_cold 1.19%), pm 78.9°, CM pm 61.9°, 0.215 mW |
+| cbuf | chopped DDA follower (inputs and outputs swapped every sample), Miller two-stage, 1-square output resistors | g ≥ 0.99, rho ≤ 1% in p1b, 0.15 mW | cbuf_loop: g 0.9976 (ss_cold 0.9975, ff_hot 0.9958), output CM 292.3 mV (292.5, 288.0), rho_50ns 0.46% (ss_cold 2.2%, over the budget), pm 83.6° (65.7°, 81.4°), CM pm 75.9° (82.7°, 65.1°), 0.277 mW |
 | comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset: sigma 3.22 mV over 30 samples, 1 mV decided in 0.71 ns (ss_cold 1.28 ns) |
 | clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters, p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases: p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 63.4 (59.1, 65.5), gap 1.22 (1.63, 1.26) ns, 41 uW |
 | bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc: within 1.3% (ss_cold 3.3%, ff_hot 2.0%), 12 uW |
-| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole (power-up start, two runs leaving reset one cycle apart, 32 fitted cycles): beta 1.27e-5 (signed negative) at tt, 1.61e-4 at ss_cold; at ff_hot no beta, as x's common mode sits 20.3 mV off vrefn (the bench's limit is 20); stand-in (gate current off) over ten mismatch samples at tt: 1.8e-7 to 3.0e-5. int1_settle (power-up start): 54.0 ns at tt (1%: 41.9 ns), 60.1 ns at ss_cold, 50.4 ns at ff_hot |
-| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C): 13.9 uV (ss_cold 12.6, ff_hot 16.2) |
+| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole (power-up start, two runs leaving reset one cycle apart, 32 fitted cycles): beta 1.29e-4 at ss_cold (x's CM 2.96 mV off vrefn); the kit's runs at tt and ff_hot stop at 6.5-6.6 us; stand-in (gate current off): 1.56e-5 at tt (signed negative), 1.26e-4 at ss_cold, 2.0e-4 at ff_hot (signed negative; x's CM 9.05 mV off). With cbuf's outputs crossed (the planted fault) the stand-in read 5.17e-4 at tt. int1_settle (power-up start, before the cbuf change): 54.0 ns at tt (1%: 41.9 ns), 60.1 ns at ss_cold, 50.4 ns at ff_hot |
+| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C): 13.94 uV (ss_cold 12.47, ff_hot 16.62) |
 
 
-## Limits the production test can't see
+## The real-number model (model/mash11_model.sv)
 
-The production test (not built yet) counts ones with the input shorted; a dead compensation
-changes those counts by 2 at most (design review R13). The compensation's health is shown only by
-the pole-error rows (int1_pole at every corner and over mismatch) and, later, by the model.
+A SystemVerilog model of both stages as the architecture's equations (stage 1 with its signed pole
+error and gain, stage 2 as the whole modulator's fit of v2, comparator and input offsets, input
+noise drawn at integer scale, the OTAs' swing as a clip) and the digital cancellation
+D[n] = y1[n-1] + y2[n] - y2[n-1], with mash11's ports (analog pins as reals), for Icarus. Run at
+the schematic's tt figures from the design runs (beta -1.27e-5, a1 0.5, stage-2 pole 0.9991,
+comparator offsets 3.2 mV, noise 13.9 uV; `make model`, model/run_model.py): SNDR 81.77 dB at
+-6 dBFS and 5 kHz over 68608 points (80.65 dB with ff_hot's 16.2 uV of noise), stage-1 ones 160
+and 64 of 256 at +0.25 and -0.5 FS. The noiseless model against an ideal MASH 1-1, each averaged
+over 4 seeded start states, read -0.29 dB: one set of four start states against another moves
+that gap by about 1 dB (tones of the undithered loop). These are the model at typed-in figures;
+the `model` bench that takes them from each corner's transistor runs is not built yet.
+
+![SNDR against input level, model at tt figures](img/model_sndr_vs_level.png)
+
+![Output spectrum at -6 dBFS, model at tt figures](img/model_spectrum.png)
+
+SNDR against input level (`make model-sweep`, docs/model_sndr_vs_level.csv, the same figures):
+81.77 dB at -6 dBFS, 87.40 dB at 0 dBFS, 0 dB between -90 and -85 dBFS (-2.28 and 1.88 dB).
+
+## Production test (rtl/mash_test.sv)
+
+While the tester pin `test` is high (two-flop synchroniser), the logic holds the modulator's rst
+and short_in for 8 cycles, releases rst with the input still shorted, waits 16 cycles, counts the
+ones of d1 and d2 over 4096 cycles (sampled on clk falling) and raises pass1 and pass2 when each
+count lies in its window, then done; the flags hold until `test` falls. Windows (inclusive):
+stage 1 2016..2080 (2048 ± 32: an input offset up to 7.8 mV, the offset at which stage 1's density
+is 2/256 off), stage 2 768..3328 (its density at a shorted input follows stage 1's limit-cycle
+phase, 1018..3087 over 200 seeded model dies at tt). How they were derived stands beside the
+parameters in the RTL (tb/spread.py, `make logic-spread`). The stock flow (`make flow`) routes it
+with no violation; its slack at the slow and fast corners with a 5% derate stands in the README's
+results.
+
+### Limits the production test can't see
+
+- A dead compensation (cbuf unbiased or its copy lost) changes the shorted-input counts by 2 of
+  256 at most (design review R13): both windows still pass. The compensation's health is shown
+  only by the pole-error rows (int1_pole at every corner and over mismatch) and the model.
+- A stage 2 whose input gain is lost merely toggles: its count reads near 2048 and passes. The
+  stage-2 window catches a stuck stage 2 or a dead comparator 2 (0 or 4096 ones).
 
 ## The whole modulator on transistors
 

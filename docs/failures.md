@@ -182,3 +182,68 @@ ngspice found those on its source path, in the kit, not beside the copy. Fix: be
 makes each such include absolute, to the copy, and every run now checks by a .op of one NMOS and
 one PMOS that the copy's gate current is below 1% of the kit's (it reads 0 A; the kit's 0.37 nA
 and 0.17 nA at tt). The ten runs then went through to their ends (docs/runs.md).
+
+## cbuf: output common mode 22 mV below vrefn at ff_hot, so int1_pole gave no beta there
+Runs: cbuf_loop at the three corners read cm_out_mv 305.4 (tt), 292.1 (ss_cold), 278.3 (ff_hot),
+and int1_pole at ff_hot refused its beta, x's common mode 20.3 mV off vrefn (the bench's limit is
+20). A .op of cbuf alone (a deck of cbuf_loop's header and cbuf with X held at 0.30 V) at ff_hot:
+each stage-1 load carried 43.9 uA against the CMFB diode's 12.9 uA, 3.4:1 where the sizes say 3:1.
+Causes, both in the load mirror: (1) each load was one 4.5u finger against the diode's 1.5u one
+(at tt, with the other cause removed, still 3.32:1: the narrow-width shift of Vt); (2) the loads'
+drains are stage 2's gates, 0.29 V at ff_hot (stage 2 at 25 uA, 7.5u/0.5u) against the loads'
+0.56 V gate: the loads sat in triode. The CMFB made up the current by moving the output common
+mode: with its 2u/1u pairs (gm 45 uA/V a device) a couple of uA cost 20 mV.
+Attempts, each on cbuf_loop at three corners:
+1. loads as three 1.5u fingers, CMFB pairs 8u/1u, stage 2 at the CMFB diode's current density at
+   L = 2u (2.5u/2u, gate = cs exactly): output CM within 3 mV at every corner, but stage 2's gm
+   fell to 0.14 mS: phase margin 37 deg at tt, 22 at ff_hot, g 0.971 at ff_hot. Dropped.
+2. loads as three fingers, stage 2 back at 7.5u/0.5u with its current doubled to 50 uA (gate at
+   0.35 V at ff_hot, 0.42 at tt, 0.50 at ss_cold): output CM 292.9 / 293.7 / 288.6 mV, g 0.9958 at
+   ff_hot (was 0.9917); the idle loop lost margin (43.5 deg at ss_cold) as stage 2's gm doubled.
+3. kept: attempt 2 with output caps 730 fF (from 250), Rz 6.3 kohm (from 7.3), Cc 1.45 pF (from
+   1.0) and the CMFB pairs at 4u/0.5u (8u/1u put cap on cs and left the CM p1b loop 52 deg at
+   ff_hot). cbuf_loop: output CM 292.3 (tt), 292.5 (ss_cold), 288.0 mV (ff_hot); g 0.9976, 0.9975,
+   0.9958; phase margin 83.6 / 65.7 / 81.4 deg, CM margin 75.9 / 82.7 / 65.1 deg; rho after 50 ns
+   0.46% / 2.2% / 0.22%; 277 uW at tt (was 215).
+int1_pole then: x's common mode 2.96 mV off vrefn at ss_cold (kit's models, beta 1.29e-4); with
+the gate current off 5.04 mV (tt, beta 1.56e-5) and 9.05 mV (ff_hot, beta 2.0e-4, signed
+negative). The kit's runs at tt and ff_hot stopped in the second run at 6.50 and 6.60 us
+("timestep too small", the gate-current stops above).
+What it cost: rho at ss_cold went from 1.19% to 2.2% (the budget is 1%; Cc is the knob, and noise
+pulls the other way, see the next entry). Beta at ss_cold went from 1.61e-4 to 1.29e-4.
+
+## Noise at ff_hot: the cbuf change above raised it, Cc brought part of it back
+Runs: noise at ff_hot (85 C): 16.24 uV before the cbuf change; 17.30 uV with attempt 2 above
+(cbuf's part 10.17 -> 11.23 uV, OTA1's copied by cbuf 6.73 -> 7.58 uV): a wider closed-loop
+bandwidth in p1b, over which Cs1 samples cbuf's white noise; 16.62 uV with Cc 1.45 pF (cbuf 10.61,
+OTA1 via cbuf 6.92, phi2 10.60 uV). Not met (row 14). Where the rest lies, by device (the same
+.noise records, folded as the bench folds them): in phi2, OTA1's boosters and their loads (xmb*,
+xmbl*) give 3.4-3.5 uV each at ff_hot against 1.5 at tt, as the folding sinks sit near triode
+there (fold node 0.14 V), and the input pair, PMOS loads and sinks 2.2-3.4 uV each.
+
+## Model: the injected noise read back 8% low, and the noiseless SQNR moves with the start state
+Runs: tests/test_model.py's first form injected 100 uV at zero input with one seed and read back
+92 uV: one record's in-band estimate spreads about 5% rms. Fix: the test takes the mean power of
+4 seeds (98 uV). The noiseless model's SQNR at -6 dBFS moved about 1.5 dB rms with its start
+state (16 ideal runs: 86.0 to 91.5 dB), the tones of an undithered MASH 1-1. Fix: run_model.py
+averages the powers of 4 seeded start states, and the tests allow ±1.5 dB around the ideal.
+Left open: even averaged over 4 states, the noiseless gap moves by about 1 dB between one set of
+start states and the next (-1.19, -0.44, -0.29, +0.95 dB over four sets at the tt figures), the
+size of the stretch row sqnr_gap.
+
+## Flow: the first floorplan was too small for the flip-flops
+Run: the first flow/config.mk fixed a 70 x 70 um core; on a throw-away module of 314 cells the
+synthesised area came to 5,107 um^2 (51 flip-flops of ~49 um^2 each made half of it) and global
+placement stopped with "GPL-0301 Utilization 120.777 % exceeds 100%". Cause: the core was guessed
+before the cells were counted. Fix: the core follows the synthesised area (CORE_UTILIZATION 40,
+square): 146.5 um a side, 44% after placement on mash_test.
+
+## Stage 2 at ss_cold: twice OTA2's current did not mend its fit
+Run: mod_dc_gateoff at ss_cold, xin = 0.25, with OTA2 at twice its current (tail 40 uA, every
+branch doubled; ota2_loop kept 78.8 deg at ss_cold, A0 62.6 dB): stage 2's fitted pole error
+2.76% and gain error 5.36%, residual 6.50 mV rms (before: 2.47%, 4.91%, 6.1 mV), ones1 160 of
+160; at tt 0.12% and 0.20%, and 0.898 mW with the cbuf change above. So phi2 settling of OTA2 is
+not the cause; the 6.5 mV residual at ss_cold points at a nonlinearity, most likely v2 at the edge
+of OTA2's swing at 1.08 V and -40 C (v2 spans about ±0.25 V a side at a2 = 0.5). Reverted (the
+power went to the row's margin). Next: a2 = 0.25 (Ci2 doubled), which halves v2's swing and moves
+no decision (y2 = sgn(v2)); the stage-2 fit and the model then take a2 as a parameter.
