@@ -20,32 +20,32 @@ D[n] = y1[n-1] + y2[n] - y2[n-1] (values -3, -1, 1, 3) and the decimation filter
 
 ## Results
 
-signoff's spec table from the CI run of commit f2444d6 (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-23, 101 minutes on 8 cores: `signoff run signoff/mash11.toml`; schematic with
-estimated wire loads; corners tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C). It ended
-**SIGNOFF OPEN**: every item that failed stands in `signoff/pending`, with its reason; nothing is
-signed off. One row's words were changed after that run (the stand-in pole row's about, shown here
-as it reads now); no figure or limit changed.
+signoff's spec table from the CI run of commit 918d8bd (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-23, 99.5 minutes on 8 cores: `signoff run signoff/mash11.toml`; schematic
+with estimated wire loads; corners tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C). It
+ended **SIGNOFF OPEN**, 26 of 41 spec items passed and both planted faults caught: every item that
+failed stands in `signoff/pending`, with its reason; nothing is signed off.
 
 "Not measured" means that some run of the row's bench gave no value. On the kit's models as
 loaded, ngspice stops the whole-modulator runs at clock edges, so CI bounds them to 5 minutes and
-the locked rows of mod_dc stand open with 'tool:' reasons; one of int1_pole's ten mismatch samples
-stops likewise. At ff_hot int1_pole refuses its beta because x's common mode sits 20.3 mV off
-vrefn (the bench's limit is 20 mV): a design miss, open. Rows marked "MOS gate current off" are the
-project's own stand-ins (bench/gateoff.py): the same decks on a copy of the kit's low-voltage MOS
-cards with only the gate-current flag off; they are not the specification's rows.
+the locked rows of mod_dc stand open with 'tool:' reasons; int1_pole's kit runs at tt and ff_hot,
+and two of its ten mismatch samples, stop likewise (ss_cold reads beta 1.29e-4, x's common mode
+2.96 mV off vrefn). Rows marked "MOS gate current off" are the project's own stand-ins
+(bench/gateoff.py): the same decks on a copy of the kit's low-voltage MOS cards with only the
+gate-current flag off; they are not the specification's rows. The model's rows wait for the
+command bench `model`, not built yet; the model itself runs (`make model`, docs/datasheet.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | first-integrator pole error | at most 0.0005 |  |  |  |  |  | not measured |
 | first-integrator pole error over the mismatch run | at most 0.0005 |  |  |  |  |  | not measured |
-| first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 60.07 | ns | ss_cold | 50.38 | 60.07 | met on the schematic |
+| first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 60.07 | ns | ss_cold | 50.36 | 60.07 | met on the schematic |
 | OTA1 loop phase margin | at least 60 | 77.415 | deg | ss_cold | 77.415 | 93.487 | met |
 | OTA1 CMFB loop phase margin | at least 55 | 88.899 | deg | ff_hot | 88.899 | 96.769 | met |
 | OTA2 loop phase margin | at least 60 | 76.261 | deg | ff_hot | 76.261 | 83.162 | met |
 | OTA2 CMFB loop phase margin | at least 55 | 83.432 | deg | ff_hot | 83.432 | 85.786 | met |
-| compensation buffer loop phase margin | at least 60 | 60.497 | deg | ss_cold | 60.497 | 78.946 | met |
-| compensation buffer common-mode loop phase margin | at least 55 | 61.945 | deg | tt | 61.945 | 89.025 | met |
+| compensation buffer loop phase margin | at least 60 | 65.73 | deg | ss_cold | 65.73 | 83.557 | met |
+| compensation buffer common-mode loop phase margin | at least 55 | 65.093 | deg | ff_hot | 65.093 | 82.665 | met |
 | OTA1 input offset sigma | at most 3 | 1.1621 | mV | tt, sigma of 30 samples | 1.1621 | 1.1621 | met |
 | OTA2 input offset sigma | at most 3 | 1.8334 | mV | tt, sigma of 30 samples | 1.8334 | 1.8334 | met |
 | comparator offset sigma | at most 10 | 3.2069 | mV | tt, sigma of 30 samples | 3.2069 | 3.2069 | met on the schematic |
@@ -53,16 +53,16 @@ cards with only the gate-current flag off; they are not the specification's rows
 | stage-1 ones in 256 cycles at -0.5 FS, off ideal 64 | at most 2 |  | counts |  |  |  | not measured |
 | stage-1 ones in 256 cycles, DC sweep at typical | at most 2 |  | counts |  |  |  | not measured |
 | power from supply, bias and references | at most 1 |  | mW |  |  |  | not measured |
-| input-referred in-band noise at 85 C, estimated from .noise and sampled kT/C | at most 14 | 16.241 | uV | ff_hot temp=85 | 12.626 | 16.241 | missed on the schematic |
+| input-referred in-band noise at 85 C, estimated from .noise and sampled kT/C | at most 14 | 16.619 | uV | ff_hot temp=85 | 12.465 | 16.619 | missed on the schematic |
 | model SNDR at -6 dBFS, 5 kHz, with the estimated noise | at least 80 |  | dB |  |  |  | not measured |
 | model against transistors, stage-1 ones in 256 cycles at +0.25 FS | at most 2 |  | counts |  |  |  | not measured |
 | model against transistors, stage-1 ones in 256 cycles at -0.5 FS | at most 2 |  | counts |  |  |  | not measured |
 | noiseless model SQNR at -6 dBFS, below an ideal MASH 1-1 | at most 1 |  | dB |  |  |  | not measured (stretch) |
-| self-checking bench of the test logic around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs after reset that are unknown | at most 0 |  |  |  |  |  | not measured |
-| routing and antenna violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| self-checking bench of the test logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs after reset that are unknown | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 57.68 | ns | tt | 57.68 | 57.68 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.19 | ns | tt | 0.19 | 0.19 | met |
 | int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 |  | mV |  |  |  | not measured |
 | p1b width, the time cbuf has to settle (design review R2) | at least 50 | 59.041 | ns | ss_cold | 59.041 | 65.534 | met on the schematic |
 | smallest non-overlap gap between phases (design review R2) | at least 1 | 1.2252 | ns | tt | 1.2252 | 1.6363 | met on the schematic |
@@ -71,14 +71,14 @@ cards with only the gate-current flag off; they are not the specification's rows
 | stage-1 ones in 256 cycles at +0.25 FS, off ideal 160; MOS gate current off (stand-in for density_p25, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=0.25 | 0 | 0 | met on the schematic |
 | stage-1 ones in 256 cycles at -0.5 FS, off ideal 64; MOS gate current off (stand-in for density_m50, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=-0.5 | 0 | 0 | met on the schematic |
 | stage-1 ones in 256 cycles, DC sweep at typical; MOS gate current off (stand-in for main_tt, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=-0.75 | 0 | 0 | met on the schematic |
-| power from supply, bias and references; MOS gate current off (stand-in for power, whose kit runs ngspice stops) | at most 1 | 0.78719 | mW | tt xin=0.25 | 0.78719 | 0.78719 | met on the schematic |
-| stage-2 pole error fitted from the whole modulator's v2; MOS gate current off (stand-in for s2_pole) | at most 0.005 | 0.02634 |  | ss_cold xin=-0.5 | 0.00087 | 0.02634 | missed on the schematic |
-| stage-2 input and DAC gains fitted from the whole modulator, largest relative error; MOS gate current off (stand-in for s2_gain) | at most 0.02 | 0.04905 |  | ss_cold xin=0.25 | 0.00159 | 0.04905 | missed on the schematic |
-| first-integrator pole error; MOS gate current off (stand-in for pole_error, on the same deck as int1_pole) | at most 0.0005 |  |  |  |  |  | not measured |
-| first-integrator pole error over the mismatch run; MOS gate current off (stand-in for pole_error_mc, some of whose kit runs ngspice stops) | at most 0.0005 | 3.0256e-05 |  | tt sample 6 | 1.7988e-07 | 3.0256e-05 | met on the schematic |
-| int1_pole's x common mode off vrefn (design review R1); MOS gate current off (stand-in for xcm) | at most 20 |  | mV |  |  |  | not measured |
-| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count): what the gate-current-off stand-in leaves out | at most 390 | 162.43 | uV | ff_hot temp=85 | 46.678 | 162.43 | met on the schematic |
-| cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 4.5474e-07 | mV | tt, sigma of 30 samples | 4.5474e-07 | 4.5474e-07 | met |
+| power from supply, bias and references; MOS gate current off (stand-in for power, whose kit runs ngspice stops) | at most 1 | 0.85087 | mW | tt xin=0.25 | 0.85087 | 0.85087 | met on the schematic |
+| stage-2 pole error fitted from the whole modulator's v2; MOS gate current off (stand-in for s2_pole) | at most 0.005 | 0.02588 |  | ss_cold xin=0.25 | 0.00086 | 0.02588 | missed on the schematic |
+| stage-2 input and DAC gains fitted from the whole modulator, largest relative error; MOS gate current off (stand-in for s2_gain) | at most 0.02 | 0.05185 |  | ss_cold xin=0.25 | 0.00161 | 0.05185 | missed on the schematic |
+| first-integrator pole error; MOS gate current off (stand-in for pole_error, on the same deck as int1_pole) | at most 0.0005 | 0.00019993 |  | ff_hot | 1.5585e-05 | 0.00019993 | met on the schematic |
+| first-integrator pole error over the mismatch run; MOS gate current off (stand-in for pole_error_mc, some of whose kit runs ngspice stops) | at most 0.0005 | 3.28e-05 |  | tt sample 6 | 1.2319e-07 | 3.28e-05 | met on the schematic |
+| int1_pole's x common mode off vrefn (design review R1); MOS gate current off (stand-in for xcm) | at most 20 | 9.051 | mV | ff_hot | 2.971 | 9.051 | met on the schematic |
+| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count): what the gate-current-off stand-in leaves out | at most 390 | 162.92 | uV | ff_hot temp=85 | 46.709 | 162.92 | met on the schematic |
+| cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 4.0902e-07 | mV | tt, sigma of 30 samples | 4.0902e-07 | 4.0902e-07 | met |
 
 ## Use
 
@@ -95,9 +95,8 @@ stands in `signoff/pending`, the list of what is not met or not built yet.
 `make` runs the stand-in bench `mod_dc_gateoff`: the whole modulator on the kit's MOS models with
 only their gate-current flag off, in a copy that bench/gateoff.py makes in the run folder, since
 on the kit's models as loaded ngspice stops such runs with "timestep too small" at clock edges
-(docs/failures.md). Its design run at tt, xin = 0.25 (`signoff sim signoff/mash11.toml
-mod_dc_gateoff`, 2026-12-23) printed ones1 = 160 (ideal 160) and 0.787 mW in 32 minutes of one
-core. `make mod-kit` starts the same run on the kit's models as loaded, bounded to 5 minutes
+(docs/failures.md). In the CI run of commit 918d8bd the same run (tt, xin = 0.25) printed
+ones1 = 160 (ideal 160) and 0.851 mW, at 7.44 s a cycle (about 34 minutes of one core). `make mod-kit` starts the same run on the kit's models as loaded, bounded to 5 minutes
 as in CI; it prints no count.
 
 `make bench B=int1_pole C=ss_cold` runs one bench at one corner while designing. `make model`
@@ -147,7 +146,7 @@ planted faults that belong to those parts.
 
 Whole-circuit benches start from power-up (every board source ramped from 0 over 200 ns), so no
 DC operating point is needed. On the kit's models as signoff loads them (PSP 103.6 with its gate
-current), ngspice stops the whole-modulator runs and one mismatch sample of int1_pole with
+current), ngspice stops the whole-modulator runs and some of int1_pole's runs with
 "timestep too small" at clock edges; the rows that need those runs stand in `signoff/pending`
 with reasons that start with 'tool:'. The stand-in benches `mod_dc_gateoff` and
 `int1_pole_gateoff` run the same decks with only the gate-current flag off and hold the project's

@@ -80,23 +80,23 @@ results.
 
 ## The whole modulator on transistors
 
-Design runs of `mod_dc_gateoff` (`signoff sim signoff/mash11.toml mod_dc_gateoff`, all its
-corners and inputs; the kit's MOS models with only the gate-current flag off, bench/gateoff.py):
+The stand-in's runs in the CI run of commit 918d8bd (`mod_dc_gateoff`, all its corners and
+inputs; the kit's MOS models with only the gate-current flag off, bench/gateoff.py):
 
 | corner | xin | ones1 (ideal) | ones2 | power, mW | stage-2 pole error | stage-2 gain error | s a cycle |
 |---|---|---|---|---|---|---|---|
-| tt | -0.75 | 32 (32) | 126 | 0.785 | 0.09% | 0.16% | 6.6 |
-| tt | -0.5 | 64 (64) | 130 | 0.786 | 0.09% | 0.16% | 7.6 |
-| tt | -0.25 | 96 (96) | 126 | 0.787 | 0.09% | 0.17% | 6.7 |
-| tt | 0.25 | 160 (160) | 130 | 0.787 | 0.09% | 0.16% | 7.3 |
-| tt | 0.5 | 192 (192) | 126 | 0.787 | 0.09% | 0.16% | 6.5 |
-| tt | 0.75 | 224 (224) | 130 | 0.785 | 0.09% | 0.16% | 6.4 |
-| ss_cold | -0.5 | 64 (64) | 131 | 0.676 | 2.63% | 4.40% | 8.0 |
-| ss_cold | 0.25 | 160 (160) | 132 | 0.677 | 2.47% | 4.91% | 7.9 |
-| ff_hot | -0.5 | 64 (64) | 128 | 0.897 | 0.25% | 0.41% | 7.5 |
-| ff_hot | 0.25 | 160 (160) | 131 | 0.898 | 0.24% | 0.41% | 7.8 |
+| tt | -0.75 | 32 (32) | 128 | 0.849 | 0.09% | 0.17% | 7.3 |
+| tt | -0.5 | 64 (64) | 130 | 0.850 | 0.09% | 0.17% | 7.4 |
+| tt | -0.25 | 96 (96) | 127 | 0.851 | 0.09% | 0.16% | 7.6 |
+| tt | 0.25 | 160 (160) | 129 | 0.851 | 0.10% | 0.16% | 7.4 |
+| tt | 0.5 | 192 (192) | 126 | 0.850 | 0.08% | 0.17% | 7.8 |
+| tt | 0.75 | 224 (224) | 128 | 0.849 | 0.09% | 0.17% | 7.7 |
+| ss_cold | -0.5 | 64 (64) | 130 | 0.735 | 2.37% | 4.70% | 7.7 |
+| ss_cold | 0.25 | 160 (160) | 132 | 0.736 | 2.59% | 5.19% | 7.8 |
+| ff_hot | -0.5 | 64 (64) | 128 | 0.966 | 0.24% | 0.41% | 7.7 |
+| ff_hot | 0.25 | 160 (160) | 130 | 0.967 | 0.24% | 0.41% | 7.4 |
 
-Stage 2 misses its own rows at ss_cold (OTA2's gain and swing at 1.08 V, -40 C). The same runs on
+Stage 2 misses its own rows at ss_cold (fit residual 5.9-6.3 mV rms against 0.06-0.07 mV at tt; twice OTA2's current did not mend it, docs/failures.md). The same runs on
 the kit's models as loaded stop at clock edges (docs/failures.md); CI bounds them to 5 minutes.
 The leakage that the stand-in leaves out, with the gate current on, at 85 C (gate_leak design
 runs): OTA1's virtual ground 1.42 nA at tt, 3.33 nA at ff_hot, 0.96 nA at ss_cold, at most 162 uV
@@ -105,5 +105,5 @@ at the input over a period if all of it were differential (row 390 uV).
 ## Simulation time (design review R14, R21)
 
 docs/runs.md lists every long run of CI with its measured seconds. A whole-modulator cycle costs
-6.4-8.0 s of one core (trap, reltol 1e-4, trtol 7), most of it at the clock's edges; a whole
-mod_dc run 29-35 minutes.
+7.3-7.8 s of one core in the CI run of commit 918d8bd (trap, reltol 1e-4, trtol 7), most of it at the clock's edges; a whole
+mod_dc run 33-35 minutes.

@@ -28,7 +28,7 @@ by the run that made them.
 | R16 the operating point leaves both DAC gates half on | bench/board.inc ramps vdd, the references and ibias from 0 over 200 ns (tpwr); mod_dc, int1_pole and int1_settle start from power-up with rst high and their inputs ramped with vdd, the clock from 250 ns; the references sit behind 1 ohm (the 100 nF charged too slowly from 0, docs/failures.md) | handled for those benches; int1_settle and int1_pole run at ss_cold now |
 | R17 tolerances move figures | docs/failures.md, "Tolerances and speed": on one 31-cycle mod_dc case gear moved v2's samples 0.15 mV from trap, trtol 25 moved them 1.3 mV, reltol 1e-3 changed decisions: trap, reltol 1e-4, trtol 7 kept; int1_pole's fit over 32 cycles against 64 on the same runs (tt -1.27e-5 and -1.24e-5, ss_cold 1.61e-4 and 1.73e-4) | the ten-times-tighter reruns of one pole bench and one mod_dc that the corners work asks for are not run yet |
 | R18 the model's noise at the corner's temperature | the `model` bench, which is to estimate the noise at 85 C at the corner's process and supply, is not built yet | not built yet |
-| R19 planted faults aimed where they can't be caught | cbuf_outputs_crossed aimed at the stand-in's pole row pole_error_gateoff, as the kit's int1_pole runs at tt and ff_hot stop; the logic fault window_off_by_one (stage 1's upper bound compared with < instead of <=) is caught by logic_tb's directed stream at that bound (design run: failures = 1); the model-moving circuit fault waits for the `model` bench | two of four faults built |
+| R19 planted faults aimed where they can't be caught | cbuf_outputs_crossed aimed at the stand-in's pole row pole_error_gateoff, as the kit's int1_pole runs at tt and ff_hot stop; the logic fault window_off_by_one (stage 1's upper bound compared with < instead of <=) is caught by logic_tb's directed stream at that bound (design run: failures = 1); the model-moving circuit fault waits for the `model` bench | two of four faults built; both caught in the CI run of commit 918d8bd |
 | R20 the model bench with no path if transistor runs need the stand-in | bench/gateoff.py takes any deck and post script, so the model's transistor runs can use it; the `model` bench is not built yet | not built yet |
-| R21 CI's time with stand-ins and faults | docs/runs.md: every long run in CI with its measured seconds; the kit's mod_dc runs bounded to 5 minutes; one stand-in run a corner and input feeds all its rows; int1_pole fits 32 cycles (45 a run, from 77) | measured in the CI run; over the 240 core-minute budget (docs/runs.md) |
+| R21 CI's time with stand-ins and faults | docs/runs.md: every long run in CI with its measured seconds; the kit's mod_dc runs bounded to 5 minutes; one stand-in run a corner and input feeds all its rows; int1_pole fits 32 cycles (45 a run, from 77); faults on the pole stand-in and the logic bench | CI run of commit 918d8bd: 99.5 minutes on 8 cores, 671 core-minutes: over the 240 core-minute budget (docs/runs.md) |
 | R22 the work does not fit its written order | int1.limits.toml copied from the lock (signoff/int1.limits.toml); the model, the logic, its bench and the flow were built beside the corners work; the drawing waits for the corners' sizes | drawing not started |
