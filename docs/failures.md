@@ -172,6 +172,10 @@ int1_pole's length: its first power-up runs fitted 64 cycles (77 clk edges a run
 at tt); refitting the same records over their first 32 cycles read beta -1.27e-5 against -1.24e-5
 at tt and 1.61e-4 against 1.73e-4 at ss_cold (the second 32 cycles there: 1.75e-4), far finer
 than the row's 5e-4, so the bench now fits 32 cycles (45 edges a run).
+Ten times tighter (design review R17), on a copy with reltol 1e-5, abstol 0.1 nA, vntol 1 uV (trap,
+trtol 7): int1_pole_gateoff at tt read beta -1.489e-5, x's common mode 5.013 mV off vrefn and
+a1_eff 0.49956, against -1.559e-5, 5.042 mV and 0.49956 at the project's options in the CI run of
+commit 918d8bd: beta moved 7e-7, 0.14% of the row's 5e-4.
 
 ## The stand-in's first runs drew the kit's gate current
 Runs: the first `signoff sim signoff/mash11.toml mod_dc_gateoff` (all ten corners and inputs):
@@ -247,3 +251,11 @@ not the cause; the 6.5 mV residual at ss_cold points at a nonlinearity, most lik
 of OTA2's swing at 1.08 V and -40 C (v2 spans about ±0.25 V a side at a2 = 0.5). Reverted (the
 power went to the row's margin). Next: a2 = 0.25 (Ci2 doubled), which halves v2's swing and moves
 no decision (y2 = sgn(v2)); the stage-2 fit and the model then take a2 as a parameter.
+Second attempt, on a copy (not kept): a2 = 0.25 (Ci2 four units a side instead of two, halving
+v2's swing; no decision moves). mod_dc_gateoff at ss_cold, xin = 0.25 (design run, 7.5 s a
+cycle): ones1 160 of 160; fitted pole error 2.10% (p = 0.979), input gain gb 0.480 against 0.5
+(4.0% low), DAC gains 0.2461 and 0.2497 against 0.25 (1.6% and 0.1%), residual 2.97 mV rms (half
+of 6.3 mV, as v2 is half). So v2's swing is not the cause either: the error scales with the
+signal and sits in the pole and in v1's path (gb), not in y2's DAC. Next to look at, with v2's
+waveform kept: OTA2's operating point at ss_cold (its input common mode and tail headroom at
+1.08 V and -40 C, where int1's had to be mended, design review R1) and Cb's sampling of v1.
