@@ -32,7 +32,7 @@ schematic, tt unless named); the CI run's figures, at every corner, are in the R
 | comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset: sigma 3.22 mV over 30 samples, 1 mV decided in 0.71 ns (ss_cold 1.28 ns) |
 | clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters, p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases: p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 63.4 (59.1, 65.5), gap 1.22 (1.63, 1.26) ns, 41 uW |
 | bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc: within 1.3% (ss_cold 3.3%, ff_hot 2.0%), 12 uW |
-| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole (power-up start, two runs leaving reset one cycle apart, 32 fitted cycles): beta 1.29e-4 at ss_cold (x's CM 2.96 mV off vrefn); the kit's runs at tt and ff_hot stop at 6.5-6.6 us; stand-in (gate current off): 1.56e-5 at tt (signed negative), 1.26e-4 at ss_cold, 2.0e-4 at ff_hot (signed negative; x's CM 9.05 mV off). With cbuf's outputs crossed (the planted fault) the stand-in read 5.17e-4 at tt. int1_settle (power-up start, before the cbuf change): 54.0 ns at tt (1%: 41.9 ns), 60.1 ns at ss_cold, 50.4 ns at ff_hot |
+| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole (power-up start, two runs leaving reset one cycle apart, 32 fitted cycles): beta 1.29e-4 at ss_cold (x's CM 2.96 mV off vrefn); the kit's runs at tt and ff_hot stop at 6.5-6.6 us; stand-in (gate current off): 1.56e-5 at tt (signed negative), 1.26e-4 at ss_cold, 2.0e-4 at ff_hot (signed negative; x's CM 9.05 mV off). With cbuf's outputs crossed (the planted fault) the stand-in read 5.17e-4 at tt. int1_settle (power-up start, CI run of 918d8bd): 53.9 ns at tt, 60.1 ns at ss_cold, 50.4 ns at ff_hot |
 | noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C): 13.94 uV (ss_cold 12.47, ff_hot 16.62) |
 
 
@@ -44,7 +44,7 @@ noise drawn at integer scale, the OTAs' swing as a clip) and the digital cancell
 D[n] = y1[n-1] + y2[n] - y2[n-1], with mash11's ports (analog pins as reals), for Icarus. Run at
 the schematic's tt figures from the design runs (beta -1.27e-5, a1 0.5, stage-2 pole 0.9991,
 comparator offsets 3.2 mV, noise 13.9 uV; `make model`, model/run_model.py): SNDR 81.77 dB at
--6 dBFS and 5 kHz over 68608 points (80.65 dB with ff_hot's 16.2 uV of noise), stage-1 ones 160
+-6 dBFS and 5 kHz over 68608 points (80.65 dB with 16.2 uV of noise, ff_hot's figure before this cbuf), stage-1 ones 160
 and 64 of 256 at +0.25 and -0.5 FS. The noiseless model against an ideal MASH 1-1, each averaged
 over 4 seeded start states, read -0.29 dB: one set of four start states against another moves
 that gap by about 1 dB (tones of the undithered loop). These are the model at typed-in figures;
