@@ -176,6 +176,10 @@ Ten times tighter (design review R17), on a copy with reltol 1e-5, abstol 0.1 nA
 trtol 7): int1_pole_gateoff at tt read beta -1.489e-5, x's common mode 5.013 mV off vrefn and
 a1_eff 0.49956, against -1.559e-5, 5.042 mV and 0.49956 at the project's options in the CI run of
 commit 918d8bd: beta moved 7e-7, 0.14% of the row's 5e-4.
+mod_dc_gateoff at tt, xin = 0.25, the same tighter options: ones1 160 (160 at the project's
+options), ones2 130 (129), 0.85076 mW (0.85087), stage-2 pole error 0.090% (0.095%), gain error
+0.169% (0.161%), fit residual 0.050 mV rms (0.070), at 13.1 s a cycle (7.4): no row's figure moved
+beyond its resolution (ones1 exact; the stage-2 pole error by 1% of its row).
 
 ## The stand-in's first runs drew the kit's gate current
 Runs: the first `signoff sim signoff/mash11.toml mod_dc_gateoff` (all ten corners and inputs):

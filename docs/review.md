@@ -26,7 +26,7 @@ by the run that made them.
 | S2 pole error measured with bench phases | int1_pole drives int1 from the transistor clkgen and bias; only clk, ibias and the y1 pattern come from the bench, at every corner and in the mismatch run | bench built; it now starts from power-up, so ss_cold has its operating point; see R15 for the runs that stop |
 | R15 the kit's gate-current model stops long transients | one attempt of this project beyond the review's recipe (docs/failures.md: the recipe with every source ramped stopped tt runs at 8.7 and 14.2 us; a clock with no breakpoints stopped at 1.7 us; gate current off in the comparators alone or the switches alone carried the 8.7 us case to 20 us, in clkgen or the amplifiers alone it did not). Stand-in: bench/gateoff.py runs mod_dc (`mod_dc_gateoff`) and int1_pole (`int1_pole_gateoff`) on a copy of the low-voltage cards made in the run folder with only swigate = 0; own rows at the locked limits; tests/test_gateoff.py shows that only the flag changes; bench/gate_leak.sp measures what it leaves out (own row `gate_leak_x1`) | the locked rows that need those runs stand in signoff/pending with 'tool:' reasons; the kit's mod_dc runs are bounded to 5 minutes in CI |
 | R16 the operating point leaves both DAC gates half on | bench/board.inc ramps vdd, the references and ibias from 0 over 200 ns (tpwr); mod_dc, int1_pole and int1_settle start from power-up with rst high and their inputs ramped with vdd, the clock from 250 ns; the references sit behind 1 ohm (the 100 nF charged too slowly from 0, docs/failures.md) | handled for those benches; int1_settle and int1_pole run at ss_cold now |
-| R17 tolerances move figures | docs/failures.md, "Tolerances and speed": on one 31-cycle mod_dc case gear moved v2's samples 0.15 mV from trap, trtol 25 moved them 1.3 mV, reltol 1e-3 changed decisions: trap, reltol 1e-4, trtol 7 kept; int1_pole's fit over 32 cycles against 64 on the same runs (tt -1.27e-5 and -1.24e-5, ss_cold 1.61e-4 and 1.73e-4) | the pole bench ten times tighter: beta -1.489e-5 against -1.559e-5 at tt (docs/failures.md, "Tolerances and speed"); the mod_dc rerun ten times tighter not done |
+| R17 tolerances move figures | docs/failures.md, "Tolerances and speed": on one 31-cycle mod_dc case gear moved v2's samples 0.15 mV from trap, trtol 25 moved them 1.3 mV, reltol 1e-3 changed decisions: trap, reltol 1e-4, trtol 7 kept; int1_pole's fit over 32 cycles against 64 on the same runs (tt -1.27e-5 and -1.24e-5, ss_cold 1.61e-4 and 1.73e-4) | the pole bench ten times tighter: beta -1.489e-5 against -1.559e-5 at tt (docs/failures.md, "Tolerances and speed"); mod_dc_gateoff at tt, xin = 0.25, ten times tighter: ones1 160 (same), stage-2 pole error 0.090% against 0.095%, 13.1 s a cycle against 7.4 |
 | R18 the model's noise at the corner's temperature | the `model` bench, which is to estimate the noise at 85 C at the corner's process and supply, is not built yet | not built yet |
 | R19 planted faults aimed where they can't be caught | cbuf_outputs_crossed aimed at the stand-in's pole row pole_error_gateoff, as the kit's int1_pole runs at tt and ff_hot stop; the logic fault window_off_by_one (stage 1's upper bound compared with < instead of <=) is caught by logic_tb's directed stream at that bound (design run: failures = 1); the model-moving circuit fault waits for the `model` bench | two of four faults built; both caught in the CI run of commit 918d8bd |
 | R20 the model bench with no path if transistor runs need the stand-in | bench/gateoff.py takes any deck and post script, so the model's transistor runs can use it; the `model` bench is not built yet | not built yet |
