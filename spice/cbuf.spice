@@ -54,7 +54,7 @@ xmsp oap ib vdd vdd sg13_lv_pmos w=40u l=1u ng=10
 xmsn oan ib vdd vdd sg13_lv_pmos w=40u l=1u ng=10
 * --- Miller compensation: Cc ~ 1.45 pF (31x31 um MIM); Rz ~ 6.3 kohm (24 sq rppd) > 1/gm2 puts a
 * left-half-plane zero below the crossover, the phase lead the p1b loop (output pole gm2/Cs1)
-* needs. With gm2 doubled, Rz 7.3 kohm left the idle loop 44 deg at ss_cold and 5.2 kohm the CM
+* needs. With gm2 doubled, Rz 7.3 kohm left the idle loop 44 deg at ss_cold and 5.7 kohm the CM
 * p1b loop 52 deg at ff_hot; Cc up from 1 pF lowers the bandwidth over which p1b samples cbuf's
 * noise (ff_hot: 11.2 -> 10.6 uV) at the cost of rho at ss_cold (1.5 -> 2.2%, cbuf_loop)
 xccp oap czp cap_cmim w=31u l=31u

@@ -42,8 +42,8 @@ A SystemVerilog model of both stages as the architecture's equations (stage 1 wi
 error and gain, stage 2 as the whole modulator's fit of v2, comparator and input offsets, input
 noise drawn at integer scale, the OTAs' swing as a clip) and the digital cancellation
 D[n] = y1[n-1] + y2[n] - y2[n-1], with mash11's ports (analog pins as reals), for Icarus. Run at
-the schematic's tt figures from the design runs (beta -1.27e-5, a1 0.5, stage-2 pole 0.9991,
-comparator offsets 3.2 mV, noise 13.9 uV; `make model`, model/run_model.py): SNDR 81.77 dB at
+figures typed in from the tt design runs of the schematic before this cbuf (beta -1.27e-5, a1 0.5,
+stage-2 pole 0.9991, comparator offsets 3.2 mV, noise 13.9 uV; `make model`, model/run_model.py): SNDR 81.77 dB at
 -6 dBFS and 5 kHz over 68608 points (80.65 dB with 16.2 uV of noise, ff_hot's figure before this cbuf), stage-1 ones 160
 and 64 of 256 at +0.25 and -0.5 FS. The noiseless model against an ideal MASH 1-1, each averaged
 over 4 seeded start states, read -0.29 dB: one set of four start states against another moves
