@@ -8,20 +8,20 @@ by the run that made them.
 
 | finding | what covers it | status |
 |---|---|---|
-| R1 int1_pole at the wrong common mode | bench/int1_pole.sp: references 0.80/0.30/0.55 V, input shorted to vcm, one y1 pattern in two runs that leave reset one cycle apart (one DAC step between them), v1 loaded by int2 and a comparator; bench/post_pole.py prints x_cm_v and refuses (exit 1, no beta) when x is not vrefn ± 20 mV; own row `xcm` (max 20 mV) | bench built; x reads 8.1 mV (tt), 3.4 mV (ss_cold) and 20.3 mV (ff_hot, refused: cbuf's output common mode) off vrefn in the design runs: open at ff_hot (signoff/pending) |
-| R2 phi1 sub-phases and cbuf settling through the input path | clkgen times p1a from ib into a MIM cap; bench/clkgen_phases.sp prints the phase widths and gaps at every corner, own rows `clk_p1b` (≥ 50 ns), `clk_gap` (≥ 1 ns); the input switch sized for tau ≤ 8 ns at ss_cold (wn = 40u: 1.45 kohm at 0.55 V, bench/tgtest.sp); bench/cbuf_loop.sp prints rho_50ns into the series load (1.19% at ss_cold in its design run: over the 1% aim, no row holds it) | phases: see the table of results; cbuf's ss_cold settling open |
+| R1 int1_pole at the wrong common mode | bench/int1_pole.sp: references 0.80/0.30/0.55 V, input shorted to vcm, one y1 pattern in two runs that leave reset one cycle apart (one DAC step between them), v1 loaded by int2 and a comparator; bench/post_pole.py prints x_cm_v and refuses (exit 1, no beta) when x is not vrefn ± 20 mV; own row `xcm` (max 20 mV) | bench built; cbuf's output common mode mended (docs/failures.md). CI run of commit 918d8bd: x 2.96 mV off vrefn at ss_cold on the kit's models (tt and ff_hot stop, 'tool:'), 2.97 to 9.05 mV on the stand-in at every corner |
+| R2 phi1 sub-phases and cbuf settling through the input path | clkgen times p1a from ib into a MIM cap; bench/clkgen_phases.sp prints the phase widths and gaps at every corner, own rows `clk_p1b` (≥ 50 ns), `clk_gap` (≥ 1 ns); the input switch sized for tau ≤ 8 ns at ss_cold (wn = 40u: 1.45 kohm at 0.55 V, bench/tgtest.sp); bench/cbuf_loop.sp prints rho_50ns into the series load (2.2% at ss_cold in its design run with the mended cbuf, 1.19% before: over the 1% aim, no row holds it) | phases: see the table of results; cbuf's ss_cold settling open |
 | R3 phase margins in the easier network only | bench/ota1_loop.sp, ota2_loop.sp, cbuf_loop.sp run every network the amplifier sees (phi1 hold and phi2 integrate; p1b loaded and idle) and print the lower margin, differential and common mode | handled |
 | R4 signed beta held only to a maximum | post_pole prints beta = abs(beta) (the row's figure) and beta_signed (the CI run's mismatch sample 6 read -3.2e-6); tests/test_measure.py: pole_error with both signs and both start signs, worst() in both orders; model/mash11_model.sv takes beta signed, and tests/test_model.py shows +2e-3 and -2e-3 lowering the noiseless SNDR by about the same amount | handled; the `model` bench that passes the signed worst case from the corner's runs is not built yet |
 | R5 OTA offset from a unity-gain .op | bench/ota_offset.sp: slow differential ramp at 0.30 V input CM, CMFB clocked, signed vos1_mv, vos2_mv | handled |
 | R6 model noise from $dist_normal rounds to zero | model/mash11_model.sv draws n = $dist_normal(seed, 0, 1000000) and uses sigma*n/1e6; tests/test_model.py injects 100 uV at zero input and reads it back within 10% (mean power of 4 seeds: 98 uV) | handled |
 | R7 OTA1 slew and settling | OTA1 tail 160 uA with folding branches equal; bench/int1_settle.sp: full-scale step after the p2d kick, real switches and phases, t_settle_ns | design runs from power-up: 54.0 ns (tt), 60.1 ns (ss_cold), 50.4 ns (ff_hot); row met at every corner |
 | R8 power understated | mod_dc prints power_mw from supply, ibias and references (row power at tt) | see the table of results |
-| R9 SNDR budget terms | bench/noise.py counts OTA1's phi1 noise copied by cbuf, cbuf's noise (chopped: its 1/f moved to fs/2) and the switches' kT/C, device by device; it found cbuf's 1/f noise, which the budget had left out (docs/failures.md), and cbuf is now chopped; the SNDR row needs the model, not built yet | noise measured (row open at ff_hot); model not built yet |
+| R9 SNDR budget terms | bench/noise.py counts OTA1's phi1 noise copied by cbuf, cbuf's noise (chopped: its 1/f moved to fs/2) and the switches' kT/C, device by device; it found cbuf's 1/f noise, which the budget had left out (docs/failures.md), and cbuf is now chopped; the SNDR row needs the `model` bench, not built yet (the model itself is built) | noise measured (row open at ff_hot, 16.62 uV in the CI run of 918d8bd); `model` bench not built yet |
 | R10 production-test window from cbuf's offset | bench/cbuf_offset.sp prints cbuf's signed offset in each chopper state and as it reaches the input (their mean), over 30 mismatch samples (own row `cbuf_offset`, sigma ≤ 1 mV); rtl/mash_test.sv's windows come from tb/spread.py: 200 seeded model dies at tt and 200 at ff_hot with that offset, (1 - g) of OTA1's and the noise, and the window's reasoning stands beside its parameters | handled; logic_tb (rows logic_bench, logic_reset) |
 | R11 stretch gap at bin 64 | model/spectrum.py takes 68608 points (67 cycles of 5 kHz), a 4-term Blackman-Harris window; model/run_model.py averages the noiseless gap over 4 seeded start states. Running it found the gap itself spread about 1 dB from one set of 4 start states to the next (tones of the undithered loop), the size of the stretch row | the `model` bench that prints sqnr_gap at each corner is not built yet |
 | R12 reset ties input CM to output CM | spice/int1.spice, spice/int2.spice: rst shorts v1p-v1n and xa-xb (v2, x2 likewise) only; mod_dc starts every run from rst and counts from the first cycle after it | handled |
 | R13 dead compensation invisible to the production test | rtl/mash_test.sv says so beside its windows, and the datasheet's production-test section; the pole-error rows (int1_pole and its stand-in at every corner and over mismatch) show the compensation's health; the planted fault tests/faults/cbuf_outputs_crossed.patch is aimed at pole_error_gateoff (its design run at tt read beta 5.17e-4 against the row's 5e-4) | handled |
-| R14 CI time rests on unmeasured speed | mod_dc's post script prints sec_per_cycle; docs/datasheet.md records the seconds per cycle measured, with the runs | measured: about 5-9 s a cycle on one core, so a mod_dc run takes 25-40 min and CI about 100 min on 8 cores, over the 30 min aim |
+| R14 CI time rests on unmeasured speed | mod_dc's post script prints sec_per_cycle; docs/datasheet.md records the seconds per cycle measured, with the runs | measured: 7.3-7.8 s a cycle on one core in the CI run of commit 918d8bd, so a mod_dc run takes 33-35 min and CI 99.5 min on 8 cores, over the 30 min aim |
 | S1 no row checks stage 2 | bench/post_mod_dc.py fits v2[n+1] = p*v2 + gb*v1 - g1*VREF*y1 - g2*VREF*y2 + c over the 256 counted cycles at every corner; own rows `s2_pole` (abs(1 - p) ≤ 0.005) and `s2_gain` (largest relative error of gb, g1, g2 ≤ 2%); the fit refuses a stuck comparator; tests/test_measure.py reads back a 2% pole error and a reversed y1 DAC | fit and rows built; not measured where mod_dc stopped (signoff/pending); passing the fitted values to the model waits for the model |
 | S2 pole error measured with bench phases | int1_pole drives int1 from the transistor clkgen and bias; only clk, ibias and the y1 pattern come from the bench, at every corner and in the mismatch run | bench built; it now starts from power-up, so ss_cold has its operating point; see R15 for the runs that stop |
 | R15 the kit's gate-current model stops long transients | one attempt of this project beyond the review's recipe (docs/failures.md: the recipe with every source ramped stopped tt runs at 8.7 and 14.2 us; a clock with no breakpoints stopped at 1.7 us; gate current off in the comparators alone or the switches alone carried the 8.7 us case to 20 us, in clkgen or the amplifiers alone it did not). Stand-in: bench/gateoff.py runs mod_dc (`mod_dc_gateoff`) and int1_pole (`int1_pole_gateoff`) on a copy of the low-voltage cards made in the run folder with only swigate = 0; own rows at the locked limits; tests/test_gateoff.py shows that only the flag changes; bench/gate_leak.sp measures what it leaves out (own row `gate_leak_x1`) | the locked rows that need those runs stand in signoff/pending with 'tool:' reasons; the kit's mod_dc runs are bounded to 5 minutes in CI |
