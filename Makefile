@@ -1,9 +1,11 @@
 # mash11: MASH 1-1 delta-sigma modulator on IHP SG13G2. Every target runs from this folder.
 #   make            the whole modulator on transistors at tt, xin = +0.25, run to its end on the kit's
 #                   MOS models with the gate current off (mod_dc_gateoff): prints its counts
-#   make mod-kit    the same on the kit's models as loaded: bounded to 5 minutes as in CI, as ngspice
+#   make mod-kit    the same on the kit's models as loaded: bounded to 1 minute as in CI, as ngspice
 #                   stops such runs at clock edges (docs/failures.md); it prints no count
 #   make test       unit tests of the measurement code, then `signoff run` on every configuration
+#   make layout     int1 drawn (layout/int1.py: build/int1.gds, docs/img/int1_layout.png), extracted by
+#                   signoff, its fingers merged (build/int1_extracted.spice: what the benches simulate)
 #   make bench B=int1_pole [C=ss_cold] [AT=xin=0.25]   one bench at one corner (while designing)
 #   make model      the real-number model at the design runs' tt figures: SNDR at -6 dBFS, the
 #                   noiseless gap to an ideal MASH 1-1, ones-density at +0.25 and -0.5 FS
@@ -12,17 +14,21 @@
 #   make logic      the production-test logic's bench around the model (Icarus)
 #   make logic-spread  the good-part spread behind mash_test's windows (200 seeded dies a corner)
 #   make flow       the stock OpenROAD flow on rtl/mash_test.sv (violations, setup and hold slack)
+#   make plots RUN="..."   the datasheet's DC transfer and v1/v2 plots (docs/img/) from the run
+#                   folders of the last `signoff run` (build/signoff/mash11/spec); RUN names that run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 PYTHON ?= python3
+# a Python with the klayout module (this machine's python3 and $PYTHON_EXE have it)
+PYTHON_EXE ?= python3
 
-.PHONY: all mod mod-kit test unit signoff bench model model-sweep logic logic-spread flow clean
+.PHONY: all mod mod-kit test unit signoff layout plots bench model model-sweep logic logic-spread flow clean
 all: mod
 
-mod:
+mod: layout
 	signoff sim signoff/mash11.toml mod_dc_gateoff --corner tt --at xin=0.25
 
-mod-kit:
+mod-kit: layout
 	signoff sim signoff/mash11.toml mod_dc --corner tt --at xin=0.25
 
 test: unit signoff
@@ -31,10 +37,15 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # `signoff run` ends in SIGNOFF PASS, OPEN (exit 0) or FAIL (exit 1); only PASS is signed off.
-signoff:
+signoff: layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-bench:
+layout:
+	$(PYTHON_EXE) layout/int1.py
+	signoff extract signoff/int1.toml int1 -D int1_extracted=
+	$(PYTHON) layout/merge_fingers.py build/extracted/int1.spice build/int1_extracted.spice
+
+bench: layout
 	signoff sim signoff/mash11.toml $(B) --corner $(C) $(if $(AT),--at $(AT))
 
 # The model's parameters at tt from the design runs of the schematic (docs/datasheet.md names them)
@@ -52,6 +63,9 @@ logic-spread:
 
 flow:
 	signoff sim signoff/mash11.toml flow --corner tt
+
+plots:
+	$(PYTHON) bench/plot_runs.py build/signoff/mash11/spec --corner ss_cold --out docs/img --run "$(RUN)"
 
 clean:
 	rm -rf build spec

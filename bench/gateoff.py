@@ -19,7 +19,8 @@ one PMOS that the copy's gate current is below 1% of the kit's, joins header, ne
 deck's body into run.sp (the deck's own .include lines made absolute, its parameters set last),
 runs ngspice in that folder into run.log, then the post script there. It prints the deck's and the
 post script's "name = value" lines and exits non-zero when ngspice reports an error or stops,
-when the post script fails, or when neither printed a figure.
+when the post script fails, or when neither printed a figure. bench/model_bench.py --gateoff runs
+its decks through the same functions.
 """
 import os
 import re
@@ -136,6 +137,75 @@ def figures(text):
     return [f"{m.group(1)} = {m.group(2)}" for m in map(FIGURE.match, text.split("\n")) if m]
 
 
+def write_spiceinit(folder, pdk_root, root=None):
+    """The .spiceinit that signoff writes for its runs (one thread, the kit's compiled models, the
+    project on ngspice's source path), in folder, where ngspice reads it."""
+    kit_init = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    init += [f"osdi {os.path.join(kit_init, name)}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    init += [f"setcs sourcepath = ( $sourcepath '{root or os.getcwd()}' )"]
+    open(os.path.join(folder, ".spiceinit"), "w").write("\n".join(init) + "\n")
+
+
+def make_stand_in(folder, header_path, pdk_root):
+    """In folder: the copied cards with the gate current off, header_gateoff.spice (the corner's
+    header naming them) and the gate-current check of both against the kit's. Returns the path of
+    header_gateoff.spice; raises StandInError when the copy is not what it should be."""
+    os.makedirs(folder, exist_ok=True)
+    header, kit_dir = header_gateoff(open(header_path).read(), "CORNER_LIB")
+    corner_lib, flags = copy_models(kit_dir, folder)
+    path = os.path.join(os.path.abspath(folder), "header_gateoff.spice")
+    open(path, "w").write(header.replace("CORNER_LIB", corner_lib))
+    write_spiceinit(folder, pdk_root)
+    print(f"gateoff: {flags} swigate flags set to 0 in the copied low-voltage MOS cards", file=sys.stderr)
+    kit = gate_currents(folder, os.path.abspath(header_path), "kit")
+    off = gate_currents(folder, path, "gateoff")
+    check_gate_off(kit, off)
+    print(f"gateoff: gate current of a 10u/0.13u NMOS, PMOS: kit {kit[0]:.3g}, {kit[1]:.3g} A; copy {off[0]:.3g}, {off[1]:.3g} A",
+          file=sys.stderr)
+    return path
+
+
+def write_deck(folder, deck, header, netlist, params, title):
+    """folder/run.sp: title, header, netlist, the deck's body and the .param lines (last)."""
+    text = [title, f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
+    text += deck_body(deck) + params + [".end", ""]
+    path = os.path.join(folder, "run.sp")
+    open(path, "w").write("\n".join(text))
+    return path
+
+
+def stopped(log_text, returncode):
+    """The line that says why an ngspice run failed or stopped, or None when it ran through."""
+    stop = STOPPED.search(log_text)
+    if returncode != 0 or stop:
+        return next((l for l in log_text.split("\n") if STOPPED.search(l)), f"exit code {returncode}").strip()
+    return None
+
+
+def run_ngspice(folder):
+    """Runs ngspice on folder/run.sp into folder/run.log; returns the log's text, or raises
+    StandInError when ngspice reports an error or stops."""
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = open(os.path.join(folder, "run.log")).read()
+    why = stopped(log_text, result.returncode)
+    if why:
+        raise StandInError(f"ngspice failed: {why} (see {folder}/run.log)")
+    return log_text
+
+
+def run_post(post, env):
+    """Runs a post script (a path, or a command line) with env; returns its stdout, or raises
+    StandInError when it fails."""
+    post_run = subprocess.run(post.split() if " " in post else [sys.executable, post], env=env,
+                              capture_output=True, text=True)
+    sys.stderr.write(post_run.stderr)
+    if post_run.returncode != 0:
+        raise StandInError(f"{post} failed (exit {post_run.returncode})")
+    return post_run.stdout
+
+
 def main(argv, env):
     if len(argv) != 3:
         raise StandInError("usage: gateoff.py DECK POST_SCRIPT")
@@ -147,40 +217,11 @@ def main(argv, env):
         if not os.path.exists(path):
             raise StandInError(f"{path}: no such file")
     folder = env["SIGNOFF_DIR"]
-    header, kit_dir = header_gateoff(open(env["SIGNOFF_HEADER"]).read(), "CORNER_LIB")
-    corner_lib, flags = copy_models(kit_dir, folder)
-    header = header.replace("CORNER_LIB", corner_lib)
-    open(os.path.join(folder, "header_gateoff.spice"), "w").write(header)
+    header = make_stand_in(folder, env["SIGNOFF_HEADER"], env["PDK_ROOT"])
     title = f"{os.path.basename(deck)} on the kit's MOS models with the gate current off (swigate = 0)"
-    text = [title, f".include {os.path.join(folder, 'header_gateoff.spice')}",
-            f".include {os.path.abspath(env['SIGNOFF_NETLIST'])}"] + deck_body(deck) + parameters(env) + [".end", ""]
-    open(os.path.join(folder, "run.sp"), "w").write("\n".join(text))
-    kit_init = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    init += [f"osdi {os.path.join(kit_init, name)}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    init += [f"setcs sourcepath = ( $sourcepath '{os.getcwd()}' )"]
-    open(os.path.join(folder, ".spiceinit"), "w").write("\n".join(init) + "\n")
-    print(f"gateoff: {flags} swigate flags set to 0 in the copied low-voltage MOS cards", file=sys.stderr)
-    kit = gate_currents(folder, os.path.abspath(env["SIGNOFF_HEADER"]), "kit")
-    off = gate_currents(folder, os.path.join(folder, "header_gateoff.spice"), "gateoff")
-    check_gate_off(kit, off)
-    print(f"gateoff: gate current of a 10u/0.13u NMOS, PMOS: kit {kit[0]:.3g}, {kit[1]:.3g} A; copy {off[0]:.3g}, {off[1]:.3g} A",
-          file=sys.stderr)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = open(os.path.join(folder, "run.log")).read()
-    stop = STOPPED.search(log_text)
-    if result.returncode != 0 or stop:
-        line = next((l for l in log_text.split("\n") if STOPPED.search(l)), f"exit code {result.returncode}")
-        raise StandInError(f"ngspice failed: {line.strip()} (see {folder}/run.log)")
-    printed = figures(log_text)
-    post_env = dict(env, SIGNOFF_DIR=folder)
-    post_run = subprocess.run(post.split() if " " in post else [sys.executable, post], env=post_env,
-                              capture_output=True, text=True)
-    sys.stderr.write(post_run.stderr)
-    if post_run.returncode != 0:
-        raise StandInError(f"{post} failed (exit {post_run.returncode})")
-    printed += figures(post_run.stdout)
+    write_deck(folder, deck, header, env["SIGNOFF_NETLIST"], parameters(env), title)
+    printed = figures(run_ngspice(folder))
+    printed += figures(run_post(post, dict(env, SIGNOFF_DIR=folder)))
     if not printed:
         raise StandInError("neither the deck nor its post script printed a figure")
     for line in printed:

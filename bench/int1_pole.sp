@@ -7,7 +7,7 @@ int1_pole: first-integrator pole error from the decay of two runs' difference
 * run A in cycle 8, where y1 = +1 (s1 = -1), run B one cycle later. From then on both see the same
 * y1, so their states differ by one DAC step (A between -1 and 0, B between 0 and +1: the same
 * swing about zero) and the DAC and every per-cycle offset cancel in the difference, which decays
-* as (1 - beta)^n. bench/post_pole.py fits beta over 32 cycles and prints beta = abs(beta),
+* as (1 - beta)^n. bench/post_pole.py fits beta over 16 cycles and prints beta = abs(beta),
 * beta_signed, a1_eff and the x common mode.
 
 * --- Include: the board (powered up from 0 over tpwr) and the clock
@@ -57,13 +57,14 @@ xc1 vdd 0 v1p v1n pc yc yc_b comp
 Cyc yc 0 20f
 Cycb yc_b 0 20f
 
-* --- Measure: 45 clk falling edges in each run (bench/post_pole.py skips the first 12: reset,
-* the two releases and two cycles to settle, and fits the next 33). 32 fitted cycles resolve
-* beta far below the row: the first runs of this form read -1.27e-5 over 32 cycles and -1.24e-5
-* over 64 at tt, 1.61e-4 and 1.73e-4 at ss_cold (docs/failures.md)
+* --- Measure: 29 clk falling edges in each run (bench/post_pole.py skips the first 12: reset,
+* the two releases and two cycles to settle, and fits the next 17), 5.9 us. 16 fitted cycles
+* resolve beta far below the row: refitting the stand-in's 32-cycle runs over their first 16 read
+* -1.554e-5 against -1.559e-5 at tt, 1.52e-4 against 1.26e-4 at ss_cold (its slow start: 64
+* cycles read 1.73e-4) and -2.000e-4 against -1.999e-4 at ff_hot (docs/failures.md)
 .control
 save v(clk) v(v1p) v(v1n) v(y1) v(xi1.xa) v(xi1.xb)
-tran 0.2n 9.1u 0 4n
+tran 0.2n 5.9u 0 4n
 let v1d = v(v1p) - v(v1n)
 let xcm = (v(xi1.xa) + v(xi1.xb))/2
 set wr_singlescale
@@ -72,7 +73,7 @@ wrdata pole_a.txt v(clk) v1d xcm v(y1)
 rusage time
 alterparam trel=$&trel_b
 reset
-tran 0.2n 9.1u 0 4n
+tran 0.2n 5.9u 0 4n
 let v1d = v(v1p) - v(v1n)
 let xcm = (v(xi1.xa) + v(xi1.xb))/2
 wrdata pole_b.txt v(clk) v1d xcm v(y1)

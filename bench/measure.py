@@ -49,6 +49,22 @@ def edges(t, v, level, rising=True):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
+def release(t, rst, clk, vdd):
+    """The time rst falls to release the modulator: its one falling crossing of vdd/2 after the
+    clock's first rising edge. Before the clock starts the supply is still ramping up from 0, and
+    rst's driver, which follows it, may dip across vdd/2 (seen at ff_hot: 0.74 to 0.61 V at 112 ns
+    of a 1.32 V ramp); that is no release. Refuses a record with no clock edge, or with no fall or
+    more than one after it."""
+    starts = edges(t, clk, vdd / 2, rising=True)
+    if len(starts) == 0:
+        raise MeasureError("release: the clock never rises")
+    falls = edges(t, rst, vdd / 2, rising=False)
+    falls = falls[falls > starts[0]]
+    if len(falls) != 1:
+        raise MeasureError(f"rst falls {len(falls)} times after the clock starts, once wanted")
+    return float(falls[0])
+
+
 def sample(t, v, times):
     """v at the given times, by linear interpolation; every time must lie inside the record."""
     t, times = np.asarray(t, float), np.asarray(times, float)

@@ -79,14 +79,14 @@ Ccmp2 v1n 0 20f
 * floating nodes: operating point through 1 TH inductors
 Lxa xi1.xa vrefn 1e12
 Lxb xi1.xb vrefn 1e12
-Eserv srv 0 vol='v(xi1.xota.vbref) + 20*((v(v1p)+v(v1n))/2 - 0.55)'
-Lcmc xi1.xota.cmc srv 1e12
+Eserv srv 0 vol='v({vbref}) + 20*((v(v1p)+v(v1n))/2 - 0.55)'
+Lcmc {cmc} srv 1e12
 * probes (load nothing): the voltage across Cs1 (phi1) and across Ci1 (phi2), each differential
 Eprobe1 probe1 0 vol='v(xi1.tp) - v(xi1.bp) - v(xi1.tn) + v(xi1.bn)'
 Eprobe2 probe2 0 vol='v(v1p) - v(xi1.xa) - v(v1n) + v(xi1.xb)'
 .control
 op
-print v(xi1.xa) v(xi1.xb) v(v1p) v(v1n) v(xi1.xota.cmc)
+print v(xi1.xa) v(xi1.xb) v(v1p) v(v1n) v({cmc})
 noise v({out}) Vin dec 40 1 3g 1
 setplot noise1
 set filetype=ascii
@@ -109,12 +109,48 @@ def phase_sources(levels):
     return "\n".join(lines)
 
 
-def run(folder, phase, header, netlist):
+def int1_form(text):
+    """How the netlist holds int1: ({int1-level instance: 'cbuf', 'ota1' or 'other'}, OTA1's CMFB
+    control node, OTA1's vbref node), as seen from the bench's instance xi1. On the schematic
+    cbuf and OTA1 are the instances xbuf and xota and their nodes are hierarchical (xi1.xota.cmc);
+    on an extraction (flat, x1/n written x1_n) every device is an instance of int1 itself, and a
+    device belongs to cbuf or OTA1 by its nets (xbuf_* or xota_*)."""
+    subs = measure._subcircuits(text)
+    if "int1" not in subs:
+        raise measure.MeasureError("no .subckt int1 in the netlist")
+    blocks, flat = {}, False
+    for words in subs["int1"][1]:
+        name = words[0].lower()
+        nets = [w.lower() for w in words[1:] if "=" not in w][:-1]
+        if name == "xbuf" or any(n.startswith("xbuf_") for n in nets):
+            blocks[name] = "cbuf"
+        elif name == "xota" or any(n.startswith("xota_") for n in nets):
+            blocks[name] = "ota1"
+        else:
+            blocks[name] = "other"
+        flat = flat or any(n in ("xota_cmc", "xota_vbref") for n in nets)
+    if "cbuf" not in blocks.values() or "ota1" not in blocks.values():
+        raise measure.MeasureError("int1 shows no cbuf or no OTA1 (instances xbuf, xota or nets xbuf_*, xota_*)")
+    sep = "_" if flat else "."
+    return blocks, f"xi1.xota{sep}cmc", f"xi1.xota{sep}vbref"
+
+
+def block_of(device, blocks):
+    """The block of a noise source named xi1.INSTANCE...; refuses a name outside int1's list."""
+    parts = device.lower().split(".")
+    if len(parts) < 2 or parts[0] != "xi1":
+        return "other"
+    if parts[1] not in blocks:
+        raise measure.MeasureError(f"noise source {device}: no instance {parts[1]} in int1")
+    return blocks[parts[1]]
+
+
+def run(folder, phase, header, netlist, cmc, vbref):
     stem = f"noise_{phase}"
     deck = os.path.join(folder, stem + ".sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(phase=phase, header=header, netlist=netlist, phases=phase_sources(PHASES[phase]),
-                                 out=OUTPUT[phase], stem=stem))
+                                 out=OUTPUT[phase], stem=stem, cmc=cmc, vbref=vbref))
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, stem + ".log"), "w") as handle:
@@ -134,11 +170,12 @@ def main():
     cs = measure.mim_capacitance(text, "int1", "bp", "tp")
     ci = measure.mim_capacitance(text, "int1", "xa", "v1p")
     a1 = cs / ci
-    f1, sources1 = run(folder, "phi1", header, netlist)
-    f2, sources2 = run(folder, "phi2", header, netlist)
+    blocks, cmc, vbref = int1_form(text)
+    f1, sources1 = run(folder, "phi1", header, netlist, cmc, vbref)
+    f2, sources2 = run(folder, "phi2", header, netlist, cmc, vbref)
     parts = {"cbuf": 0.0, "ota1": 0.0, "other": 0.0}
     for device, density in sources1.items():
-        kind = "cbuf" if device.startswith("xi1.xbuf.") else "ota1" if device.startswith("xi1.xota.") else "other"
+        kind = block_of(device, blocks)
         if kind == "cbuf":
             parts[kind] += measure.chopped_inband(f1, density ** 2, FS, OSR)
         else:

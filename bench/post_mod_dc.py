@@ -26,9 +26,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     data = measure.read_wrdata(os.path.join(folder, "mod_dc.txt"))
     t, clk = data["time"], data["v(clk)"]
-    released = measure.edges(t, data["v(rst)"], VDD / 2, rising=False)
-    if len(released) != 1:
-        raise measure.MeasureError(f"rst falls {len(released)} times, once wanted")
+    released = [measure.release(t, data["v(rst)"], clk, VDD)]
     d1, times = measure.bits_on_edges(t, clk, data["v(d1)"], VDD, released[0], COUNT)
     d2, _ = measure.bits_on_edges(t, clk, data["v(d2)"], VDD, released[0], COUNT)
     ones1, ones2 = int(d1.sum()), int(d2.sum())

@@ -1,7 +1,7 @@
 """Post script of int1_pole: beta from the two runs the deck wrote (pole_a.txt, pole_b.txt).
 
 v1 is sampled at each clk falling edge (end of phi1, v1 held); the difference of the runs (one DAC
-step: run B leaves reset one cycle after run A) is fitted as d0*(1 - beta)^n over 32 cycles, after
+step: run B leaves reset one cycle after run A) is fitted as d0*(1 - beta)^n over 16 cycles, after
 12 edges of reset, the two releases and settling. Prints beta (abs), beta_signed, a1_eff (from
 the per-cycle DAC steps), x_cm_v and xcm_err_mv; refuses (exit 1) when x's common mode is more
 than 20 mV from vrefn (design review R1: beta measured on a starved OTA means nothing)."""
@@ -13,7 +13,7 @@ import numpy as np
 import measure
 
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-VREFN, VREF, SKIP, CYCLES = 0.30, 0.5, 12, 32
+VREFN, VREF, SKIP, CYCLES = 0.30, 0.5, 12, 16
 
 
 def sampled(path):

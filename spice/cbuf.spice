@@ -82,10 +82,10 @@ xcop oap vss cap_cmim w=22u l=22u
 xcon oan vss cap_cmim w=22u l=22u
 .ends cbuf_amp
 
-* cbuf_inv: a minimum static inverter (the chopper's logic)
-.subckt cbuf_inv a y vdd vss
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+* cbuf_inv: a static inverter, minimum unless sized (the chopper's logic)
+.subckt cbuf_inv a y vdd vss wn=0.5u wp=1u
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends cbuf_inv
 
 * cbuf_nor: a two-input NOR, series PMOS at 4x (the non-overlap gates and the flip-flop's reset)
@@ -118,7 +118,12 @@ xihs q sh vdd vss cbuf_inv
 xts2 sh s p2_b p2 vdd vss tg wn=0.5u
 * non-overlap without feedback: qd = q four inverters (~0.3 ns) late, qdb its complement;
 * e0 = nor(q, qd) (straight, state 0), e1 = nor(qb, qdb) (crossed, state 1): each enable falls with
-* q's edge and rises only after qd has followed, so the two never overlap
+* q's edge and rises only after qd has followed, so the two never overlap. The gap must outlast
+* the enables' own edges into their switches' gates and wiring (e0_b and e1_b drive 72 um of PMOS
+* gate): with minimum buffers the drawn int1's two switch sets overlapped at ss_cold and shorted
+* xa to xb at the start of phi2 (beta -2.2e-3; with the buffers at 4x and 2x minimum +1.96e-4,
+* docs/failures.md). Eight inverters in the chain as well made the drawing 55,700 um^2 and read
+* worse (tt -9.7e-3).
 xiq q qb vdd vss cbuf_inv
 xd1 q d1 vdd vss cbuf_inv
 xd2 d1 d2 vdd vss cbuf_inv
@@ -126,10 +131,11 @@ xd3 d2 qdb vdd vss cbuf_inv
 xd4 qdb qd vdd vss cbuf_inv
 xn0 q qd n0 vdd vss cbuf_nor
 xn1 qb qdb n1 vdd vss cbuf_nor
-xb0a n0 e0_b vdd vss cbuf_inv
-xb0b e0_b e0 vdd vss cbuf_inv
-xb1a n1 e1_b vdd vss cbuf_inv
-xb1b e1_b e1 vdd vss cbuf_inv
+* e0_b, e1_b: 72 um of PMOS gate (input and output chopper TGs); e0, e1: 24 um of NMOS gate
+xb0a n0 e0_b vdd vss cbuf_inv wn=2u wp=4u
+xb0b e0_b e0 vdd vss cbuf_inv wn=1u wp=2u
+xb1a n1 e1_b vdd vss cbuf_inv wn=2u wp=4u
+xb1b e1_b e1 vdd vss cbuf_inv wn=1u wp=2u
 .ends cbuf_chop
 
 * cbuf_core: chopper clock, input chopper, amplifier, output chopper. It brings out the amplifier

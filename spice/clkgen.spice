@@ -9,9 +9,10 @@
 * Non-overlap is by feedback from the loaded output lines themselves (a phase starts only after the
 * other phase's last line has crossed the NOR threshold), plus a ~1.5 ns delay.
 * Every delay (RD rise-only, FD fall-only, BD both edges) is a current-starved inverter: a mirror
-* of ib (5 uA) charging ~12 fF to the next inverter's threshold, t = C*vdd/2/I ~ 1.2 ns. C (MIM,
+* of ib (5 uA) charging ~15 fF to the next inverter's threshold, t = C*vdd/2/I ~ 1.5 ns. C (MIM,
 * +-10 %) and vdd/2 (+-10 %) move against each other at the corners (ss_cold: C high, vdd low),
-* so the gaps stay 1.2..1.6 ns from ff_hot to ss_cold instead of tripling as a gate chain would.
+* so the smallest gap stays 1.5..2.1 ns from ff_hot to ss_cold (1.23 ns at ff, 1.08 V, 85 C)
+* instead of tripling as a gate chain would.
 * The p1a timer is the same idea scaled up: 10 uA into 0.58 pF to ~vdd/2: 30 ns at tt, 33 ns at
 * ss_cold, 28.5 ns at ff_hot (row 30 ns +- 20 %).
 * Each output and its complement come from one node through identical two-stage drivers; the
@@ -49,8 +50,9 @@ xp n1 a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn n1 a s vss sg13_lv_nmos w=0.5u l=0.13u
 * current source 5 uA: same W/L as the nb diode
 xs s nb vss vss sg13_lv_nmos w=2u l=2u
-* 2.5 x 2.5 um MIM ~ 9.8 fF + ~2.5 fF of gates and junctions
-xc n1 vss cap_cmim w=2.5u l=2.5u
+* 2.9 x 2.9 um MIM ~ 13 fF + ~2.5 fF of gates and junctions (2.5 um left the smallest gap at
+* 0.964 ns at ff, 1.08 V, 85 C; 2.9 um gives 1.23 ns there, docs/crossings.md)
+xc n1 vss cap_cmim w=2.9u l=2.9u
 xo n1 y vdd vss clkgen_inv wn=0.5u wp=1u
 .ends clkgen_rd
 
@@ -60,7 +62,7 @@ xp n1 a s vdd sg13_lv_pmos w=1u l=0.13u
 * current source 5 uA: half the W of the ib diode
 xs s pb vdd vdd sg13_lv_pmos w=4u l=2u
 xn n1 a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xc n1 vss cap_cmim w=2.5u l=2.5u
+xc n1 vss cap_cmim w=2.9u l=2.9u
 xo n1 y vdd vss clkgen_inv wn=0.5u wp=1u
 .ends clkgen_fd
 
@@ -70,7 +72,7 @@ xp n1 a sp vdd sg13_lv_pmos w=1u l=0.13u
 xsp sp pb vdd vdd sg13_lv_pmos w=4u l=2u
 xn n1 a sn vss sg13_lv_nmos w=0.5u l=0.13u
 xsn sn nb vss vss sg13_lv_nmos w=2u l=2u
-xc n1 vss cap_cmim w=2.5u l=2.5u
+xc n1 vss cap_cmim w=2.9u l=2.9u
 xo n1 y vdd vss clkgen_inv wn=0.5u wp=1u
 .ends clkgen_bd
 

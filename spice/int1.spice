@@ -88,17 +88,6 @@ xs_xn bn xb p2 p2_b vdd vss tg wn=16u
 xs_rv v1p v1n rst rst_b vdd vss tg wn=4u
 xs_rx xa xb rst rst_b vdd vss tg wn=4u
 
-* --- estimated wire loads until drawn (the kit's cparasitic): OTA inputs and outputs, plates
-xw_xa xa vss cparasitic c=60f
-xw_xb xb vss cparasitic c=60f
-* outputs: wire 50 fF + Ci1's lower plate, ~2% of 8 pF
-xw_vp v1p vss cparasitic c=210f
-xw_vn v1n vss cparasitic c=210f
-* switched plates: Cs1's lower plate, ~2% of 4 pF, + wire 40 fF
-xw_tp tp vss cparasitic c=120f
-xw_tn tn vss cparasitic c=120f
-xw_bp bp vss cparasitic c=40f
-xw_bn bn vss cparasitic c=40f
-xw_bcp bp_c vss cparasitic c=20f
-xw_bcn bn_c vss cparasitic c=20f
+* Drawn by layout/int1.py: the wire loads come from its extraction (signoff/int1.toml, and
+* mash11.toml's layout key), so none are estimated here.
 .ends int1

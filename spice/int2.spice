@@ -6,6 +6,8 @@
 * (Cb*a1/(Ci2*a2) = 1, Cc = a2*Ci2).
 *   phi1: Cb's top plate to v1 (p1d), Cc's top plates to vcm (p1d), the shared bottom node to
 *         vrefn (p1a, which opens first: bottom-plate sampling; v1 is held by OTA1 all of phi1).
+*         The bottom node's charge is frozen when p1a opens (~30 ns into phi1, 24 ns at -20%), so
+*         every top plate must have settled by then, not by the end of phi1.
 *   phi2: bottom node to the OTA input (p2); Cb's top plate to vcm, each Cc's to vrefp or vrefn
 *         by its y (p2d).
 * The x2 common mode settles to vrefn (0.30 V) as in int1; rst shorts v2p-v2n and xa2-xb2 only.
@@ -34,16 +36,21 @@ xsel2 vdd vss p2d y2 y2_b e2p e2p_b e2n e2n_b dacsel
 xinv_r rst_b rst vss vss sg13_lv_nmos w=1u l=0.13u
 xipv_r rst_b rst vdd vdd sg13_lv_pmos w=3u l=0.13u
 
-* --- Cb top plates: v1 in phi1 (mid-rail: wn = 8u, ~3.5 kohm x 0.5 pF at ss_cold), vcm in phi2
+* --- Cb top plates: v1 in phi1 (mid-rail, 0.40-0.70 V a side), vcm in phi2. wn = 8u: at ss_cold
+* Cb's top is within 0.2 mV of v1 (differential) 0.5 ns before p1a opens; 16u read the same.
 xs_v1p v1p tbp p1d p1d_b vdd vss tg wn=8u
 xs_v1n v1n tbn p1d p1d_b vdd vss tg wn=8u
 xs_cbp vcm tbp p2d p2d_b vdd vss tg wn=4u
 xs_cbn vcm tbn p2d p2d_b vdd vss tg wn=4u
-* --- Cc top plates: vcm in phi1, the reference by y in phi2 (y = 1: vrefp on the p side)
-xs_c1p vcm t1p p1d p1d_b vdd vss tg wn=2u
-xs_c1n vcm t1n p1d p1d_b vdd vss tg wn=2u
-xs_c2p vcm t2p p1d p1d_b vdd vss tg wn=2u
-xs_c2n vcm t2n p1d p1d_b vdd vss tg wn=2u
+* --- Cc top plates: vcm in phi1, the reference by y in phi2 (y = 1: vrefp on the p side).
+* The vcm switches return each top plate from vrefp or vrefn to mid-rail within p1a: wn = 8u
+* (~12 kohm x 0.27 pF at ss_cold: within 0.1 mV of vcm 20 ns into phi1). At wn = 2u (~47 kohm)
+* a plate was still 3-7 mV off vcm 0.5 ns before p1a opened at ss_cold, so the bottom node kept
+* an error set by the previous cycle's y1 and y2: +-5 mV there at the end of phi1, +-10 mV in v2.
+xs_c1p vcm t1p p1d p1d_b vdd vss tg wn=8u
+xs_c1n vcm t1n p1d p1d_b vdd vss tg wn=8u
+xs_c2p vcm t2p p1d p1d_b vdd vss tg wn=8u
+xs_c2n vcm t2n p1d p1d_b vdd vss tg wn=8u
 xs_1pp vrefp t1p e1p e1p_b vdd vss tg wn=2u
 xs_1nn vrefn t1n e1p e1p_b vdd vss tg wn=2u
 xs_1np vrefn t1p e1n e1n_b vdd vss tg wn=2u

@@ -26,14 +26,12 @@ xmp1  vbref ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 * NMOS sink unit: 10 uA in w=2u l=1u (gm/Id ~ 10): low gm next to the pair (noise), L=1u (offset).
 * vbref also is the CMFB's reference level.
 xmnr  vbref vbref vss vss sg13_lv_nmos w=2u l=1u ng=1
-xwb1  vbref vss cparasitic c=20f
 * PMOS cascode gate: 10 uA pulled by an NMOS unit out of a narrow PMOS diode; w sets the loads'
 * Vds to ~0.24 V at tt (top of the output swing ~0.8 V at 1.2 V)
 xmn3  vbcp vbref vss vss sg13_lv_nmos w=2u l=1u ng=1
 xmpc  vbcp vbcp vdd vdd sg13_lv_pmos w=1.4u l=1u ng=1
 * --- tail: 16 units = 160 uA (slew I_tail/2 = 80 uA per side)
 xmt   tail ib vdd vdd sg13_lv_pmos w=128u l=1u ng=32
-xwt   tail vss cparasitic c=20f
 * --- input pair: 80 uA each, gm/Id ~ 15 (gm ~ 1.2 mS), L = 0.5u against offset and 1/f;
 * sigma(dVt) ~ 2.2 mV.um/sqrt(48 um^2) = 0.3 mV a device. inp's drain folds to outn.
 xm1   fn inp tail vdd sg13_lv_pmos w=96u l=0.5u ng=12
@@ -45,8 +43,6 @@ xm3a  fn vbref vss vss sg13_lv_nmos w=16u l=1u ng=4
 xm3b  fn cmc vss vss sg13_lv_nmos w=16u l=1u ng=4
 xm4a  fp vbref vss vss sg13_lv_nmos w=16u l=1u ng=4
 xm4b  fp cmc vss vss sg13_lv_nmos w=16u l=1u ng=4
-xwfn  fn vss cparasitic c=20f
-xwfp  fp vss cparasitic c=20f
 * --- NMOS cascodes, 80 uA, gm/Id ~ 15, L = 0.3u: the fold-node pole gm/C sits well above the
 * hold-phase crossover. The kit's NMOS gives gm/gds ~ 20 at Vds ~ 0.25 V whatever L, so the plain
 * cascode would leave A0 ~ 48 dB: each cascode is regulated (gain-boosted) by one NMOS booster.
@@ -58,16 +54,12 @@ xmb1  gbn fn vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 xmb2  gbp fp vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 xmbl1 gbn ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xmbl2 gbp ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xwgn  gbn vss cparasitic c=10f
-xwgp  gbp vss cparasitic c=10f
 * --- PMOS cascodes, 80 uA
 xm7   outn vbcp dn vdd sg13_lv_pmos w=40u l=0.3u ng=8
 xm8   outp vbcp dp vdd sg13_lv_pmos w=40u l=0.3u ng=8
 * --- PMOS loads: 8 units = 80 uA each
 xm9   dn ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 xm10  dp ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16
-xwon  outn vss cparasitic c=20f
-xwop  outp vss cparasitic c=20f
 .ends ota1_amp
 
 * ---------------------------------------------------------------------------------------------
@@ -88,5 +80,4 @@ xs5 sn outn p1 p1_b vdd vss tg wn=0.5u
 xs6 smn cmc p1 p1_b vdd vss tg wn=0.5u
 xs7 sn vcm p2 p2_b vdd vss tg wn=0.5u
 xs8 smn vbref p2 p2_b vdd vss tg wn=0.5u
-xwc cmc vss cparasitic c=10f
 .ends ota1_cmfb

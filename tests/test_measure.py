@@ -288,3 +288,31 @@ def test_noise_sources_refuses_sum_mismatch():
     raw["onoise_spectrum"] = raw["onoise_spectrum"] * 2
     with pytest.raises(MeasureError):
         measure.noise_sources(raw)
+
+
+def test_release_ignores_a_dip_while_the_supply_ramps():
+    t = np.linspace(0, 1e-6, 10001)
+    vdd = 1.32
+    clk = np.where((t > 250e-9) & (((t - 250e-9) // 50e-9) % 2 == 0), vdd, 0.0)
+    rst = np.minimum(t / 200e-9, 1) * vdd
+    rst[(t > 112e-9) & (t < 113e-9)] = 0.61          # the power-up dip below vdd/2
+    rst[t > 600e-9] = 0.0                             # released at 600 ns
+    assert measure.release(t, rst, clk, vdd) == pytest.approx(600e-9, abs=2e-10)
+    # the plain falling edges see both: the dip is no release
+    assert len(measure.edges(t, rst, vdd / 2, rising=False)) == 2
+
+
+def test_release_refuses_none_two_or_no_clock():
+    t = np.linspace(0, 1e-6, 10001)
+    vdd = 1.2
+    clk = np.where((t > 250e-9) & (((t - 250e-9) // 50e-9) % 2 == 0), vdd, 0.0)
+    high = np.full_like(t, vdd)
+    with pytest.raises(measure.MeasureError):
+        measure.release(t, high, clk, vdd)
+    twice = high.copy()
+    twice[(t > 400e-9) & (t < 420e-9)] = 0.0
+    twice[t > 600e-9] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.release(t, twice, clk, vdd)
+    with pytest.raises(measure.MeasureError):
+        measure.release(t, np.where(t > 600e-9, 0.0, vdd), np.zeros_like(t), vdd)

@@ -82,28 +82,32 @@ command bench `model`, not built yet; the model itself runs (`make model`, docs/
 
 ## Use
 
-Needs: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with NumPy
-and pytest, Icarus Verilog 13 (`iverilog -g2012`), Yosys with read_slang, OpenROAD-flow-scripts
-under `$FLOW_HOME` with its ihp-sg13g2 platform, GNU make, and **`signoff`**, the sign-off command this project is judged by (read
-`signoff help`). `signoff run` ends in one line: SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF FAIL or
-SIGNOFF ERROR; **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending`, the list of what is not met or not built yet.
+Needs: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with NumPy,
+pytest and KLayout's `klayout` module, Magic and Netgen (signoff's extraction and LVS), Icarus
+Verilog 13 (`iverilog -g2012`), Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`
+with its ihp-sg13g2 platform, GNU make, and **`signoff`**, the sign-off command this project is
+judged by (read `signoff help`). `signoff run` ends in one line: SIGNOFF PASS, SIGNOFF OPEN,
+SIGNOFF FAIL or SIGNOFF ERROR; **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, the list of what is not met or not built yet.
 
     make          # the whole modulator on transistors at tt, xin = +0.25, to its end: prints its counts
-    make test     # unit tests of the measurement code, then `signoff run` on every configuration
+    make test     # unit tests, then `signoff run` on every configuration (signoff/mash11.toml, signoff/int1.toml)
 
+Both first run `make layout`: layout/int1.py draws int1 (build/int1.gds, docs/img/int1_layout.png),
+`signoff extract` extracts it, and layout/merge_fingers.py merges each transistor's fingers back
+into one device (build/int1_extracted.spice), the netlist of int1 that every bench simulates.
 `make` runs the stand-in bench `mod_dc_gateoff`: the whole modulator on the kit's MOS models with
 only their gate-current flag off, in a copy that bench/gateoff.py makes in the run folder, since
 on the kit's models as loaded ngspice stops such runs with "timestep too small" at clock edges
-(docs/failures.md). In the CI run of commit 918d8bd the same run (tt, xin = 0.25) printed
-ones1 = 160 (ideal 160) and 0.851 mW, at 7.44 s a cycle (about 34 minutes of one core). `make mod-kit` starts the same run on the kit's models as loaded, bounded to 5 minutes
-as in CI; it prints no count.
+(docs/failures.md); it takes about 20 minutes of one core. `make mod-kit` starts the same run on
+the kit's models as loaded, bounded to 1 minute as in CI; it prints no count.
 
 `make bench B=int1_pole C=ss_cold` runs one bench at one corner while designing. `make model`
-runs the real-number model (model/mash11_model.sv) at the design runs' tt figures and prints its
-SNDR at -6 dBFS; `make model-sweep` writes SNDR against input level (needs matplotlib);
-`make logic` runs the production-test logic's bench around the model; `make flow` runs the stock
-OpenROAD flow on it. CI (`.ci/run`) installs what it needs and runs `make test`.
+runs the real-number model (model/mash11_model.sv) at typed-in tt figures and prints its SNDR at
+-6 dBFS; `make model-sweep` writes SNDR against input level (needs matplotlib); `make logic`
+runs the production-test logic's bench around the model; `make flow` runs the stock OpenROAD flow
+on it; `make plots RUN="..."` draws the datasheet's DC transfer and v1/v2 plots from the last
+`signoff run`'s run folders. CI (`.ci/run`) installs what it needs and runs `make test`.
 
 ## Signal interface
 
@@ -136,19 +140,17 @@ Measured figures, with the run that made them, are in the table of results above
 
 ## Status
 
-This is a first cut on transistors, at the schematic level with estimated wire loads: every
-analog block is a circuit of the kit's devices, and every transistor row of the specification
-has its bench. What is open is exactly what `signoff/pending` lists (CI prints it): rows missed
-or not measured at some corner, each with its figure and reason, and what is not built yet: the
-command bench `model` that feeds the model from each corner's transistor runs (sndr, agree_p25,
-agree_m50, sqnr_gap), the drawn first integrator (layout/int1.py, signoff/int1.toml) and the
-planted faults that belong to those parts.
+A first cut on transistors with its first integrator drawn: every analog block is a circuit of
+the kit's devices, int1 is drawn (layout/int1.py: DRC clean, LVS matched, 47,856 um^2) and every
+bench that holds it simulates its extraction; the other blocks are schematics (int2, OTA2 and the
+clock lines with estimated wire loads). What is open is exactly what `signoff/pending` lists (CI
+prints it), each row with its figure and reason.
 
 Whole-circuit benches start from power-up (every board source ramped from 0 over 200 ns), so no
 DC operating point is needed. On the kit's models as signoff loads them (PSP 103.6 with its gate
 current), ngspice stops the whole-modulator runs and some of int1_pole's runs with
 "timestep too small" at clock edges; the rows that need those runs stand in `signoff/pending`
-with reasons that start with 'tool:'. The stand-in benches `mod_dc_gateoff` and
+with reasons that start with 'tool:'. The stand-in benches `model_gateoff`, `mod_dc_gateoff` and
 `int1_pole_gateoff` run the same decks with only the gate-current flag off and hold the project's
 own rows (`*_gateoff`) at the specification's limits; `gate_leak` measures, with the gate current
 on, the leakage they leave out. Those stand-in figures are not the specification's rows: only
@@ -157,8 +159,8 @@ SIGNOFF PASS is signed off.
 | view | state |
 |---|---|
 | schematic (spice/) | all blocks; simulated at tt, ss_cold, ff_hot |
-| layout, DRC, LVS, extraction | not started (int1 is the block to be drawn) |
-| model (SystemVerilog) | model/mash11_model.sv with its spectrum measurement and tests, run in Icarus; not yet fed from each corner's transistor runs (the `model` bench) |
+| layout, DRC, LVS, extraction | int1 drawn (layout/int1.py, signoff/int1.toml): DRC 0, LVS match, 47,856 um^2 (budget 50,000); extracted int1 in every bench; the other blocks not drawn |
+| model (SystemVerilog) | model/mash11_model.sv, fed at each corner by that corner's transistor runs (the `model` bench and its stand-in `model_gateoff`) |
 | production-test logic | rtl/mash_test.sv; self-checking bench and reset test around the model (logic_tb) |
 | flow | the stock OpenROAD flow on rtl/mash_test.sv (flow/), slow and fast corners, 5% derate |
 
@@ -167,10 +169,11 @@ SIGNOFF PASS is signed off.
 | folder | what |
 |---|---|
 | spice/ | one block a file: hand-written subcircuits with the reasons for their sizes |
-| bench/ | ngspice decks, one a bench, and the measurement scripts they run (`measure.py`) |
-| signoff/ | the configuration (`mash11.toml`), the lock's copies (`mash11.limits.toml`, `int1.limits.toml`), `pending` |
+| bench/ | ngspice decks, one a bench, the command benches (model_bench.py, gateoff.py, noise.py), the measurement scripts they run (`measure.py`) and plot_runs.py |
+| layout/ | int1.py (the drawing, klayout.db) and merge_fingers.py (int1's extraction with each transistor's fingers merged) |
+| signoff/ | the configurations (`mash11.toml`, `int1.toml`), the lock's copies (`mash11.limits.toml`, `int1.limits.toml`), `pending` |
 | model/ | the real-number model, its Icarus top, the spectrum measurement, run_model.py and the level sweep |
 | rtl/, tb/ | the production-test logic and its Icarus benches (tb/spread.py: the windows' good-part spread) |
 | flow/ | config.mk, constraints and the script (run_flow.py) for the stock OpenROAD flow |
-| tests/ | unit tests of the measurement code, the model, the logic bench's and the flow's report reading and the stand-in (`cases/`: own inputs), planted faults (`faults/`) |
+| tests/ | unit tests of the measurement code, the model and its bench, the logic bench's and the flow's report reading, the stand-in, the layout script and the finger merge (`cases/`: own inputs), planted faults (`faults/`) |
 | docs/ | datasheet, design-review table, failures met, long runs in CI (`runs.md`), crossings (`crossings.md`), img/ (the datasheet's plots) |

@@ -28,14 +28,30 @@ noise row is at 85 C at each corner's process and supply.
 | cbuf_cmfb_pm, deg (≥ 55) | 81.5 | 78.0 | 66.5 | 92.3 | 74.5 |
 | cbuf g / output CM, mV | 0.9981 / 295.1 | 0.9965 / 286.8 | 0.9954 / 286.5 | 0.9975 / 292.5 | 0.9958 / 288.0 |
 | noise at 85 C, uV (≤ 14) | 13.04 | 12.47 | **16.30** | 13.89 | **14.89** |
-| clk_p1b, ns (≥ 50) | 54.1 | 61.6 | 71.1 | 65.8 | 58.3 |
-| clk_gap, ns (≥ 1) | 1.52 | 1.35 | **0.964** | 1.42 | 1.46 |
-| bias_dc error, % (no row; a few % budgeted) | 1.4 | **16.2** (OTA1's output 8.38 uA) | 4.5 | 3.2 | 2.0 |
+| clk_p1b, ns (≥ 50), clkgen's delay MIMs at 2.9 um (rerun) | 52.7 | 60.4 | 70.2 | 64.6 | 57.0 |
+| clk_gap, ns (≥ 1), first run (2.5 um) | 1.52 | 1.35 | **0.964** | 1.42 | 1.46 |
+| clk_gap, ns (≥ 1), clkgen's delay MIMs at 2.9 um (rerun) | 1.96 | 1.73 | 1.23 | 1.79 | 1.83 |
+| bias_dc error, % (no row; a few % budgeted), first run: pin 1 into a 1u/1u diode | 1.4 | **16.2** (OTA1's output 8.38 uA) | 4.5 | 3.2 | 2.0 |
+| bias_dc error, %, rerun with each pin into its block's own diode | 1.38 | 0.41 | 1.10 | 0.42 | 1.94 |
 | tgtest, ohm (input TG over its range) | 24-131 | 50-253 | 28-62 | 52-1454 | 23-32 |
 
+The clkgen rows were run again on 2026-12-24 (`signoff sim build/crossings.toml clkgen_phases`
+at all five corners, with build/crossings.toml remade from the configuration of that day) after
+the mend below; tt, ss_cold and ff_hot then read gaps of 1.58, 2.07 and 1.54 ns and p1b widths of
+62.3, 57.7 and 64.5 ns.
+
+Mended:
+- clkgen's smallest non-overlap gap was 0.964 ns at ff, 1.08 V, 85 C (row clk_gap, 1 ns): its
+  three current-starved delays' MIMs went from 2.5 to 2.9 um square (~15 fF instead of ~12 with
+  the gates), 1.23 ns there now; p1b's narrowest is 52.7 ns at ss, 1.32 V, -40 C (row 50).
+- bias: the first leg gave 8.38 uA, 16% low, at ss, 1.08 V, 85 C, where its pin sat at 0.237 V,
+  too low for the cascoded NMOS mirror. That leg was loaded by a 1u/1u PMOS diode (W/L 1), which
+  no block has: the blocks' ib diodes are W/L 4 (clkgen) to 24 (OTA2). The bench was wrong, not
+  the mirror: bench/bias_dc.sp now loads each pin with its block's own diode, and the rerun
+  (2026-12-24, the eight corners: the five above and tt, ss_cold, ff_hot) reads at most 1.94%
+  (ff, 1.32 V, 85 C), the lowest pin 0.440 V (clkgen's, at ss, 1.08 V, -40 C).
+
 Where a block misses, listed in signoff/pending under `crossings` (not mended yet):
-- clkgen's smallest non-overlap gap is 0.964 ns at ff, 1.08 V, 85 C (row clk_gap, 1 ns).
-- bias: the OTA1 output delivers 8.38 uA, 16% low, at ss, 1.08 V, 85 C: the bench's OTA1 pin sits
-  at 0.237 V, too low for the cascoded NMOS mirror's output.
+
 - noise: 16.30 uV at ff, 1.08 V and 14.89 uV at ff with wcs passives (the row is already open at
   ff_hot).

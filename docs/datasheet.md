@@ -1,8 +1,11 @@
-# mash11 datasheet (first cut, schematic level)
+# mash11 datasheet (first cut, first integrator drawn)
 
-Every figure here names the run that made it. "CI run" is `signoff run signoff/mash11.toml` as
-`.ci/run` calls it; its spec table is copied into the README. Figures are on the schematic with
-estimated wire loads (the kit's cparasitic); no block is drawn yet.
+Every figure here names the run that made it. "CI run" is `signoff run` on signoff/mash11.toml
+and signoff/int1.toml as `.ci/run` calls them; mash11's spec table is copied into the README.
+int1 is drawn (layout/int1.py) and simulated as extracted (Magic's extraction with each
+transistor's fingers merged, layout/merge_fingers.py); the other blocks are schematics, int2, OTA2
+and the clock lines with estimated wire loads (the kit's cparasitic). Figures marked "schematic"
+were taken before int1 was drawn.
 
 ## What it is
 
@@ -27,14 +30,31 @@ schematic, tt unless named); the CI run's figures, at every corner, are in the R
 | block | what | budget | design run figures |
 |---|---|---|---|
 | ota1 | PMOS-input folded cascode, NMOS cascodes gain-boosted, SC CMFB (Cc 200 fF, Cs 100 fF) | A0 ≥ 50 dB, GBW ≥ 40 MHz, 0.45 mW | ota1_loop: A0 65.7 dB (ss_cold 62.8, ff_hot 56.4), phi2 crossover 39.3 MHz, pm 93.5° (hold network), CMFB pm 96.8°; ota_offset: 0.416 mW |
-| ota2 | ota1 at 1/8 the current | A0 ≥ 50 dB, 0.08 mW | ota2_loop: A0 67.4 dB, pm 83.2°, CMFB pm 85.8°; ota_offset: 0.067 mW |
-| cbuf | chopped DDA follower (inputs and outputs swapped every sample), Miller two-stage, 1-square output resistors | g ≥ 0.99, rho ≤ 1% in p1b, 0.15 mW | cbuf_loop: g 0.9976 (ss_cold 0.9975, ff_hot 0.9958), output CM 292.3 mV (292.5, 288.0), rho_50ns 0.46% (ss_cold 2.2%, over the budget), pm 83.6° (65.7°, 81.4°), CM pm 75.9° (82.7°, 65.1°), 0.277 mW |
+| ota2 | OTA1's topology at 1/8 the current, its boosters level-shifted (a long NMOS through a PMOS follower) so that the fold node follows the sinks' Vdsat and the output spans 0.30-0.80 V at ss_cold | A0 ≥ 50 dB, 0.08 mW | ota2_loop (design runs 2026-12-24): A0 70.2 dB, pm 74.3°, CMFB pm 80.6° (ff_hot 74.1°, 81.3°); open-loop gain at ±0.45 V out 1630 (ss_cold), 1930 (tt), 400 (ff_hot); ota_offset: 0.069 mW |
+| cbuf | chopped DDA follower (inputs and outputs swapped every sample; the chopper's enables from 4x and 2x buffers), Miller two-stage, 1-square output resistors | g ≥ 0.99, rho ≤ 1% in p1b, 0.15 mW | cbuf_loop: g 0.9976 (ss_cold 0.9975, ff_hot 0.9958), output CM 292.3 mV (292.5, 288.0), rho_50ns 0.46% (ss_cold 2.2%, over the budget), pm 83.6° (65.7°, 81.4°), CM pm 75.9° (82.7°, 65.1°), 0.277 mW |
 | comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset: sigma 3.22 mV over 30 samples, 1 mV decided in 0.71 ns (ss_cold 1.28 ns) |
-| clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters, p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases: p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 63.4 (59.1, 65.5), gap 1.22 (1.63, 1.26) ns, 41 uW |
-| bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc: within 1.3% (ss_cold 3.3%, ff_hot 2.0%), 12 uW |
-| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole (power-up start, two runs leaving reset one cycle apart, 32 fitted cycles): beta 1.29e-4 at ss_cold (x's CM 2.96 mV off vrefn); the kit's runs at tt and ff_hot stop at 6.5-6.6 us; stand-in (gate current off): 1.56e-5 at tt (signed negative), 1.26e-4 at ss_cold, 2.0e-4 at ff_hot (signed negative; x's CM 9.05 mV off). With cbuf's outputs crossed (the planted fault) the stand-in read 5.17e-4 at tt. int1_settle (power-up start, CI run of 918d8bd): 53.9 ns at tt, 60.1 ns at ss_cold, 50.4 ns at ff_hot |
-| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C): 13.94 uV (ss_cold 12.47, ff_hot 16.62) |
+| clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters (~15 fF each), p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases (2026-12-24, delay MIMs at 2.9 um): p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 62.3 (57.7, 64.5), gap 1.58 (2.07, 1.54) ns; 1.23 ns at ff, 1.08 V, 85 C (docs/crossings.md) |
+| bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc (2026-12-24, each pin into its block's own diode): within 1.24% (ss_cold 0.42%, ff_hot 1.94%), 12 uW |
+| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole_gateoff (power-up start, two runs leaving reset one cycle apart, 16 fitted cycles, the extracted int1, design runs of 2026-12-24): beta +2.18e-5 at tt (a1_eff 0.5005), +1.96e-4 at ss_cold (0.5175), -2.35e-4 at ff_hot (0.4996; x's CM 13.2 mV off vrefn). On the schematic before the drawing (CI run of 918d8bd, 32 cycles): 1.56e-5, 1.26e-4, 2.0e-4. The corners, the mismatch run and settling on the extracted int1: the README's table (CI run) |
+| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C): 16.31 uV at ff_hot on the extracted int1 (design run 2026-12-24); schematic, CI run of 918d8bd: 13.94 uV (ss_cold 12.47, ff_hot 16.62) |
 
+
+## int1 as drawn (layout/int1.py)
+
+![int1's layout](img/int1_layout.png)
+
+One klayout.db script draws int1 from its schematic's connections (spice/int1.spice and the files
+it uses): the kit's SG13_dev PCells; Cs1 and Ci1 as 96 units of 250 fF in twelve strips of eight,
+in the order xa bp xb xa bn xb, mirrored, so that all four capacitors share one centroid and each
+strip's neighbours are p/n symmetric, inside a ring of narrow dummy MIMs; OTA1's and cbuf's input
+pairs split A B B A; a guard ring around each transistor row; every wire on fixed tracks (Metal3
+channels between rows, Metal4 spines beside them), clock and logic nets never on a track beside
+an analog net, a supply spine between them; ports labelled on Metal4 in the top cell.
+`signoff run signoff/int1.toml --only drc,lvs,pex,goals,faults` (design run 2026-12-24): DRC 0
+(the kit's KLayout deck; antennas are not checked), LVS match (Magic and Netgen), 47,856 um^2
+(budget 50,000), wiring capacitance extracted; the planted layout fault (one Cs1p strip dropped on
+the Ci1p bus) caught by LVS. What the drawing cost and how it was mended (clock couplings, the
+CMFB spines' order, the strips' order, cbuf's chopper enables) is in docs/failures.md.
 
 ## The real-number model (model/mash11_model.sv)
 

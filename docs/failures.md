@@ -263,3 +263,125 @@ of 6.3 mV, as v2 is half). So v2's swing is not the cause either: the error scal
 signal and sits in the pole and in v1's path (gb), not in y2's DAC. Next to look at, with v2's
 waveform kept: OTA2's operating point at ss_cold (its input common mode and tail headroom at
 1.08 V and -40 C, where int1's had to be mended, design review R1) and Cb's sampling of v1.
+
+## Noise at ff_hot, third attempt: a narrower p1b switch does not narrow what Cs1 samples
+Runs: noise at ff_hot on copies with int1's p1b bottom-plate switches (xs_bp, xs_bn) at wn = 4u
+and 2u instead of 8u (`signoff sim signoff/mash11.toml noise --corner ff_hot`, 2026-12-24, before
+the drawing): 16.41 and 16.01 uV (cbuf's part 10.33 and 9.77 uV, OTA1's via cbuf 6.75 and 6.41)
+against 16.62 uV (10.61, 6.92). Cause: the bandwidth over which Cs1 samples cbuf's noise is
+cbuf's own closed-loop bandwidth into Cs1, not the switch's RC; a quarter of the switch took
+0.6 uV off and would slow p1b's settling at ss_cold four times. Not kept. The row stays unmet with
+its three attempts (chopping, Cc, the switch); what is left is cbuf's white noise itself (a DDA
+follower's two pairs) and OTA1's in phi2: more current in both, or a larger Cs1 (architecture §5).
+
+## CI time: the points at the clock's edges are set by the charge tolerance
+Runs: a 32-cycle copy of mod_dc_gateoff at tt, xin = 0.25 (one core each, `rusage all`,
+2026-12-24): at the project's options 26,311 timepoints (7,993 rejected) and 102,874 iterations
+in 222 s, of which 198 s was matrix load (the PSP evaluations of 507 transistors, ~2 ms an
+iteration); KLU 210 s (5% less; the sparse solver is not what costs); chgtol 1e-13 12,282 points
+and 140 s; chgtol 1e-12 4,764 points and 79 s; trtol 25 14,096 points and 151 s. ngspice's
+truncation-error tolerance on a charge is reltol times the larger of the charge and chgtol, and
+with reltol 1e-4 and ngspice's default chgtol 1e-14 the floor sets the step on every small node
+at each edge. Whole runs (`signoff sim` on copies of the configuration): mod_dc_gateoff at tt,
+xin = 0.25, chgtol 1e-13 with KLU: ones1 160, ones2 127, stage-2 pole error 0.087%, gain error
+0.155%, residual 0.079 mV rms, 0.8511 mW, 4.38 s a cycle; the CI run of commit 918d8bd at the
+default chgtol (ten times tighter) read 160, 129, 0.095%, 0.161%, 0.070 mV, 0.851 mW at 7.3-7.8
+s a cycle: no row's figure moved beyond its resolution. At chgtol 1e-12 stage 2's fit broke
+(residual 42 mV, gain error 8.2%) and int1_pole at tt read beta -6.0e-5 against -1.81e-5 at
+1e-13 and -1.55e-5 at 1e-14 (the 32-cycle run refitted over 16 cycles). Kept: chgtol 1e-13
+(signoff/mash11.toml, signoff/int1.toml). KLU was kept at first and then dropped: ngspice runs no
+.noise with it ("not (yet) supported"), and ota2_loop found no operating point at ss_cold with it
+(gmin and source stepping failed, for the OTA2 before and after the mend below; both converge
+with the default solver). The kit's own runs still stop with it: mod_dc at
+tt, xin = 0.5, chgtol 1e-12 stopped at 10.1 us ("trouble with node vrefp"); int1_pole at tt,
+chgtol 1e-13, at 3.86 us (ss_cold and ff_hot ran through: beta 3.7e-5 and -1.89e-4).
+int1_pole's length: refitting the stand-in's 32-cycle design runs of 2026-12-23 (the design of the
+CI run of commit 918d8bd, whose figures they equal) over their first 16 cycles read -1.554e-5 against -1.559e-5 at tt,
+1.52e-4 against 1.26e-4 at ss_cold (its slow start; 64 cycles had read 1.73e-4) and -2.000e-4
+against -1.999e-4 at ff_hot: at most 5% of the row's 5e-4, so the bench now fits 16 cycles and
+runs 5.9 us (29 edges) instead of 9.1 us, two thirds of its time.
+
+## int1 drawn: Magic's extraction holds every finger as a device
+Run: the first `signoff sim signoff/mash11.toml int1_pole_gateoff --corner tt` on the drawn int1
+(2026-12-24): Magic's netlist held 631 transistors where the schematic has 181 (each finger one
+device), and the first run of the pole bench took 227 s against 84 s on the schematic. Cause:
+ngspice spends its time evaluating PSP models, one per device. Fix: layout/merge_fingers.py
+merges parallel fingers (one model, gate, bulk, length and pair of diffusion nets) into one
+device with ng fingers and the junctions summed by net, and drops the array's dummy units whose
+plates are both vss; the result is int1's `extracted` in both configurations (signoff checks that
+it matches the schematic and holds Magic's capacitance). The same run then took 102 s (the 2,247
+wiring capacitors cost the rest).
+
+## int1 drawn: the extracted int1 misses its pole error five times over
+Runs: int1_pole_gateoff at tt on the drawn int1 (2026-12-24): beta -1.42e-3 on the first
+drawing, +2.63e-3 on the second (smaller, 49,330 um^2), a1_eff 0.458 and 0.461 against 0.4996 on
+the schematic, while x's and v1's common modes moved by about 40 mV from cycle to cycle with the
+DAC sign (steady on the schematic). On copies of the extracted netlist (run A of the deck, 3.6
+us): with every wiring capacitor removed the run equals the schematic's (step 0.2498 V, common
+modes steady), so the devices as drawn are right; without the capacitors at OTA1's internal nets
+the step stayed 6% short, without those at X, the plates and v1 9% short, and with every coupling
+capacitor turned into two to vss beta read +5.2e-3. Cause: the drawing's parasitics, among them
+clock-to-analog couplings (p2 to OTA1's cascode bias 51 fF, cbuf's chopper nets to v1n 37 fF and
+to X 20 fF, p2d and p1a_b to xa 13 and 12 fF), v1p with 208 fF to vss against v1n's 66 fF, and
+OTA1's CMFB nodes at about 260 fF each against their 100 fF capacitors. Fix: the third drawing
+(layout/int1.py, 47,856 um^2), found by the same remove-and-rerun method:
+- clock and logic nets never run on a track beside an analog net; on each side the analog spines
+  stand next to the rows, then the supply spine, then the clock spines (p2 to OTA1's cascode bias
+  and the like are gone);
+- OTA1's CMFB spines had stood in p, n, p, n order (sn to smp 59 fF), so the CMFB read part of
+  the differential output as common mode: a fixed mirror-symmetric order tp v1p sp smp cmc smn sn
+  v1n tn (and xb xa);
+- the capacitor strips' order gave v1n 194 fF to Cs1's top plates and v1p none: the order
+  xa bp xb xa bn xb, mirrored, keeps each strip's neighbours p/n symmetric (tests/test_layout_int1.py);
+- cbuf's chopper enables (e0, e0_b, e1, e1_b) ran as long spines with 12-38 fF to each other and
+  16-18 fF to their complements: with minimum buffers and a 0.3 ns non-overlap the input chopper's
+  two switch sets overlapped at the start of phi2 and shorted xa to xb (removing only the
+  enable-to-complement capacitors gave beta -6.9e-5 and a1_eff 0.5004). The chopper and the
+  switches it drives now sit in one channel, the enables on no neighbouring tracks.
+int1_pole_gateoff then read beta -1.69e-4 (a1_eff 0.5004) at tt and -1.61e-4 (0.4997) at ff_hot,
+but -2.20e-3 (0.5147) at ss_cold, where the enables' edges into ~25 fF of wiring each still
+outlast the chopper's non-overlap.
+A slip met on the way: with `extracted` set in signoff/int1.toml, `signoff extract` handed back
+the project's own netlist, so `make layout` re-merged an old extraction and layout changes were
+simulated on a stale netlist. Fix: the Makefile extracts with that key set empty
+(`-D int1_extracted=`).
+
+## mod_dc's post script: rst read as falling twice at ff_hot
+Run: model_gateoff at ff_hot (`signoff sim signoff/mash11.toml model_gateoff --corner ff_hot`,
+2026-12-24, chgtol 1e-13, the drawn int1): post_mod_dc.py refused the -0.5 FS run with "rst falls
+2 times, once wanted". Cause: during the power-up ramp (vdd 0.74 V of 1.32 at 112 ns) rst's
+driver, which follows the supply, dipped from 0.74 to 0.61 V, across the fixed vdd/2 of 0.66 V,
+and the script counted every falling crossing of the whole record. Fix: measure.release takes
+rst's one fall after the clock's first rising edge (tests/test_measure.py: a dip while the supply
+ramps is ignored; none, two, or no clock refused). The same record then read ones1 63 (ideal 64),
+stage-2 pole error 0.034%, gain error 0.18%, 5.0 s a cycle.
+
+## Stage 2 at ss_cold, third attempt: the DAC plates unsettled when p1a opens, and OTA2's range
+Run: a 40-cycle copy of mod_dc at ss_cold, xin = 0.25 (gate current off), with int2's nodes saved
+and stage 2's update checked cycle by cycle (2026-12-24). Neither suspect held: OTA2's virtual
+ground was 0.1-0.5 mV off at the end of phi2 in cycles that were 10 mV off, v2 moved under 0.4 mV
+in the phi1 hold, and Cb's top plate was within 0.3 mV of v1 when p1a opened.
+Cause 1: int2's bottom-node charge is frozen when p1a opens (~32 ns into phi1 at ss_cold), and the
+2u TGs that return the Cc top plates to vcm (~47 kohm at mid-rail there) had not settled: the
+plates were 3-7 mV off vcm, so the bottom node kept ±5 mV set by the previous cycle's y1 + y2 and
+v2 ±10 mV; the fit, which has no y[n-1] term, read that as a 6 mV residual and as pole and gain
+errors. Fix: those four switches at wn = 8u (settled within 0.1 mV by 20 ns); on 38 cycles 1.93%
+and 5.4% (residual 5.7 mV) went to 0.51% and 1.36% (2.5 mV).
+Cause 2: OTA2's output range at ss_cold was 0.45-0.77 V against the 0.30-0.80 V that ±0.47 V of
+differential v2 needs: its booster set the fold node to its own Vgs (0.33 V at ss_cold, 0.15 V at
+ff_hot), the PMOS loads had 28 mV of margin, and the fixed sink half carried 12.9 of 19 uA, so the
+output common mode sat at 0.49 V; the open-loop gain at ±0.45 V was about 50. Fix
+(spice/ota2.spice): level-shifted boosters (a long narrow NMOS driven through a PMOS follower; the
+fold node now 0.195 / 0.24 / 0.30 V at ss_cold / tt / ff_hot, following the sinks' Vdsat), PMOS
+mirror units three times wider (the ib diode W/L 24), wider cascodes, fixed sink half 3.4u: gain
+at ±0.45 V 1630 (ss_cold), 1930 (tt), 400 (ff_hot).
+Whole runs (`signoff sim signoff/mash11.toml mod_dc_gateoff --at xin=0.25`, design runs): ss_cold
+0.138% and 0.291% (residual 0.35 mV), tt 0.059% and 0.119%, ones1 160 both, 0.859 mW at tt. The
+two attempts above (twice OTA2's current, a2 = 0.25) touched neither cause.
+
+## Model bench: runs started in their own sessions would outlive a time-out
+Found by reading, before any time-out: the first bench/model_bench.py started each ngspice in a
+new session so that a failure elsewhere could end it by its group, but signoff's `minutes` ends
+the bench's own process group, which would not reach runs of up to 30 minutes. Fix: the runs stay
+in the bench's group; on a failure elsewhere the bench ends each by its process id, and on
+SIGTERM it ends them and exits 1 (checked at tt: no run left behind, exit 1, nothing printed).

@@ -16,19 +16,19 @@ by the run that made them.
 | R6 model noise from $dist_normal rounds to zero | model/mash11_model.sv draws n = $dist_normal(seed, 0, 1000000) and uses sigma*n/1e6; tests/test_model.py injects 100 uV at zero input and reads it back within 10% (mean power of 4 seeds: 98 uV) | handled |
 | R7 OTA1 slew and settling | OTA1 tail 160 uA with folding branches equal; bench/int1_settle.sp: full-scale step after the p2d kick, real switches and phases, t_settle_ns | design runs from power-up: 54.0 ns (tt), 60.1 ns (ss_cold), 50.4 ns (ff_hot); row met at every corner |
 | R8 power understated | mod_dc prints power_mw from supply, ibias and references (row power at tt) | see the table of results |
-| R9 SNDR budget terms | bench/noise.py counts OTA1's phi1 noise copied by cbuf, cbuf's noise (chopped: its 1/f moved to fs/2) and the switches' kT/C, device by device; it found cbuf's 1/f noise, which the budget had left out (docs/failures.md), and cbuf is now chopped; the SNDR row needs the `model` bench, not built yet (the model itself is built) | noise measured (row open at ff_hot, 16.62 uV in the CI run of 918d8bd); `model` bench not built yet |
+| R9 SNDR budget terms | bench/noise.py counts OTA1's phi1 noise copied by cbuf, cbuf's noise (chopped: its 1/f moved to fs/2) and the switches' kT/C, device by device (on the extracted int1 too: devices belong to cbuf or OTA1 by their nets); it found cbuf's 1/f noise, which the budget had left out (docs/failures.md), and cbuf is now chopped; the model bench puts that noise at 85 C with the measured beta, a1_eff, stage-2 fit and offsets into the model's SNDR (sndr_gateoff) | noise open at ff_hot (16.31 uV on the extracted int1, design run; signoff/pending); SNDR: the CI run's model_gateoff in the README |
 | R10 production-test window from cbuf's offset | bench/cbuf_offset.sp prints cbuf's signed offset in each chopper state and as it reaches the input (their mean), over 30 mismatch samples (own row `cbuf_offset`, sigma ≤ 1 mV); rtl/mash_test.sv's windows come from tb/spread.py: 200 seeded model dies at tt and 200 at ff_hot with that offset, (1 - g) of OTA1's and the noise, and the window's reasoning stands beside its parameters | handled; logic_tb (rows logic_bench, logic_reset) |
 | R11 stretch gap at bin 64 | model/spectrum.py takes 68608 points (67 cycles of 5 kHz), a 4-term Blackman-Harris window; model/run_model.py averages the noiseless gap over 4 seeded start states. Running it found the gap itself spread about 1 dB from one set of 4 start states to the next (tones of the undithered loop), the size of the stretch row | the `model` bench that prints sqnr_gap at each corner is not built yet |
 | R12 reset ties input CM to output CM | spice/int1.spice, spice/int2.spice: rst shorts v1p-v1n and xa-xb (v2, x2 likewise) only; mod_dc starts every run from rst and counts from the first cycle after it | handled |
-| R13 dead compensation invisible to the production test | rtl/mash_test.sv says so beside its windows, and the datasheet's production-test section; the pole-error rows (int1_pole and its stand-in at every corner and over mismatch) show the compensation's health; the planted fault tests/faults/cbuf_outputs_crossed.patch is aimed at pole_error_gateoff (its design run at tt read beta 5.17e-4 against the row's 5e-4) | handled |
-| R14 CI time rests on unmeasured speed | mod_dc's post script prints sec_per_cycle; docs/datasheet.md records the seconds per cycle measured, with the runs | measured: 7.3-7.8 s a cycle on one core in the CI run of commit 918d8bd, so a mod_dc run takes 33-35 min and CI 99.5 min on 8 cores, over the 30 min aim |
+| R13 dead compensation invisible to the production test | rtl/mash_test.sv says so beside its windows, and the datasheet's production-test section; the pole-error rows (int1_pole and its stand-in at every corner and over mismatch, on the extracted int1) show the compensation's health; the planted fault tests/faults/cbuf_outputs_crossed.patch is aimed at pole_error_gateoff, its drawing remade from the patched schematic (on the schematic before the drawing its design run at tt read beta 5.17e-4 against the row's 5e-4) | handled |
+| R14 CI time rests on unmeasured speed | mod_dc's post script prints sec_per_cycle; docs/runs.md records every long run of CI with its seconds | measured: the CI run's seconds a cycle and total in docs/runs.md and the datasheet |
 | S1 no row checks stage 2 | bench/post_mod_dc.py fits v2[n+1] = p*v2 + gb*v1 - g1*VREF*y1 - g2*VREF*y2 + c over the 256 counted cycles at every corner; own rows `s2_pole` (abs(1 - p) ≤ 0.005) and `s2_gain` (largest relative error of gb, g1, g2 ≤ 2%); the fit refuses a stuck comparator; tests/test_measure.py reads back a 2% pole error and a reversed y1 DAC | fit and rows built; not measured where mod_dc stopped (signoff/pending); passing the fitted values to the model waits for the model |
 | S2 pole error measured with bench phases | int1_pole drives int1 from the transistor clkgen and bias; only clk, ibias and the y1 pattern come from the bench, at every corner and in the mismatch run | bench built; it now starts from power-up, so ss_cold has its operating point; see R15 for the runs that stop |
 | R15 the kit's gate-current model stops long transients | one attempt of this project beyond the review's recipe (docs/failures.md: the recipe with every source ramped stopped tt runs at 8.7 and 14.2 us; a clock with no breakpoints stopped at 1.7 us; gate current off in the comparators alone or the switches alone carried the 8.7 us case to 20 us, in clkgen or the amplifiers alone it did not). Stand-in: bench/gateoff.py runs mod_dc (`mod_dc_gateoff`) and int1_pole (`int1_pole_gateoff`) on a copy of the low-voltage cards made in the run folder with only swigate = 0; own rows at the locked limits; tests/test_gateoff.py shows that only the flag changes; bench/gate_leak.sp measures what it leaves out (own row `gate_leak_x1`) | the locked rows that need those runs stand in signoff/pending with 'tool:' reasons; the kit's mod_dc runs are bounded to 5 minutes in CI |
 | R16 the operating point leaves both DAC gates half on | bench/board.inc ramps vdd, the references and ibias from 0 over 200 ns (tpwr); mod_dc, int1_pole and int1_settle start from power-up with rst high and their inputs ramped with vdd, the clock from 250 ns; the references sit behind 1 ohm (the 100 nF charged too slowly from 0, docs/failures.md) | handled for those benches; int1_settle and int1_pole run at ss_cold now |
-| R17 tolerances move figures | docs/failures.md, "Tolerances and speed": on one 31-cycle mod_dc case gear moved v2's samples 0.15 mV from trap, trtol 25 moved them 1.3 mV, reltol 1e-3 changed decisions: trap, reltol 1e-4, trtol 7 kept; int1_pole's fit over 32 cycles against 64 on the same runs (tt -1.27e-5 and -1.24e-5, ss_cold 1.61e-4 and 1.73e-4) | the pole bench ten times tighter: beta -1.489e-5 against -1.559e-5 at tt (docs/failures.md, "Tolerances and speed"); mod_dc_gateoff at tt, xin = 0.25, ten times tighter: ones1 160 (same), stage-2 pole error 0.090% against 0.095%, 13.1 s a cycle against 7.4 |
-| R18 the model's noise at the corner's temperature | the `model` bench, which is to estimate the noise at 85 C at the corner's process and supply, is not built yet | not built yet |
-| R19 planted faults aimed where they can't be caught | cbuf_outputs_crossed aimed at the stand-in's pole row pole_error_gateoff, as the kit's int1_pole runs at tt and ff_hot stop; the logic fault window_off_by_one (stage 1's upper bound compared with < instead of <=) is caught by logic_tb's directed stream at that bound (design run: failures = 1); the model-moving circuit fault waits for the `model` bench | two of four faults built; both caught in the CI run of commit 918d8bd |
-| R20 the model bench with no path if transistor runs need the stand-in | bench/gateoff.py takes any deck and post script, so the model's transistor runs can use it; the `model` bench is not built yet | not built yet |
-| R21 CI's time with stand-ins and faults | docs/runs.md: every long run in CI with its measured seconds; the kit's mod_dc runs bounded to 5 minutes; one stand-in run a corner and input feeds all its rows; int1_pole fits 32 cycles (45 a run, from 77); faults on the pole stand-in and the logic bench | CI run of commit 918d8bd: 99.5 minutes on 8 cores, 671 core-minutes: over the 240 core-minute budget (docs/runs.md) |
-| R22 the work does not fit its written order | int1.limits.toml copied from the lock (signoff/int1.limits.toml); the model, the logic, its bench and the flow were built beside the corners work; the drawing waits for the corners' sizes | drawing not started |
+| R17 tolerances move figures | docs/failures.md, "Tolerances and speed" and "CI time": reltol 1e-3 changed decisions and trtol 25 moved v2's samples 1.3 mV, so trap, reltol 1e-4, trtol 7 kept; chgtol 1e-13 chosen after its ten-times-tighter runs (chgtol 1e-14): mod_dc_gateoff at tt, +0.25 FS, ones1 160 both, stage-2 pole error 0.087% against 0.095%; int1_pole_gateoff at tt beta -1.81e-5 against -1.55e-5; chgtol 1e-12 refused (stage-2 gain error 8.2%, beta -6.0e-5); int1_pole fitted over 16 cycles against 32 on the same runs (tt -1.554e-5 and -1.559e-5, ss_cold 1.52e-4 and 1.26e-4, ff_hot -2.000e-4 and -1.999e-4); reltol 1e-5 (ten times tighter) on the pole bench and mod_dc at tt moved no row's figure beyond its resolution | handled |
+| R18 the model's noise at the corner's temperature | bench/model_bench.py runs bench/noise.py at the corner's process and supply with the header's .temp set to 85 C and prints noise_temp_c with vn_uv; tests/test_model_bench.py: the 85 C rewrite, and a header with no .temp line, two, or temp= in an option line refused | handled: the CI run's model_gateoff prints noise_temp_c = 85 at every corner (README) |
+| R19 planted faults aimed where they can't be caught | cbuf_outputs_crossed aimed at the stand-in's pole row pole_error_gateoff, its drawing remade from the patched schematic (build = make layout, since int1 is simulated as drawn); window_off_by_one caught by logic_tb's directed stream at that bound; the layout fault int1_cs1_strip_on_ci1 caught by int1.toml's LVS; the model-moving fault tests/faults/int1_dac_switch_on_vcm.patch (one DAC switch tied to vcm, aimed at the model bench's density_p25_gateoff) is written but not run in CI (its three model_gateoff reruns; signoff/pending, fault_model_circuit) | three faults in CI (the CI run in the README); the fourth not run |
+| R20 the model bench with no path if transistor runs need the stand-in | the locked `model` bench (bench/model_bench.py) stays on the kit's models, bounded to 1 minute with 'tool:' rows in signoff/pending; `model_gateoff` runs the same bench with --gateoff (bench/gateoff.py's copy of the cards) and holds sndr_gateoff, agree_p25_gateoff, agree_m50_gateoff and sqnr_gap_gateoff at the same limits | handled: design run at tt (2026-12-24, before the drawing) sndr 81.95 dB, agree 0 and 0, sqnr_gap 0.67 dB; the CI run's figures in the README |
+| R21 CI's time with stand-ins and faults | docs/runs.md: every long run in CI with its measured seconds; the kit's runs known to stop bounded to 1 minute; int1_pole fits 16 cycles (5.9 us a run); chgtol 1e-13 (docs/failures.md, "CI time"); the model bench's +0.25 and -0.5 runs feed the stand-in's density, power and stage-2 rows, so mod_dc_gateoff runs only the typical sweep | the budget of 240 core-minutes is not met: the CI run's total in docs/runs.md, listed as ci_time in signoff/pending |
+| R22 the work does not fit its written order | int1.limits.toml copied from the lock; the model, the logic, its bench and the flow were built beside the corners work; the drawing started once the corners' sizes held, and its extraction sent two circuit changes back (cbuf's chopper buffers, docs/failures.md) | handled |
