@@ -1,12 +1,20 @@
 comp_offset: signed comparator offset from a slow up and down differential ramp at 0.55 V common mode
 * Include
 .include ../spice/comp.spice
-* Parameters: ramp from -vmax to +vmax over ncyc clock periods (1 mV a decision) and back, the
-* way back shifted by half a step so that the two ramps' decisions interleave (0.5 mV grid).
+* Parameters: a differential ramp from -vmax to +vmax over ncyc clock periods (2 mV a decision)
+* and back, the way back shifted by half a step so that the two ramps' decisions interleave: a
+* 1 mV grid, whose rounding adds 0.29 mV rms against the row's 10 mV sigma; +-30 mV holds 3 sigma
+* of the row and 8 of the design's 3.5 mV.
 * Run 2 (decision time) sets ra = 0, aa = 1 and vos to run 1's result: the input then alternates
 * vos + vod, vos - vod every period, so y toggles at every decision.
-.param tper=195.3n vmax=40m ncyc=80 tramp={ncyc*tper} t0=20n
+* Time step: at most 0.1 ns. The latch regenerates with a time constant of tens of ps, an unstable
+* pole; an implicit step longer than about twice that flips its sign, so with long steps (the
+* input's imbalance is small, and so is the error estimate that would shorten them) the decision
+* followed the step count, not the input: at 0.5 ns and 0.2 ns the ramps' decisions came out in
+* blocks of wrong ones at tt and ff_hot, at 0.1 ns and 0.05 ns they agreed (docs/failures.md).
+.param tper=195.3n vmax=30m ncyc=30 tramp={ncyc*tper} t0=20n
 .param ra=1 aa=0 vos=0 vod=1m
+.csparam tper={tper} t0={t0} tramp={tramp}
 * Force: supply; pc a 5.12 MHz clock behind 50 ohm with 1 ns edges, high (evaluate) for phi1
 Vdd vdd 0 {vdd}
 Vpc pcs 0 pulse(0 {vdd} {t0} 1n 1n {tper/2-1n} {tper})
@@ -31,12 +39,15 @@ xwyb y_b 0 cparasitic c=40f
 .save v(inps) v(inns) v(y) v(pc) v(vdd) i(vdd)
 .control
 * --- run 1: the ramps, 2 x ncyc decisions
-tran 0.5n 32.0u
+let tstop = t0 + 2*tramp + 2*tper
+let tturn = t0 + tramp + tper
+let tend1 = tstop - tper
+tran 0.1n $&tstop 0 0.1n
 meas tran vsup avg v(vdd) from=1n to=10n
 let vh = vsup/2
 * first 1 after the start (up ramp) and first 0 after the turn (down ramp); skip 2 periods
 meas tran tup when v(y)=$&vh rise=1 td=400n
-meas tran tdn when v(y)=$&vh fall=1 td=16.0u
+meas tran tdn when v(y)=$&vh fall=1 td=$&tturn
 let vdi = v(inps) - v(inns)
 meas tran vup find vdi at=$&tup
 meas tran vdn find vdi at=$&tdn
@@ -45,7 +56,7 @@ meas tran vdn find vdi at=$&tdn
 let vos_mv = (vup + vdn)/2*1e3
 let hyst_mv = (vup - vdn)*1e3
 * power of one comparator with its loads (pc's drive is the clock generator's)
-meas tran iavg avg i(vdd) from=1u to=31u
+meas tran iavg avg i(vdd) from=400n to=$&tend1
 let p_uw = -iavg*vsup*1e6
 let vos_v = vos_mv/1000
 echo "vos_mv = $&vos_mv"

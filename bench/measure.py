@@ -192,6 +192,22 @@ def fit_stage2(v2, v1, y1, y2, vref):
     return float(coef[0]), float(coef[1]), float(coef[2]), float(coef[3]), residual
 
 
+def wrong_decisions(v, y):
+    """Decisions that disagree with the sign of the comparator's input: v (volts, differential)
+    sampled in the cycle whose decision is y (+1: v above zero). Returns the magnitudes |v| of
+    the cycles where y != sign(v), largest first (empty when every decision follows its input).
+    Refuses unequal lengths, values of y other than +1 and -1, and samples that are not finite."""
+    v, y = np.asarray(v, float), np.asarray(y, float)
+    if len(v) == 0 or len(v) != len(y):
+        raise MeasureError("wrong_decisions: need one decision for each input sample")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("wrong_decisions: an input sample is not a number")
+    if not np.all(np.abs(y) == 1):
+        raise MeasureError("wrong_decisions: y holds values other than +1 and -1")
+    wrong = np.abs(v[np.sign(v) != y])
+    return np.sort(wrong)[::-1]
+
+
 # --- capacitance of the kit's MIM in a netlist ------------------------------------------------
 
 MIM_AREA_F_PER_UM2 = 1.5e-15   # cap_cmim: CJ = cap_carea, typical

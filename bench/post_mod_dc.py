@@ -5,7 +5,9 @@ are sampled at the 256 clk falling edges after rst falls. Prints ones1, ones2, o
 |ones1 - 128*(1 + xin)|; td_d1_ns, the longest delay from clk rising to a d1 edge, and
 t_first_d1_ns, the first d1 rising edge after rst falls (the loop is alive); and the fitted
 stage-2 update (second review case 1): s2_pole_err = |1 - p|, s2_gain_err, the largest relative
-error of gb (ideal 1), g1 and g2 (ideal 0.5 each), with the coefficients themselves. Also
+error of gb (ideal 1), g1 and g2 (ideal 0.5 each), with the coefficients themselves; y1_wrong
+and y2_wrong, the counted decisions whose sign differs from their comparator's input (v1, v2
+sampled with the fit), and the largest such input (y1_wrong_max_mv, y2_wrong_max_mv). Also
 sec_per_cycle, the analysis time ngspice reports for the transient per simulated cycle."""
 import os
 import re
@@ -60,6 +62,14 @@ def main():
     print(f"s2_fit_rms_mv = {res * 1e3:.4f}")
     print(f"s2_pole_err = {abs(1 - p):.5f}")
     print(f"s2_gain_err = {max(abs(gb - 1) / 1, abs(g1 - 0.5) / 0.5, abs(g2 - 0.5) / 0.5):.5f}")
+    # decisions against the sign of the comparator's input, v sampled as the fit samples it (the
+    # integrators hold it through phi1, when the comparators decide): a wrong decision at a v of
+    # millivolts acts as a comparator error, which the loop shapes (no row uses these)
+    for name, v, y in (("y1", v1, y1), ("y2", v2, y2)):
+        wrong = measure.wrong_decisions(v, y)
+        print(f"{name}_wrong = {len(wrong)}")
+        if len(wrong):
+            print(f"{name}_wrong_max_mv = {wrong[0] * 1e3:.3f}")
 
     log = os.path.join(folder, "run.log")
     found = re.findall(r"Total analysis time \(seconds\) = (\S+)", open(log).read()) if os.path.exists(log) else []

@@ -316,3 +316,26 @@ def test_release_refuses_none_two_or_no_clock():
         measure.release(t, twice, clk, vdd)
     with pytest.raises(measure.MeasureError):
         measure.release(t, np.where(t > 600e-9, 0.0, vdd), np.zeros_like(t), vdd)
+
+
+def test_wrong_decisions_known_answer_and_sign():
+    v = [0.010, -0.020, 0.003, -0.001, 0.0005]
+    y = [1, -1, -1, 1, 1]
+    wrong = measure.wrong_decisions(v, y)
+    # the 3 mV and 1 mV cycles decided against their input, largest first
+    assert list(wrong) == pytest.approx([0.003, 0.001])
+    # a swapped sign convention would name the 10 mV and 20 mV cycles instead
+    flipped = measure.wrong_decisions(v, [-1, 1, 1, -1, -1])
+    assert list(flipped) == pytest.approx([0.020, 0.010, 0.0005])
+    assert len(measure.wrong_decisions([0.01, -0.01], [1, -1])) == 0
+
+
+def test_wrong_decisions_refuses_garbled():
+    with pytest.raises(MeasureError):
+        measure.wrong_decisions([0.01, 0.02], [1])
+    with pytest.raises(MeasureError):
+        measure.wrong_decisions([0.01, float("nan")], [1, 1])
+    with pytest.raises(MeasureError):
+        measure.wrong_decisions([0.01, 0.02], [1, 0])
+    with pytest.raises(MeasureError):
+        measure.wrong_decisions([], [])

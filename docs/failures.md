@@ -385,3 +385,37 @@ new session so that a failure elsewhere could end it by its group, but signoff's
 the bench's own process group, which would not reach runs of up to 30 minutes. Fix: the runs stay
 in the bench's group; on a failure elsewhere the bench ends each by its process id, and on
 SIGTERM it ends them and exits 1 (checked at tt: no run left behind, exit 1, nothing printed).
+
+## comp_offset: the decisions followed the time step, not the input
+Seen: the model bench at ff_hot printed nothing because comp_offset's ramp run failed there
+("measure tdn out of interval": y stayed high through the down ramp). Reading the decision pattern
+of the old deck (tran 0.5n, ±40 mV in 1 mV decisions) at tt nominal found the tt figures wrong
+too: y came out in blocks of wrong decisions, and the deck read vup -19.99 mV, vdn +20.5 mV, a
+"hysteresis" of -40.5 mV and vos_mv 0.25, an artifact of the blocks. So the comp_offset figures
+of earlier CI runs were not valid measurements.
+Cause: the StrongARM latch regenerates through an unstable pole with a time constant of tens of
+ps. Trapezoidal integration of such a pole with a step longer than about twice that constant
+flips its sign, and with a small input imbalance the error estimate allows long steps: the
+decision then followed the step count. The same 32 us of decisions at tt (design runs, one deck
+each): maximum step 0.5 ns and 0.2 ns gave wrong blocks; 0.1 ns gave a clean pattern (first 1 at
+decision 41 up, first 0 at decision 121 on the way down); 0.05 ns gave the same pattern as 0.1 ns
+over 10 us.
+Fix (bench/comp_offset.sp): maximum step 0.1 ns, a ±30 mV ramp at 2 mV a decision over 30 periods
+each way (interleaved to a 1 mV grid) so that the run stays short, the measure windows taken from
+the ramp's own times. Nominal design runs (`signoff sim signoff/mash11.toml comp_offset --samples
+0`): vos_mv 0.500 at tt, ss_cold and ff_hot (the grid's half step: the design is symmetric), t_dec
+0.708 / 1.244 / 0.492 ns, 45 s a run at tt; ff_hot now runs through. Over 30 mismatch samples at
+tt (design run): sigma 3.39 mV (row 10 mV), t_dec 0.69-0.79 ns.
+With it the model bench's stand-in runs through at ff_hot (`signoff sim signoff/mash11.toml
+model_gateoff --corner ff_hot`, design run 2026-12-24): sndr_db 80.48, agree_p25 and agree_m50 0,
+ones1 160 and 64, s2 errors 0.079% and 0.139%, 0.978 mW, in 31 minutes.
+Checked in the whole modulator (mod_dc, 4 ns maximum step): bench/post_mod_dc.py now prints
+y1_wrong and y2_wrong, the counted decisions whose sign differs from v1's or v2's as the stage-2
+fit samples them. In model_gateoff's design runs at ff_hot (2026-12-24) stage 1 made 2 of 256
+such decisions at +0.25 FS (largest at v1 = 1.52 mV) and 2 at -0.5 FS (1.64 and 4.72 mV, both
+y1 = 1 on a negative v1); stage 2 none beyond its first counted cycle, where reset leaves v2 at
+zero. They are not the time step: ngspice took 20-40 ps steps through those decisions (every
+phase switches at that edge), and v1 moved by 0.7 mV before and by about 25 mV during the latch's
+regeneration (its kickback into OTA1's output). In a MASH 1-1 a stage-1 decision error is part of
+the quantisation error that stage 2 measures from v1 and y1 as decided, so the cancellation takes
+it out; the counts (ones1 64 and 160, exact) and stage 2's fit are of the decisions as made.
