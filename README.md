@@ -20,40 +20,43 @@ D[n] = y1[n-1] + y2[n] - y2[n-1] (values -3, -1, 1, 3) and the decimation filter
 
 ## Results
 
-signoff's spec table from the CI run of commit 918d8bd (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-23, 99.5 minutes on 8 cores: `signoff run signoff/mash11.toml`; schematic
-with estimated wire loads; corners tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C). It
-ended **SIGNOFF OPEN**, 26 of 41 spec items passed and both planted faults caught: every item that
-failed stands in `signoff/pending`, with its reason; nothing is signed off.
+signoff's spec table of signoff/mash11.toml from the CI run of commit f36edaf (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-24, 78.6 minutes and 531 core-minutes on 8 cores; corners
+tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C; int1 as drawn and extracted, the other
+blocks schematics). mash11 ended **SIGNOFF OPEN** (33 of 44 spec items passed, both its planted
+faults caught) and int1 (signoff/int1.toml) **SIGNOFF OPEN**: DRC 0, LVS match, 47,856 um^2, the
+layout fault caught, and its pole error on the extracted int1 met at every corner on the kit's
+models (tt 5.51e-5, ss_cold 1.79e-4, ff_hot 3.80e-4) but open as the bench's other blocks are not
+drawn; mash11's pole_error row holds the same figures. Every item that failed stands in
+`signoff/pending`, with its reason; nothing is signed off.
 
 "Not measured" means that some run of the row's bench gave no value. On the kit's models as
-loaded, ngspice stops the whole-modulator runs at clock edges, so CI bounds them to 5 minutes and
-the locked rows of mod_dc stand open with 'tool:' reasons; int1_pole's kit runs at tt and ff_hot,
-and two of its ten mismatch samples, stop likewise (ss_cold reads beta 1.29e-4, x's common mode
-2.96 mV off vrefn). Rows marked "MOS gate current off" are the project's own stand-ins
-(bench/gateoff.py): the same decks on a copy of the kit's low-voltage MOS cards with only the
-gate-current flag off; they are not the specification's rows. The model's rows wait for the
-command bench `model`, not built yet; the model itself runs (`make model`, docs/datasheet.md).
+loaded, ngspice stops the whole-modulator runs at clock edges, so CI bounds them (and the model
+bench on the kit's models) to 1 minute and their locked rows stand open with 'tool:' reasons.
+Rows marked "MOS gate current off" are the project's own stand-ins (bench/gateoff.py): the same
+decks on a copy of the kit's low-voltage MOS cards with only the gate-current flag off; they are
+not the specification's rows. "Met on the schematic" marks rows whose benches hold blocks that
+are not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first-integrator pole error | at most 0.0005 |  |  |  |  |  | not measured |
+| first-integrator pole error | at most 0.0005 | 0.00037978 |  | ff_hot | 5.5077e-05 | 0.00037978 | met on the schematic |
 | first-integrator pole error over the mismatch run | at most 0.0005 |  |  |  |  |  | not measured |
-| first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 60.07 | ns | ss_cold | 50.36 | 60.07 | met on the schematic |
-| OTA1 loop phase margin | at least 60 | 77.415 | deg | ss_cold | 77.415 | 93.487 | met |
-| OTA1 CMFB loop phase margin | at least 55 | 88.899 | deg | ff_hot | 88.899 | 96.769 | met |
-| OTA2 loop phase margin | at least 60 | 76.261 | deg | ff_hot | 76.261 | 83.162 | met |
-| OTA2 CMFB loop phase margin | at least 55 | 83.432 | deg | ff_hot | 83.432 | 85.786 | met |
+| first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 66.93 | ns | ss_cold | 57.16 | 66.93 | met on the schematic |
+| OTA1 loop phase margin | at least 60 | 78.207 | deg | ss_cold | 78.207 | 94.291 | met |
+| OTA1 CMFB loop phase margin | at least 55 | 89.442 | deg | ff_hot | 89.442 | 96.992 | met |
+| OTA2 loop phase margin | at least 60 | 72.275 | deg | ss_cold | 72.275 | 74.286 | met |
+| OTA2 CMFB loop phase margin | at least 55 | 80.637 | deg | tt | 80.637 | 81.328 | met |
 | compensation buffer loop phase margin | at least 60 | 65.73 | deg | ss_cold | 65.73 | 83.557 | met |
-| compensation buffer common-mode loop phase margin | at least 55 | 65.093 | deg | ff_hot | 65.093 | 82.665 | met |
-| OTA1 input offset sigma | at most 3 | 1.1621 | mV | tt, sigma of 30 samples | 1.1621 | 1.1621 | met |
-| OTA2 input offset sigma | at most 3 | 1.8334 | mV | tt, sigma of 30 samples | 1.8334 | 1.8334 | met |
-| comparator offset sigma | at most 10 | 3.2069 | mV | tt, sigma of 30 samples | 3.2069 | 3.2069 | met on the schematic |
+| compensation buffer common-mode loop phase margin | at least 55 | 65.092 | deg | ff_hot | 65.092 | 82.589 | met |
+| OTA1 input offset sigma | at most 3 | 1.1623 | mV | tt, sigma of 30 samples | 1.1623 | 1.1623 | met |
+| OTA2 input offset sigma | at most 3 | 1.7731 | mV | tt, sigma of 30 samples | 1.7731 | 1.7731 | met |
+| comparator offset sigma | at most 10 | 3.3884 | mV | tt, sigma of 30 samples | 3.3884 | 3.3884 | met on the schematic |
 | stage-1 ones in 256 cycles at +0.25 FS, off ideal 160 | at most 2 |  | counts |  |  |  | not measured |
 | stage-1 ones in 256 cycles at -0.5 FS, off ideal 64 | at most 2 |  | counts |  |  |  | not measured |
 | stage-1 ones in 256 cycles, DC sweep at typical | at most 2 |  | counts |  |  |  | not measured |
 | power from supply, bias and references | at most 1 |  | mW |  |  |  | not measured |
-| input-referred in-band noise at 85 C, estimated from .noise and sampled kT/C | at most 14 | 16.619 | uV | ff_hot temp=85 | 12.465 | 16.619 | missed on the schematic |
+| input-referred in-band noise at 85 C, estimated from .noise and sampled kT/C | at most 14 | 16.527 | uV | ff_hot temp=85 | 12.472 | 16.527 | missed |
 | model SNDR at -6 dBFS, 5 kHz, with the estimated noise | at least 80 |  | dB |  |  |  | not measured |
 | model against transistors, stage-1 ones in 256 cycles at +0.25 FS | at most 2 |  | counts |  |  |  | not measured |
 | model against transistors, stage-1 ones in 256 cycles at -0.5 FS | at most 2 |  | counts |  |  |  | not measured |
@@ -63,21 +66,25 @@ command bench `model`, not built yet; the model itself runs (`make model`, docs/
 | routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 57.68 | ns | tt | 57.68 | 57.68 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.19 | ns | tt | 0.19 | 0.19 | met |
-| int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 |  | mV |  |  |  | not measured |
-| p1b width, the time cbuf has to settle (design review R2) | at least 50 | 59.041 | ns | ss_cold | 59.041 | 65.534 | met on the schematic |
-| smallest non-overlap gap between phases (design review R2) | at least 1 | 1.2252 | ns | tt | 1.2252 | 1.6363 | met on the schematic |
+| int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 | 13.166 | mV | ff_hot | 0.937 | 13.166 | met on the schematic |
+| p1b width, the time cbuf has to settle (design review R2) | at least 50 | 57.672 | ns | ss_cold | 57.672 | 64.501 | met on the schematic |
+| smallest non-overlap gap between phases (design review R2) | at least 1 | 1.54 | ns | ff_hot | 1.54 | 2.0692 | met on the schematic |
 | stage-2 pole error fitted from the whole modulator's v2 (second review case 1) | at most 0.005 |  |  |  |  |  | not measured |
 | stage-2 input and DAC gains fitted from the whole modulator, largest relative error (second review case 1) | at most 0.02 |  |  |  |  |  | not measured |
-| stage-1 ones in 256 cycles at +0.25 FS, off ideal 160; MOS gate current off (stand-in for density_p25, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=0.25 | 0 | 0 | met on the schematic |
-| stage-1 ones in 256 cycles at -0.5 FS, off ideal 64; MOS gate current off (stand-in for density_m50, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=-0.5 | 0 | 0 | met on the schematic |
+| model SNDR at -6 dBFS, 5 kHz, with the noise at 85 C; pole, gain, stage-2 and offset figures from transistor runs with the MOS gate current off (stand-in for sndr, whose kit runs ngspice stops) | at least 80 | 80.48 | dB | ff_hot | 80.48 | 81.86 | met on the schematic |
+| model against transistors, stage-1 ones in 256 cycles at +0.25 FS; transistor runs with the MOS gate current off (stand-in for agree_p25, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| model against transistors, stage-1 ones in 256 cycles at -0.5 FS; transistor runs with the MOS gate current off (stand-in for agree_m50, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| noiseless model SQNR at -6 dBFS, below an ideal MASH 1-1; model fed by transistor runs with the MOS gate current off (stand-in for sqnr_gap) | at most 1 | 5.99 | dB | ss_cold | 1.38 | 5.99 | missed on the schematic (stretch) |
+| stage-1 ones in 256 cycles at +0.25 FS, off ideal 160; MOS gate current off (stand-in for density_p25, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| stage-1 ones in 256 cycles at -0.5 FS, off ideal 64; MOS gate current off (stand-in for density_m50, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | stage-1 ones in 256 cycles, DC sweep at typical; MOS gate current off (stand-in for main_tt, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=-0.75 | 0 | 0 | met on the schematic |
-| power from supply, bias and references; MOS gate current off (stand-in for power, whose kit runs ngspice stops) | at most 1 | 0.85087 | mW | tt xin=0.25 | 0.85087 | 0.85087 | met on the schematic |
-| stage-2 pole error fitted from the whole modulator's v2; MOS gate current off (stand-in for s2_pole) | at most 0.005 | 0.02588 |  | ss_cold xin=0.25 | 0.00086 | 0.02588 | missed on the schematic |
-| stage-2 input and DAC gains fitted from the whole modulator, largest relative error; MOS gate current off (stand-in for s2_gain) | at most 0.02 | 0.05185 |  | ss_cold xin=0.25 | 0.00161 | 0.05185 | missed on the schematic |
-| first-integrator pole error; MOS gate current off (stand-in for pole_error, on the same deck as int1_pole) | at most 0.0005 | 0.00019993 |  | ff_hot | 1.5585e-05 | 0.00019993 | met on the schematic |
-| first-integrator pole error over the mismatch run; MOS gate current off (stand-in for pole_error_mc, some of whose kit runs ngspice stops) | at most 0.0005 | 3.28e-05 |  | tt sample 6 | 1.2319e-07 | 3.28e-05 | met on the schematic |
-| int1_pole's x common mode off vrefn (design review R1); MOS gate current off (stand-in for xcm) | at most 20 | 9.051 | mV | ff_hot | 2.971 | 9.051 | met on the schematic |
-| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count): what the gate-current-off stand-in leaves out | at most 390 | 162.92 | uV | ff_hot temp=85 | 46.709 | 162.92 | met on the schematic |
+| power from supply, bias and references at +0.25 FS; MOS gate current off (stand-in for power, whose kit runs ngspice stops) | at most 1 | 0.85933 | mW | tt | 0.85933 | 0.85933 | met on the schematic |
+| stage-2 pole error fitted from the whole modulator's v2, the worse of the +0.25 and -0.5 runs; MOS gate current off (stand-in for s2_pole) | at most 0.005 | 0.00107 |  | ss_cold | 0.00072 | 0.00107 | met on the schematic |
+| stage-2 input and DAC gains fitted from the whole modulator, largest relative error, the worse of the +0.25 and -0.5 runs; MOS gate current off (stand-in for s2_gain) | at most 0.02 | 0.00275 |  | ss_cold | 0.00122 | 0.00275 | met on the schematic |
+| first-integrator pole error; MOS gate current off (stand-in for pole_error, on the same deck as int1_pole) | at most 0.0005 | 0.00023695 |  | ff_hot | 1.9577e-05 | 0.00023695 | met on the schematic |
+| first-integrator pole error over the mismatch run; MOS gate current off (stand-in for pole_error_mc, some of whose kit runs ngspice stops) | at most 0.0005 | 0.00020996 |  | tt sample 6 | 2.0768e-05 | 0.00020996 | met on the schematic |
+| int1_pole's x common mode off vrefn (design review R1); MOS gate current off (stand-in for xcm) | at most 20 | 13.195 | mV | ff_hot | 0.935 | 13.195 | met on the schematic |
+| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count): what the gate-current-off stand-in leaves out | at most 390 | 153.24 | uV | ff_hot temp=85 | 46.203 | 153.24 | met on the schematic |
 | cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 4.0902e-07 | mV | tt, sigma of 30 samples | 4.0902e-07 | 4.0902e-07 | met |
 
 ## Use
@@ -148,8 +155,8 @@ prints it), each row with its figure and reason.
 
 Whole-circuit benches start from power-up (every board source ramped from 0 over 200 ns), so no
 DC operating point is needed. On the kit's models as signoff loads them (PSP 103.6 with its gate
-current), ngspice stops the whole-modulator runs and some of int1_pole's runs with
-"timestep too small" at clock edges; the rows that need those runs stand in `signoff/pending`
+current), ngspice stops the whole-modulator runs and two of int1_pole's ten mismatch samples
+with "timestep too small" at clock edges (int1_pole's runs at the three corners run through); the rows that need those runs stand in `signoff/pending`
 with reasons that start with 'tool:'. The stand-in benches `model_gateoff`, `mod_dc_gateoff` and
 `int1_pole_gateoff` run the same decks with only the gate-current flag off and hold the project's
 own rows (`*_gateoff`) at the specification's limits; `gate_leak` measures, with the gate current

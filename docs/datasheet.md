@@ -32,11 +32,11 @@ schematic, tt unless named); the CI run's figures, at every corner, are in the R
 | ota1 | PMOS-input folded cascode, NMOS cascodes gain-boosted, SC CMFB (Cc 200 fF, Cs 100 fF) | A0 ≥ 50 dB, GBW ≥ 40 MHz, 0.45 mW | ota1_loop: A0 65.7 dB (ss_cold 62.8, ff_hot 56.4), phi2 crossover 39.3 MHz, pm 93.5° (hold network), CMFB pm 96.8°; ota_offset: 0.416 mW |
 | ota2 | OTA1's topology at 1/8 the current, its boosters level-shifted (a long NMOS through a PMOS follower) so that the fold node follows the sinks' Vdsat and the output spans 0.30-0.80 V at ss_cold | A0 ≥ 50 dB, 0.08 mW | ota2_loop (design runs 2026-12-24): A0 70.2 dB, pm 74.3°, CMFB pm 80.6° (ff_hot 74.1°, 81.3°); open-loop gain at ±0.45 V out 1630 (ss_cold), 1930 (tt), 400 (ff_hot); ota_offset: 0.069 mW |
 | cbuf | chopped DDA follower (inputs and outputs swapped every sample; the chopper's enables from 4x and 2x buffers), Miller two-stage, 1-square output resistors | g ≥ 0.99, rho ≤ 1% in p1b, 0.15 mW | cbuf_loop: g 0.9976 (ss_cold 0.9975, ff_hot 0.9958), output CM 292.3 mV (292.5, 288.0), rho_50ns 0.46% (ss_cold 2.2%, over the budget), pm 83.6° (65.7°, 81.4°), CM pm 75.9° (82.7°, 65.1°), 0.277 mW |
-| comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset: sigma 3.22 mV over 30 samples, 1 mV decided in 0.71 ns (ss_cold 1.28 ns) |
+| comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset, mended deck: sigma 3.39 mV over 30 samples at tt (CI run of commit f36edaf), 1 mV decided in 0.71 ns (ss_cold 1.24, ff_hot 0.49 ns; nominal design runs 2026-12-24); the old deck's figures were artifacts of its time step (docs/failures.md) |
 | clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters (~15 fF each), p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases (2026-12-24, delay MIMs at 2.9 um): p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 62.3 (57.7, 64.5), gap 1.58 (2.07, 1.54) ns; 1.23 ns at ff, 1.08 V, 85 C (docs/crossings.md) |
 | bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc (2026-12-24, each pin into its block's own diode): within 1.24% (ss_cold 0.42%, ff_hot 1.94%), 12 uW |
-| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole_gateoff (power-up start, two runs leaving reset one cycle apart, 16 fitted cycles, the extracted int1, design runs of 2026-12-24): beta +2.18e-5 at tt (a1_eff 0.5005), +1.96e-4 at ss_cold (0.5175), -2.35e-4 at ff_hot (0.4996; x's CM 13.2 mV off vrefn). On the schematic before the drawing (CI run of 918d8bd, 32 cycles): 1.56e-5, 1.26e-4, 2.0e-4. The corners, the mismatch run and settling on the extracted int1: the README's table (CI run) |
-| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C): 16.31 uV at ff_hot on the extracted int1 (design run 2026-12-24); schematic, CI run of 918d8bd: 13.94 uV (ss_cold 12.47, ff_hot 16.62) |
+| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole on the kit's models (power-up start, two runs leaving reset one cycle apart, 16 fitted cycles, the extracted int1, CI run of commit f36edaf): beta -5.51e-5 at tt (a1_eff 0.5004), +1.79e-4 at ss_cold (0.5175), -3.80e-4 at ff_hot (0.4996; x's CM 13.2 mV off vrefn); the stand-in int1_pole_gateoff read +1.96e-5, +1.91e-4, -2.37e-4 in the same run. On the schematic before the drawing (CI run of 918d8bd, 32 cycles): 1.56e-5, 1.26e-4, 2.0e-4. The corners, the mismatch run and settling on the extracted int1: the README's table (CI run) |
+| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C) on the extracted int1, CI run of commit f36edaf: 13.92 uV at tt, 12.47 at ss_cold, 16.53 at ff_hot (missed; signoff/pending); schematic, CI run of 918d8bd: 13.94, 12.47, 16.62 |
 
 
 ## int1 as drawn (layout/int1.py)
@@ -63,12 +63,26 @@ error and gain, stage 2 as the whole modulator's fit of v2, comparator and input
 noise drawn at integer scale, the OTAs' swing as a clip) and the digital cancellation
 D[n] = y1[n-1] + y2[n] - y2[n-1], with mash11's ports (analog pins as reals), for Icarus. Run at
 figures typed in from the tt design runs of the schematic before this cbuf (beta -1.27e-5, a1 0.5,
-stage-2 pole 0.9991, comparator offsets 3.2 mV, noise 13.9 uV; `make model`, model/run_model.py): SNDR 81.77 dB at
+stage-2 pole 0.9991, comparator offsets 3.2 mV (the old comp_offset deck's sigma; the mended deck reads 3.39 mV), noise 13.9 uV; `make model`, model/run_model.py): SNDR 81.77 dB at
 -6 dBFS and 5 kHz over 68608 points (80.65 dB with 16.2 uV of noise, ff_hot's figure before this cbuf), stage-1 ones 160
 and 64 of 256 at +0.25 and -0.5 FS. The noiseless model against an ideal MASH 1-1, each averaged
 over 4 seeded start states, read -0.29 dB: one set of four start states against another moves
-that gap by about 1 dB (tones of the undithered loop). These are the model at typed-in figures;
-the `model` bench that takes them from each corner's transistor runs is not built yet.
+that gap by about 1 dB (tones of the undithered loop). These are the model at typed-in figures. The `model` bench (bench/model_bench.py) takes
+them instead from each corner's own transistor runs: int1_pole (signed beta, a1_eff), mod_dc at
++0.25 and -0.5 FS (stage 2's fit, the counts the model is held to), the noise at 85 C at the
+corner's process and supply, cbuf's and the comparator's offsets. On the kit's models its mod_dc
+runs stop (signoff/pending); its stand-in model_gateoff in the CI run of commit f36edaf:
+
+| corner | SNDR, dB (row 80) | agree +0.25 / -0.5 | SQNR gap, dB (stretch 1) | noise at 85 C, uV | beta (signed) | a1_eff | stage-2 p | comparator offset, mV | power, mW |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 81.86 | 0 / 0 | 1.38 | 13.92 | +1.96e-5 | 0.5005 | 0.9993 | 0.50 | 0.859 |
+| ss_cold | 81.76 | 0 / 0 | 5.99 | 12.47 | +1.91e-4 | 0.5175 | 0.9992 | 0.50 | 0.743 |
+| ff_hot | 80.48 | 0 / 0 | 3.01 | 16.53 | -2.37e-4 | 0.4996 | 0.9993 | 0.50 | 0.978 |
+
+The comparator offset is the nominal deck's reading, its 1 mV grid's half step (the design is
+symmetric; its mismatch sigma is 3.39 mV); cbuf's offset read below 1 nV at every corner. The
+stretch row's gap is largest where a1_eff is furthest from 0.5 (ss_cold, 3.5% high); that this
+is its cause was not tested, and the gap moves with the start states as above.
 
 ![SNDR against input level, model at tt figures](img/model_sndr_vs_level.png)
 
@@ -100,30 +114,41 @@ results.
 
 ## The whole modulator on transistors
 
-The stand-in's runs in the CI run of commit 918d8bd (`mod_dc_gateoff`, all its corners and
-inputs; the kit's MOS models with only the gate-current flag off, bench/gateoff.py):
+The stand-in's runs in the CI run of commit f36edaf (model_gateoff's +0.25 and -0.5 FS runs at
+every corner and mod_dc_gateoff's typical sweep; the kit's MOS models with only the gate-current
+flag off, bench/gateoff.py; int1 as extracted):
 
-| corner | xin | ones1 (ideal) | ones2 | power, mW | stage-2 pole error | stage-2 gain error | s a cycle |
-|---|---|---|---|---|---|---|---|
-| tt | -0.75 | 32 (32) | 128 | 0.849 | 0.09% | 0.17% | 7.3 |
-| tt | -0.5 | 64 (64) | 130 | 0.850 | 0.09% | 0.17% | 7.4 |
-| tt | -0.25 | 96 (96) | 127 | 0.851 | 0.09% | 0.16% | 7.6 |
-| tt | 0.25 | 160 (160) | 129 | 0.851 | 0.10% | 0.16% | 7.4 |
-| tt | 0.5 | 192 (192) | 126 | 0.850 | 0.08% | 0.17% | 7.8 |
-| tt | 0.75 | 224 (224) | 128 | 0.849 | 0.09% | 0.17% | 7.7 |
-| ss_cold | -0.5 | 64 (64) | 130 | 0.735 | 2.37% | 4.70% | 7.7 |
-| ss_cold | 0.25 | 160 (160) | 132 | 0.736 | 2.59% | 5.19% | 7.8 |
-| ff_hot | -0.5 | 64 (64) | 128 | 0.966 | 0.24% | 0.41% | 7.7 |
-| ff_hot | 0.25 | 160 (160) | 130 | 0.967 | 0.24% | 0.41% | 7.4 |
+| corner | xin | ones1 (ideal) | ones2 | power, mW | stage-2 pole error | stage-2 gain error | y1 against v1's sign (largest v1) | s a cycle |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.75 | 32 (32) | 129 | 0.857 | 0.067% | 0.124% | 1 (0.01 mV) | 8.9 |
+| tt | -0.5 | 64 (64) | 142 | 0.858 | 0.072% | 0.122% | 3 (3.10 mV) | 9.8 |
+| tt | -0.25 | 96 (96) | 133 | 0.859 | 0.065% | 0.119% | 5 (3.41 mV) | 9.6 |
+| tt | 0.25 | 160 (160) | 124 | 0.859 | 0.069% | 0.120% | 3 (20.1 mV) | 9.9 |
+| tt | 0.5 | 192 (192) | 120 | 0.859 | 0.067% | 0.121% | 1 (1.29 mV) | 9.5 |
+| tt | 0.75 | 224 (224) | 129 | 0.857 | 0.061% | 0.124% | 1 (1.36 mV) | 9.0 |
+| ss_cold | -0.5 | 64 (64) | 103 | 0.741 | 0.107% | 0.275% | 0 | 9.0 |
+| ss_cold | 0.25 | 160 (160) | 122 | 0.743 | 0.053% | 0.236% | 0 | 9.0 |
+| ff_hot | -0.5 | 64 (64) | 133 | 0.977 | 0.071% | 0.139% | 2 (4.72 mV) | 10.0 |
+| ff_hot | 0.25 | 160 (160) | 129 | 0.978 | 0.079% | 0.138% | 2 (1.52 mV) | 10.5 |
 
-Stage 2 misses its own rows at ss_cold (fit residual 5.9-6.3 mV rms against 0.06-0.07 mV at tt; twice OTA2's current did not mend it, docs/failures.md). The same runs on
-the kit's models as loaded stop at clock edges (docs/failures.md); CI bounds them to 5 minutes.
-The leakage that the stand-in leaves out, with the gate current on, at 85 C (gate_leak design
-runs): OTA1's virtual ground 1.42 nA at tt, 3.33 nA at ff_hot, 0.96 nA at ss_cold, at most 162 uV
-at the input over a period if all of it were differential (row 390 uV).
+Stage 2's comparator decided with v2's sign in every counted cycle (one run counts its first
+cycle, where reset leaves v2 at zero). Stage 1's few decisions against v1's sign are part of its
+quantisation error, which stage 2 measures from v1 and y1 as decided and the cancellation takes
+out; the 20.1 mV one at tt, +0.25 FS is not the circuit's: the latch decided right and flipped in
+one long simulator step 34 ns into phi1 (docs/failures.md).
+
+The same runs on the kit's models as loaded stop at clock edges (docs/failures.md); CI bounds them
+to 1 minute. The leakage that the stand-in leaves out, with the gate current on, at 85 C
+(gate_leak): the README's table.
+
+![DC transfer on transistors, MOS gate current off (CI run of commit f36edaf)](img/dc_transfer.png)
+
+![v1 and v2 over two periods at ss_cold, MOS gate current off (CI run of commit f36edaf)](img/v1v2_cycle.png)
 
 ## Simulation time (design review R14, R21)
 
-docs/runs.md lists every long run of CI with its measured seconds. A whole-modulator cycle costs
-7.3-7.8 s of one core in the CI run of commit 918d8bd (trap, reltol 1e-4, trtol 7), most of it at the clock's edges; a whole
-mod_dc run 33-35 minutes.
+docs/runs.md lists every long run of CI with its measured seconds. A whole-modulator cycle took
+4.4 s of one core alone at tt (design run, trap, reltol 1e-4, trtol 7, chgtol 1e-13) and 8.9-10.5 s
+in the CI run of commit f36edaf, where up to eleven runs shared eight cores (and, in its first 37
+minutes, other runs on the same machine: docs/runs.md); most of its points sit at the clock's
+edges.

@@ -419,3 +419,14 @@ phase switches at that edge), and v1 moved by 0.7 mV before and by about 25 mV d
 regeneration (its kickback into OTA1's output). In a MASH 1-1 a stage-1 decision error is part of
 the quantisation error that stage 2 measures from v1 and y1 as decided, so the cancellation takes
 it out; the counts (ones1 64 and 160, exact) and stage 2's fit are of the decisions as made.
+One is the time step after all. In the CI run, model_gateoff's tt run at +0.25 FS read y1 = 1
+at v1 = -20.1 mV in its 228th counted cycle. The same deck run again, saving the comparator's nodes
+(design run 2026-12-24, the same power_mw 0.85933 and counts): the latch decided 0 at 4.9 ns
+after clk rose (x2 low, d1 fell); then, held with x1 and x2 at the rails and nothing switching,
+it flipped within one 0.62 ns step ending 33.9 ns into phi1, just before p1a fell; before it the
+held nodes rang by ±0.1 mV from step to step (trapezoidal ringing on their stiff poles). A step
+that long lets the implicit equations of a bistable latch settle in its other state. In that run
+it was the only change of the latch's q later than 3 ns after pc rose, in 266 decisions. Not
+mended: a maximum step or method that rules it out has not been tried or costed here (the runs
+are already over CI's budget); it acts as one comparator error, which the cancellation takes
+out, but it is not the circuit's behaviour, so y1_wrong stays printed for every whole run.

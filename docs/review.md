@@ -24,9 +24,9 @@ by the run that made them.
 | R14 CI time rests on unmeasured speed | mod_dc's post script prints sec_per_cycle; docs/runs.md records every long run of CI with its seconds | measured: the CI run's seconds a cycle and total in docs/runs.md and the datasheet |
 | S1 no row checks stage 2 | bench/post_mod_dc.py fits v2[n+1] = p*v2 + gb*v1 - g1*VREF*y1 - g2*VREF*y2 + c over the 256 counted cycles at every corner; own rows `s2_pole` (abs(1 - p) ≤ 0.005) and `s2_gain` (largest relative error of gb, g1, g2 ≤ 2%); the fit refuses a stuck comparator; tests/test_measure.py reads back a 2% pole error and a reversed y1 DAC | fit and rows built; not measured where mod_dc stopped (signoff/pending); passing the fitted values to the model waits for the model |
 | S2 pole error measured with bench phases | int1_pole drives int1 from the transistor clkgen and bias; only clk, ibias and the y1 pattern come from the bench, at every corner and in the mismatch run | bench built; it now starts from power-up, so ss_cold has its operating point; see R15 for the runs that stop |
-| R15 the kit's gate-current model stops long transients | one attempt of this project beyond the review's recipe (docs/failures.md: the recipe with every source ramped stopped tt runs at 8.7 and 14.2 us; a clock with no breakpoints stopped at 1.7 us; gate current off in the comparators alone or the switches alone carried the 8.7 us case to 20 us, in clkgen or the amplifiers alone it did not). Stand-in: bench/gateoff.py runs mod_dc (`mod_dc_gateoff`) and int1_pole (`int1_pole_gateoff`) on a copy of the low-voltage cards made in the run folder with only swigate = 0; own rows at the locked limits; tests/test_gateoff.py shows that only the flag changes; bench/gate_leak.sp measures what it leaves out (own row `gate_leak_x1`) | the locked rows that need those runs stand in signoff/pending with 'tool:' reasons; the kit's mod_dc runs are bounded to 5 minutes in CI |
+| R15 the kit's gate-current model stops long transients | one attempt of this project beyond the review's recipe (docs/failures.md: the recipe with every source ramped stopped tt runs at 8.7 and 14.2 us; a clock with no breakpoints stopped at 1.7 us; gate current off in the comparators alone or the switches alone carried the 8.7 us case to 20 us, in clkgen or the amplifiers alone it did not). Stand-in: bench/gateoff.py runs mod_dc (`mod_dc_gateoff`) and int1_pole (`int1_pole_gateoff`) on a copy of the low-voltage cards made in the run folder with only swigate = 0; own rows at the locked limits; tests/test_gateoff.py shows that only the flag changes; bench/gate_leak.sp measures what it leaves out (own row `gate_leak_x1`) | the locked rows that need those runs stand in signoff/pending with 'tool:' reasons; the kit's mod_dc and model runs are bounded to 1 minute in CI. On the extracted int1 the kit's int1_pole runs through at tt, ss_cold and ff_hot (pole_error and xcm met, design runs 2026-12-24: beta 5.51e-5, 1.79e-4, 3.80e-4), while two of its ten mismatch samples stop (pole_error_mc stays 'tool:') |
 | R16 the operating point leaves both DAC gates half on | bench/board.inc ramps vdd, the references and ibias from 0 over 200 ns (tpwr); mod_dc, int1_pole and int1_settle start from power-up with rst high and their inputs ramped with vdd, the clock from 250 ns; the references sit behind 1 ohm (the 100 nF charged too slowly from 0, docs/failures.md) | handled for those benches; int1_settle and int1_pole run at ss_cold now |
-| R17 tolerances move figures | docs/failures.md, "Tolerances and speed" and "CI time": reltol 1e-3 changed decisions and trtol 25 moved v2's samples 1.3 mV, so trap, reltol 1e-4, trtol 7 kept; chgtol 1e-13 chosen after its ten-times-tighter runs (chgtol 1e-14): mod_dc_gateoff at tt, +0.25 FS, ones1 160 both, stage-2 pole error 0.087% against 0.095%; int1_pole_gateoff at tt beta -1.81e-5 against -1.55e-5; chgtol 1e-12 refused (stage-2 gain error 8.2%, beta -6.0e-5); int1_pole fitted over 16 cycles against 32 on the same runs (tt -1.554e-5 and -1.559e-5, ss_cold 1.52e-4 and 1.26e-4, ff_hot -2.000e-4 and -1.999e-4); reltol 1e-5 (ten times tighter) on the pole bench and mod_dc at tt moved no row's figure beyond its resolution | handled |
+| R17 tolerances move figures | docs/failures.md, "Tolerances and speed" and "CI time": reltol 1e-3 changed decisions and trtol 25 moved v2's samples 1.3 mV, so trap, reltol 1e-4, trtol 7 kept; chgtol 1e-13 chosen after its ten-times-tighter runs (chgtol 1e-14): mod_dc_gateoff at tt, +0.25 FS, ones1 160 both, stage-2 pole error 0.087% against 0.095%; int1_pole_gateoff at tt beta -1.81e-5 against -1.55e-5; chgtol 1e-12 refused (stage-2 gain error 8.2%, beta -6.0e-5); int1_pole fitted over 16 cycles against 32 on the same runs (tt -1.554e-5 and -1.559e-5, ss_cold 1.52e-4 and 1.26e-4, ff_hot -2.000e-4 and -1.999e-4); reltol 1e-5 (ten times tighter) on the pole bench and mod_dc at tt moved no row's figure beyond its resolution; the time step moved comp_offset's decisions (the latch's unstable pole: blocks of wrong decisions at a 0.5 and 0.2 ns maximum step, the same pattern at 0.1 and 0.05 ns), so that deck runs at 0.1 ns and its earlier figures were not measurements (docs/failures.md); in mod_dc ngspice steps 20-40 ps through the decisions, and post_mod_dc prints y1_wrong, y2_wrong; one held decision in 266 of a tt run flipped within a 0.62 ns step (docs/failures.md), not mended | open: the step that rules out that flip is not found |
 | R18 the model's noise at the corner's temperature | bench/model_bench.py runs bench/noise.py at the corner's process and supply with the header's .temp set to 85 C and prints noise_temp_c with vn_uv; tests/test_model_bench.py: the 85 C rewrite, and a header with no .temp line, two, or temp= in an option line refused | handled: the CI run's model_gateoff prints noise_temp_c = 85 at every corner (README) |
 | R19 planted faults aimed where they can't be caught | cbuf_outputs_crossed aimed at the stand-in's pole row pole_error_gateoff, its drawing remade from the patched schematic (build = make layout, since int1 is simulated as drawn); window_off_by_one caught by logic_tb's directed stream at that bound; the layout fault int1_cs1_strip_on_ci1 caught by int1.toml's LVS; the model-moving fault tests/faults/int1_dac_switch_on_vcm.patch (one DAC switch tied to vcm, aimed at the model bench's density_p25_gateoff) is written but not run in CI (its three model_gateoff reruns; signoff/pending, fault_model_circuit) | three faults in CI (the CI run in the README); the fourth not run |
 | R20 the model bench with no path if transistor runs need the stand-in | the locked `model` bench (bench/model_bench.py) stays on the kit's models, bounded to 1 minute with 'tool:' rows in signoff/pending; `model_gateoff` runs the same bench with --gateoff (bench/gateoff.py's copy of the cards) and holds sndr_gateoff, agree_p25_gateoff, agree_m50_gateoff and sqnr_gap_gateoff at the same limits | handled: design run at tt (2026-12-24, before the drawing) sndr 81.95 dB, agree 0 and 0, sqnr_gap 0.67 dB; the CI run's figures in the README |
