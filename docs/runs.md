@@ -18,7 +18,7 @@ runs) the machine also carried one other whole-modulator run and the end of anot
 | int1_pole (kit's models) | 13: three corners, ten mismatch samples at tt | two runs of 5.9 us | 141-183 for the first run (samples 3 and 9 stopped) | ~66 (twice 1976 s) |
 | int1_pole_gateoff (stand-in) | 13, as int1_pole | as int1_pole | 138-266 for the first run | ~80 (twice 2407 s) |
 | planted fault cbuf_outputs_crossed | pole_error_gateoff again on the patched copy, three corners | as int1_pole | the fault check took 284 s of wall time | ~15 |
-| comp_offset | 30 mismatch samples at tt | two runs: the ramps (60 decisions at a 0.1 ns maximum step) and the decision time | ~45 (design run alone) | ~25 |
+| comp_offset | 30 mismatch samples at tt | two runs: the ramps (60 decisions at a 0.1 ns maximum step) and the decision time | ~45 (a design run, 2026-12-24) | ~25 |
 | int1.toml | DRC, LVS, extraction, pole_error on the extracted int1 at three corners | as int1_pole | its spec check 290 s of wall time | ~15 |
 | the rest (loops, OTA offsets over 30 samples, noise, clkgen, bias, gate_leak, cbuf_offset, int1_settle, logic_tb, flow) | short | | | ~40 |
 
