@@ -1,8 +1,8 @@
 # mash11: MASH 1-1 delta-sigma modulator on IHP SG13G2. Every target runs from this folder.
-#   make            the whole modulator on transistors at tt, xin = +0.25, run to its end on the kit's
-#                   MOS models with the gate current off (mod_dc_gateoff): prints its counts
-#   make mod-kit    the same on the kit's models as loaded: bounded to 1 minute as in CI, as ngspice
-#                   stops such runs at clock edges (docs/failures.md); it prints no count
+#   make            the whole modulator on transistors at tt, xin = +0.25, run to its end in
+#                   segments (bench/segmented.py): prints its counts, power and stage-2 fit
+#   make mod-gateoff   the same on a copy of the kit's MOS cards with the gate current off
+#                   (bench/gateoff.py), for diagnosis
 #   make test       unit tests of the measurement code, then `signoff run` on every configuration
 #   make layout     int1 drawn (layout/int1.py: build/int1.gds, docs/img/int1_layout.png), extracted by
 #                   signoff, its fingers merged (build/int1_extracted.spice: what the benches simulate)
@@ -22,14 +22,14 @@ PYTHON ?= python3
 # a Python with the klayout module (this machine's python3 and $PYTHON_EXE have it)
 PYTHON_EXE ?= python3
 
-.PHONY: all mod mod-kit test unit signoff layout plots bench model model-sweep logic logic-spread flow clean
+.PHONY: all mod mod-gateoff test unit signoff layout plots bench model model-sweep logic logic-spread flow clean
 all: mod
 
 mod: layout
-	signoff sim signoff/mash11.toml mod_dc_gateoff --corner tt --at xin=0.25
-
-mod-kit: layout
 	signoff sim signoff/mash11.toml mod_dc --corner tt --at xin=0.25
+
+mod-gateoff: layout
+	signoff sim signoff/mash11.toml mod_dc --corner tt --at xin=0.25 -D segments=--gateoff
 
 test: unit signoff
 

@@ -122,14 +122,19 @@ def deck_body(deck_path):
     return body
 
 
-def parameters(env):
-    """.param lines for vdd and each SIGNOFF_<PARAMETER> that is not a corner setting."""
+def parameter_values(env):
+    """{name: value} of vdd and each SIGNOFF_<PARAMETER> that is not a corner setting."""
     skip = {"DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "SEED", "RES", "CAP", "HBT"}
     params = {"vdd": env["SIGNOFF_VDD"]}
     for key, value in env.items():
         if key.startswith("SIGNOFF_") and key[8:] not in skip:
             params[key[8:].lower()] = value
-    return [f".param {name}={value}" for name, value in sorted(params.items())]
+    return dict(sorted(params.items()))
+
+
+def parameters(env):
+    """.param lines for vdd and each SIGNOFF_<PARAMETER> that is not a corner setting."""
+    return [f".param {name}={value}" for name, value in parameter_values(env).items()]
 
 
 def figures(text):

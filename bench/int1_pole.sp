@@ -8,15 +8,15 @@ int1_pole: first-integrator pole error from the decay of two runs' difference
 * y1, so their states differ by one DAC step (A between -1 and 0, B between 0 and +1: the same
 * swing about zero) and the DAC and every per-cycle offset cancel in the difference, which decays
 * as (1 - beta)^n. bench/post_pole.py fits beta over 16 cycles and prints beta = abs(beta),
-* beta_signed, a1_eff and the x common mode.
+* beta_signed, a1_eff and the x common mode. Each run goes in segments (bench/segmented.py).
 
 * --- Include: the board (powered up from 0 over tpwr) and the clock
 .param tclk=195.3125n tpwr=200n
 .include board.inc
 .include clock.inc
-* rst lets go 2 ns into phi1 of cycle 8 (run A); the control section moves it one cycle on (B)
-.param trel={tck0+8*tclk+2n}
-.csparam trel_b={tck0+9*tclk+2n}
+* rst lets go 2 ns into phi1 of cycle `release`: 8 in run A, 9 in run B (bench/segmented.py runs
+* the deck once for each, --run a:release=8 --run b:release=9)
+.param release=8 trel={tck0+release*tclk+2n}
 
 * --- Force: clk 5.12 MHz, high (phi1) first from tck0 = 250 ns (bench/clock.inc); input at vcm
 * through the driver's 100 ohm, short_in high, rst high from power-up until trel
@@ -69,13 +69,6 @@ let v1d = v(v1p) - v(v1n)
 let xcm = (v(xi1.xa) + v(xi1.xb))/2
 set wr_singlescale
 set wr_vecnames
-wrdata pole_a.txt v(clk) v1d xcm v(y1)
-rusage time
-alterparam trel=$&trel_b
-reset
-tran 0.2n 5.9u 0 4n
-let v1d = v(v1p) - v(v1n)
-let xcm = (v(xi1.xa) + v(xi1.xb))/2
-wrdata pole_b.txt v(clk) v1d xcm v(y1)
+wrdata pole.txt v(clk) v1d xcm v(y1)
 .endc
 .end

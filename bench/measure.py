@@ -65,6 +65,20 @@ def release(t, rst, clk, vdd):
     return float(falls[0])
 
 
+def mean_over(t, v, start, end):
+    """The time average of v from start to end (trapezoids on the record's own points, the ends
+    interpolated). Refuses a window outside the record or of no length."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if len(t) != len(v) or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("mean_over: time and value differ in length, hold under two points, or time does not increase")
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasureError(f"mean_over: the window {start:g}..{end:g} s is empty or outside the record")
+    inside = (t > start) & (t < end)
+    tw = np.concatenate([[start], t[inside], [end]])
+    vw = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]])
+    return float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2 / (end - start))
+
+
 def sample(t, v, times):
     """v at the given times, by linear interpolation; every time must lie inside the record."""
     t, times = np.asarray(t, float), np.asarray(times, float)

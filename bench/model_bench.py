@@ -66,17 +66,21 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import gateoff  # noqa: E402
+import segmented  # noqa: E402
 
 NOISE_TEMP_C = 85.0
 XIN = {"p25": 0.25, "m50": -0.5}
+# int1_pole's two runs, rst released in cycle 8 and 9 (bench/int1_pole.sp)
+POLE_RUNS = (("a", {"release": 8}), ("b", {"release": 9}))
 TEMP_LINE = re.compile(r"^[ \t]*\.temp[ \t]+\S+[ \t]*$", re.M | re.I)
 TEMP_OPTION = re.compile(r"^[ \t]*\.options?\b.*\btemp\s*=", re.M | re.I)
 
 # what each run must print (beyond these, whatever else it prints is kept but not needed)
+SEGMENTS = ("segments", "retries", "tries_max", "cpu_s")
 NEEDS = {
-    "pole": ("beta", "beta_signed", "a1_eff", "xcm_err_mv"),
+    "pole": ("beta", "beta_signed", "a1_eff", "xcm_err_mv") + SEGMENTS,
     "mod": ("ones1", "ones1_err", "power_mw", "s2_p", "s2_gb", "s2_g1", "s2_g2", "s2_pole_err",
-            "s2_gain_err", "sec_per_cycle"),
+            "s2_gain_err", "sec_per_cycle") + SEGMENTS,
     "noise": ("vn_uv",),
     "cbuf_offset": ("vos_cbuf_mv",),
     "comp_offset": ("vos_mv",),
@@ -86,6 +90,7 @@ NEEDS = {
 PRINTED = ("sndr_db", "agree_p25", "agree_m50", "sqnr_gap_db", "noise_temp_c", "vn_uv", "beta",
            "beta_signed", "a1_eff", "xcm_err_mv", "ones1_err_p25", "ones1_err_m50", "ones1_p25_tran",
            "ones1_m50_tran", "power_mw", "s2_pole_err", "s2_gain_err", "sec_per_cycle",
+           "segments", "retries", "tries_max", "cpu_s",
            "s2_p", "s2_gb", "s2_g1", "s2_g2", "vos_cbuf_mv", "vos_comp_mv",
            "ones1_p25_model", "ones1_m50_model", "sqnr_db", "sqnr_ideal_db")
 
@@ -135,7 +140,12 @@ def combine(pole, mods, noise, cbuf, comp):
     vos_cbuf_mv = need(cbuf, NEEDS["cbuf_offset"], "cbuf_offset")["vos_cbuf_mv"]
     vos_comp_mv = need(comp, NEEDS["comp_offset"], "comp_offset")["vos_mv"]
     out = {"noise_temp_c": NOISE_TEMP_C, "vn_uv": noise["vn_uv"]}
-    out.update(pole)
+    out.update({k: v for k, v in pole.items() if k not in SEGMENTS})
+    # the segmented runs together: pole and both mod_dc runs
+    whole = [pole] + list(runs.values())
+    for name in ("segments", "retries", "cpu_s"):
+        out[name] = sum(run[name] for run in whole)
+    out["tries_max"] = max(run["tries_max"] for run in whole)
     for key in XIN:
         out[f"ones1_err_{key}"] = runs[key]["ones1_err"]
         out[f"ones1_{key}_tran"] = int(round(runs[key]["ones1"]))
@@ -171,7 +181,8 @@ class Runner:
         self.running = {}
         self.stopping = False
 
-    def call(self, command, cwd, log_path, env=None):
+    def launch(self, command, cwd, log_path, env=None):
+        """Runs command into log_path; returns its exit code and the CPU seconds it used."""
         with open(log_path, "w") as log, self.lock:
             if self.stopping:
                 raise BenchError("stopped: another run failed")
@@ -179,10 +190,15 @@ class Runner:
                                     env=env or self.env)
             self.running[proc.pid] = proc
         try:
-            code = proc.wait()
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
         finally:
             with self.lock:
                 self.running.pop(proc.pid, None)
+        return proc.returncode, usage.ru_utime + usage.ru_stime
+
+    def call(self, command, cwd, log_path, env=None):
+        code, _ = self.launch(command, cwd, log_path, env)
         return code, open(log_path).read()
 
     def stop_all(self):
@@ -205,12 +221,30 @@ class Runner:
             raise BenchError(f"ngspice failed: {why} (see {folder}/run.log)")
         text = "\n".join(gateoff.figures(log))
         if post:
-            env = dict(self.env, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header,
-                       **{f"SIGNOFF_{k.upper()}": str(v) for k, v in params.items()})
-            code, out = self.call([sys.executable, post], ROOT, os.path.join(folder, "post.log"), env)
-            if code != 0:
-                raise BenchError(f"{os.path.basename(post)} failed (exit {code}, see {folder}/post.log)")
-            text += "\n" + out
+            text += "\n" + self.post(folder, post, header, params)
+        return read_figures(text, os.path.basename(deck))
+
+    def post(self, folder, post, header, params):
+        """A post script's output, run in the run's folder with the run's parameters."""
+        env = dict(self.env, SIGNOFF_DIR=folder, SIGNOFF_HEADER=header,
+                   **{f"SIGNOFF_{k.upper()}": str(v) for k, v in params.items()})
+        code, out = self.call([sys.executable, post], ROOT, os.path.join(folder, "post.log"), env)
+        if code != 0:
+            raise BenchError(f"{os.path.basename(post)} failed (exit {code}, see {folder}/post.log)")
+        return out
+
+    def segmented(self, folder, deck, post, header, netlist, params, runs=()):
+        """A whole-circuit deck in segments (bench/segmented.py), then its post script; returns
+        the figures of both and the segments' own (segments, retries, tries_max, cpu_s,
+        sec_per_cycle). A segment's retries are said on stderr, in the bench's own words."""
+        name = os.path.basename(folder)
+        say = lambda text: print(f"model_bench: {name}: {text}", file=sys.stderr, flush=True)  # noqa: E731
+        try:
+            done = segmented.run_deck(folder, deck, header, netlist, params, runs, call=self.launch, say=say)
+        except segmented.SegmentError as error:
+            raise BenchError(str(error)) from None
+        text = self.post(folder, post, header, params)
+        text += "\n" + "\n".join(f"{k} = {v}" for k, v in segmented.summary(done).items())
         return read_figures(text, os.path.basename(deck))
 
     def script(self, folder, command, env, what):
@@ -260,12 +294,12 @@ def main(argv, env):
     signal.signal(signal.SIGTERM, stopped_from_outside)
     bench = lambda name: os.path.join(HERE, name)  # noqa: E731
     steps = {
-        "mod_p25": lambda: run.deck(os.path.join(folder, "mod_p25"), bench("mod_dc.sp"), bench("post_mod_dc.py"),
-                                    header, netlist, {"vdd": vdd, "xin": XIN["p25"]}, f"mod_dc at xin = 0.25 on {models}"),
-        "mod_m50": lambda: run.deck(os.path.join(folder, "mod_m50"), bench("mod_dc.sp"), bench("post_mod_dc.py"),
-                                    header, netlist, {"vdd": vdd, "xin": XIN["m50"]}, f"mod_dc at xin = -0.5 on {models}"),
-        "pole": lambda: run.deck(os.path.join(folder, "pole"), bench("int1_pole.sp"), bench("post_pole.py"),
-                                 header, netlist, {"vdd": vdd}, f"int1_pole on {models}"),
+        "mod_p25": lambda: run.segmented(os.path.join(folder, "mod_p25"), bench("mod_dc.sp"), bench("post_mod_dc.py"),
+                                         header, netlist, {"vdd": vdd, "xin": XIN["p25"]}),
+        "mod_m50": lambda: run.segmented(os.path.join(folder, "mod_m50"), bench("mod_dc.sp"), bench("post_mod_dc.py"),
+                                         header, netlist, {"vdd": vdd, "xin": XIN["m50"]}),
+        "pole": lambda: run.segmented(os.path.join(folder, "pole"), bench("int1_pole.sp"), bench("post_pole.py"),
+                                      header, netlist, {"vdd": vdd}, POLE_RUNS),
         "noise": lambda: run.script(os.path.join(folder, "noise"), [sys.executable, bench("noise.py")],
                                     dict(env, SIGNOFF_DIR=os.path.join(folder, "noise"), SIGNOFF_HEADER=noise_header,
                                          SIGNOFF_NETLIST=netlist, SIGNOFF_TEMP=f"{NOISE_TEMP_C:g}"), "noise.py at 85 C"),
@@ -312,7 +346,8 @@ def main(argv, env):
     out["ones1_p25_model"], out["ones1_m50_model"] = model["ones1_p25"], model["ones1_m50"]
     for name in PRINTED:
         value = out[name]
-        print(f"{name} = {int(value)}" if name.startswith(("ones1_p", "ones1_m", "agree_")) else f"{name} = {value:.6g}")
+        counts = ("ones1_p", "ones1_m", "agree_", "segments", "retries", "tries_max")
+        print(f"{name} = {int(value)}" if name.startswith(counts) else f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,10 +1,10 @@
 """Plots for the datasheet from the whole-modulator runs of a `signoff run` (or `signoff sim`):
 
   dc_transfer.png  stage-1 ones-density (ones in 256 counted cycles / 256) against the DC input,
-                   at tt: mod_dc_gateoff's sweep and model_gateoff's +0.25 and -0.5 runs, with
+                   at tt: mod_dc's sweep and the model bench's +0.25 and -0.5 runs, with
                    the ideal (1 + xin)/2
   v1v2_cycle.png   v1 and v2 (differential) over two clock periods at one corner, from
-                   model_gateoff's +0.25 run there, with clk
+                   the model bench's +0.25 run there, with clk
 
 It reads the run folders that signoff leaves (SPEC/<bench>/<where>/), each with its
 command.log or post.log (the figures printed) and mod_dc.txt (bench/mod_dc.sp's wrdata). A folder or a
@@ -43,12 +43,12 @@ def ones1(folder):
 
 
 def dc_points(spec):
-    """(xin, ones1) at tt from mod_dc_gateoff's sweep and the model bench's two runs."""
+    """(xin, ones1) at tt from mod_dc's sweep and the model bench's two runs."""
     points = []
-    for folder in sorted(glob.glob(os.path.join(spec, "mod_dc_gateoff", "tt_xin_*"))):
+    for folder in sorted(glob.glob(os.path.join(spec, "mod_dc", "tt_xin_*"))):
         points.append((float(folder.rsplit("_xin_", 1)[1]), ones1(folder)))
     for name, xin in (("mod_p25", 0.25), ("mod_m50", -0.5)):
-        folder = os.path.join(spec, "model_gateoff", "tt", name)
+        folder = os.path.join(spec, "model", "tt", name)
         if not os.path.isdir(folder):
             raise PlotError(f"{folder}: no such run")
         points.append((xin, ones1(folder)))
@@ -86,7 +86,7 @@ def main(argv):
     fig.savefig(os.path.join(args.out, "dc_transfer.png"))
     plt.close(fig)
 
-    path = os.path.join(args.spec, "model_gateoff", args.corner, "mod_p25", "mod_dc.txt")
+    path = os.path.join(args.spec, "model", args.corner, "mod_p25", "mod_dc.txt")
     if not os.path.exists(path):
         raise PlotError(f"{path}: no such record")
     data = measure.read_wrdata(path)

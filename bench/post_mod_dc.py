@@ -7,10 +7,10 @@ t_first_d1_ns, the first d1 rising edge after rst falls (the loop is alive); and
 stage-2 update (second review case 1): s2_pole_err = |1 - p|, s2_gain_err, the largest relative
 error of gb (ideal 1), g1 and g2 (ideal 0.5 each), with the coefficients themselves; y1_wrong
 and y2_wrong, the counted decisions whose sign differs from their comparator's input (v1, v2
-sampled with the fit), and the largest such input (y1_wrong_max_mv, y2_wrong_max_mv). Also
-sec_per_cycle, the analysis time ngspice reports for the transient per simulated cycle."""
+sampled with the fit), and the largest such input (y1_wrong_max_mv, y2_wrong_max_mv); power_mw,
+the mean power from rst's release to the record's end. The segmented bench (bench/segmented.py)
+prints the run's time."""
 import os
-import re
 import sys
 
 import numpy as np
@@ -71,13 +71,7 @@ def main():
         if len(wrong):
             print(f"{name}_wrong_max_mv = {wrong[0] * 1e3:.3f}")
 
-    log = os.path.join(folder, "run.log")
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", open(log).read()) if os.path.exists(log) else []
-    if found:
-        cycles = t[-1] * 1e9 / 195.3125
-        print(f"sec_per_cycle = {float(found[-1]) / cycles:.4f}")
-    else:
-        print("post_mod_dc: note: no analysis time in run.log, so no sec_per_cycle (no row uses it)", file=sys.stderr)
+    print(f"power_mw = {measure.mean_over(t, data['pw'], released[0], t[-1]) * 1e3:.5f}")
     return 0
 
 

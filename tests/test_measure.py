@@ -339,3 +339,27 @@ def test_wrong_decisions_refuses_garbled():
         measure.wrong_decisions([0.01, 0.02], [1, 0])
     with pytest.raises(MeasureError):
         measure.wrong_decisions([], [])
+
+
+# --- mean_over: the power's time average ----------------------------------------------------------
+
+def test_mean_over_a_ramp_and_a_step_on_uneven_points():
+    t = np.array([0.0, 0.1, 0.15, 0.6, 1.0])
+    assert measure.mean_over(t, t, 0.25, 0.75) == pytest.approx(0.5, abs=1e-12)
+    # a level of 2 for the first quarter of the window, 1 after it: mean 1.25, not 1.5 or 1
+    t = np.array([0.0, 0.25, 0.2500001, 1.0])
+    v = np.array([2.0, 2.0, 1.0, 1.0])
+    assert measure.mean_over(t, v, 0.0, 1.0) == pytest.approx(1.25, rel=1e-5)
+    assert measure.mean_over(t, v, 0.5, 1.0) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_mean_over_refuses_a_window_outside_or_a_garbled_record():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(t, t, 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(t, t, 0.6, 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(t, t[:-1], 0.1, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(t[::-1], t, 0.1, 0.5)

@@ -22,7 +22,7 @@ def test_missing_or_doubled_count_fails(tmp_path):
 
 
 def test_dc_points_need_the_model_runs(tmp_path):
-    run = tmp_path / "mod_dc_gateoff" / "tt_xin_0.5"
+    run = tmp_path / "mod_dc" / "tt_xin_0.5"
     run.mkdir(parents=True)
     (run / "command.log").write_text("ones1 = 192\n")
     with pytest.raises(plot_runs.PlotError):

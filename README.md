@@ -103,11 +103,12 @@ everything that failed stands in `signoff/pending`, the list of what is not met 
 Both first run `make layout`: layout/int1.py draws int1 (build/int1.gds, docs/img/int1_layout.png),
 `signoff extract` extracts it, and layout/merge_fingers.py merges each transistor's fingers back
 into one device (build/int1_extracted.spice), the netlist of int1 that every bench simulates.
-`make` runs the stand-in bench `mod_dc_gateoff`: the whole modulator on the kit's MOS models with
-only their gate-current flag off, in a copy that bench/gateoff.py makes in the run folder, since
-on the kit's models as loaded ngspice stops such runs with "timestep too small" at clock edges
-(docs/failures.md); it takes about 20 minutes of one core. `make mod-kit` starts the same run on
-the kit's models as loaded, bounded to 1 minute as in CI; it prints no count.
+`make` runs the bench `mod_dc` at tt and xin = +0.25: the whole modulator on the kit's models,
+in segments of four clock periods (bench/segmented.py), each a fresh ngspice started from the
+state where the last one ended, so that a "timestep too small" stop at a clock edge costs a retry
+of that segment at a shorter maximum step, not the run (docs/failures.md). It takes 30 to 40
+minutes of one core. `make mod-gateoff` runs the same on a copy of the kit's MOS cards with only
+their gate-current flag off (bench/gateoff.py), for diagnosis.
 
 `make bench B=int1_pole C=ss_cold` runs one bench at one corner while designing. `make model`
 runs the real-number model (model/mash11_model.sv) at typed-in tt figures and prints its SNDR at
@@ -155,19 +156,18 @@ prints it), each row with its figure and reason.
 
 Whole-circuit benches start from power-up (every board source ramped from 0 over 200 ns), so no
 DC operating point is needed. On the kit's models as signoff loads them (PSP 103.6 with its gate
-current), ngspice stops the whole-modulator runs and two of int1_pole's ten mismatch samples
-with "timestep too small" at clock edges (int1_pole's runs at the three corners run through); the rows that need those runs stand in `signoff/pending`
-with reasons that start with 'tool:'. The stand-in benches `model_gateoff`, `mod_dc_gateoff` and
-`int1_pole_gateoff` run the same decks with only the gate-current flag off and hold the project's
-own rows (`*_gateoff`) at the specification's limits; `gate_leak` measures, with the gate current
-on, the leakage they leave out. Those stand-in figures are not the specification's rows: only
-SIGNOFF PASS is signed off.
+current), ngspice stops whole-circuit runs with "timestep too small" at about one clock edge in
+fifty. The benches mod_dc and int1_pole and the model bench's transistor runs therefore go in
+segments of four clock periods (bench/segmented.py), each a fresh ngspice started from the
+previous segment's state, and a segment that stops is run again at a shorter maximum step. Each
+bench prints its segments, retries, tries_max, step_backs, cpu_s and sec_per_cycle; a join's own
+error and the end figures against a continuous run are in docs/runs.md.
 
 | view | state |
 |---|---|
 | schematic (spice/) | all blocks; simulated at tt, ss_cold, ff_hot |
 | layout, DRC, LVS, extraction | int1 drawn (layout/int1.py, signoff/int1.toml): DRC 0, LVS match, 47,856 um^2 (budget 50,000); extracted int1 in every bench; the other blocks not drawn |
-| model (SystemVerilog) | model/mash11_model.sv, fed at each corner by that corner's transistor runs (the `model` bench and its stand-in `model_gateoff`) |
+| model (SystemVerilog) | model/mash11_model.sv, fed at each corner by that corner's transistor runs on the kit's models (the `model` bench) |
 | production-test logic | rtl/mash_test.sv; self-checking bench and reset test around the model (logic_tb) |
 | flow | the stock OpenROAD flow on rtl/mash_test.sv (flow/), slow and fast corners, 5% derate |
 
@@ -176,11 +176,11 @@ SIGNOFF PASS is signed off.
 | folder | what |
 |---|---|
 | spice/ | one block a file: hand-written subcircuits with the reasons for their sizes |
-| bench/ | ngspice decks, one a bench, the command benches (model_bench.py, gateoff.py, noise.py), the measurement scripts they run (`measure.py`) and plot_runs.py |
+| bench/ | ngspice decks, one a bench, the command benches (segmented.py, model_bench.py, noise.py), the measurement scripts they run (`measure.py`), check_joins.py, gateoff.py (diagnosis) and plot_runs.py |
 | layout/ | int1.py (the drawing, klayout.db) and merge_fingers.py (int1's extraction with each transistor's fingers merged) |
 | signoff/ | the configurations (`mash11.toml`, `int1.toml`), the lock's copies (`mash11.limits.toml`, `int1.limits.toml`), `pending` |
 | model/ | the real-number model, its Icarus top, the spectrum measurement, run_model.py and the level sweep |
 | rtl/, tb/ | the production-test logic and its Icarus benches (tb/spread.py: the windows' good-part spread) |
 | flow/ | config.mk, constraints and the script (run_flow.py) for the stock OpenROAD flow |
-| tests/ | unit tests of the measurement code, the model and its bench, the logic bench's and the flow's report reading, the stand-in, the layout script and the finger merge (`cases/`: own inputs), planted faults (`faults/`) |
+| tests/ | unit tests of the measurement code, the model and its bench, the logic bench's and the flow's report reading, the segmented runs and their join check, the stand-in, the layout script and the finger merge (`cases/`: own inputs), planted faults (`faults/`) |
 | docs/ | datasheet, design-review table, failures met, long runs in CI (`runs.md`), crossings (`crossings.md`), img/ (the datasheet's plots) |

@@ -430,3 +430,40 @@ it was the only change of the latch's q later than 3 ns after pc rose, in 266 de
 mended: a maximum step or method that rules it out has not been tried or costed here (the runs
 are already over CI's budget); it acts as one comparator error, which the cancellation takes
 out, but it is not the circuit's behaviour, so y1_wrong stays printed for every whole run.
+
+## Whole-circuit runs on the kit's models: segments from checkpoints
+Seen before: on the kit's models as loaded ngspice stopped whole-modulator runs with "timestep too
+small" at about one clock edge in fifty, at a different edge with every change of circuit,
+tolerance or run length (the sections above), so the locked rows of those runs stood on the
+gate-current-off stand-in. Fix: bench/segmented.py runs a deck in segments of four clock periods,
+each a fresh ngspice started from the last segment's state (every node voltage but the kit
+devices' internal nodes as .ic, without uic, the sources' waveforms moved back by the segment's
+start), joined 85 ns into phi1. A segment that stops is run again from the same state at a
+maximum step of 4, 3.7, 3.3 and 2.9 ns in turn; when all four stop, the segment before is run
+again at each step and the stopped one after it. The segment decks change only source and .ic
+lines, so every device keeps its mismatch draw. mod_dc, int1_pole and the model bench's
+transistor runs go through it; the stand-in benches left CI.
+Design runs (`signoff sim`, 2026-12-24, up to thirteen runs on eight cores):
+- int1_pole at tt and its ten mismatch samples: all 22 runs through. Sample 3 stopped at 1.6227 us
+  in both runs at 4 and 3.7 ns and went through at 3.3 ns (tries_max 3); it is the sample whose
+  unsegmented run stopped at 1.62 us before.
+- mod_dc at ff_hot, xin = -0.5: 67 segments, 2 stops, each passed at 3.7 ns.
+- the model bench at tt: its two mod_dc runs and two pole runs in 150 segments, 2 stops.
+What a join costs was measured on its own (docs/runs.md): from one saved state, one run over two
+segments against the two segments joined. The stop, and not the join, still sets the speed: the
+segments add 1.5 s of start-up to each 30 s or so of simulation.
+A first try passed each board source's PWL a negative td to move it in time; the current source
+ibias refused it ("unknown parameter (td)"), so the PWL points themselves are moved now. A try
+that fails with any other error than a time-step stop fails the run at once, with no retry.
+
+## int1_pole resolves beta to about 5e-5 at the project's tolerances
+Runs at tt, the nominal extracted int1 (2026-12-24): the pole deck unsegmented read beta -5.51e-5
+in the CI run of commit f36edaf (both runs in one ngspice, alterparam and reset), -7.93e-5 as two
+separate continuous runs, -9.66e-5 the same at trtol 6.5 (at trtol 8 run A stopped at 5.23 us),
+and -1.356e-4 in segments. Judged on its own, each join of the segmented run moved v1 by at most
+0.0093 mV over the three cycles after it (joins 2 to 5), which moves a 16-cycle beta by about 4e-6.
+The spread is the simulator's own: each run holds steps of 0.05-0.15 mV in v1 that another run
+does not, at no join, on a 0.25 V difference fitted over 16 cycles, which is 1-4e-5 of beta a
+step. Not mended: the row (5e-4) is ten times this resolution, but the architecture's aim of 5e-5
+is below what the bench resolves at reltol 1e-4, so a figure under 1e-4 at tt says only that
+beta is small.
