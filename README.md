@@ -20,28 +20,22 @@ D[n] = y1[n-1] + y2[n] - y2[n-1] (values -3, -1, 1, 3) and the decimation filter
 
 ## Results
 
-signoff's spec table of signoff/mash11.toml from the CI run of commit f36edaf (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-24, 78.6 minutes and 531 core-minutes on 8 cores; corners
+signoff's spec table of signoff/mash11.toml from the CI run of commit e8eef95 (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-24, 81.3 minutes and 535 core-minutes on 8 cores; corners
 tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C; int1 as drawn and extracted, the other
-blocks schematics). mash11 ended **SIGNOFF OPEN** (33 of 44 spec items passed, both its planted
-faults caught) and int1 (signoff/int1.toml) **SIGNOFF OPEN**: DRC 0, LVS match, 47,856 um^2, the
-layout fault caught, and its pole error on the extracted int1 met at every corner on the kit's
-models (tt 5.51e-5, ss_cold 1.79e-4, ff_hot 3.80e-4) but open as the bench's other blocks are not
-drawn; mash11's pole_error row holds the same figures. Every item that failed stands in
-`signoff/pending`, with its reason; nothing is signed off.
-
-"Not measured" means that some run of the row's bench gave no value. On the kit's models as
-loaded, ngspice stops the whole-modulator runs at clock edges, so CI bounds them (and the model
-bench on the kit's models) to 1 minute and their locked rows stand open with 'tool:' reasons.
-Rows marked "MOS gate current off" are the project's own stand-ins (bench/gateoff.py): the same
-decks on a copy of the kit's low-voltage MOS cards with only the gate-current flag off; they are
-not the specification's rows. "Met on the schematic" marks rows whose benches hold blocks that
-are not drawn yet.
+blocks schematics). Every whole-circuit run went through on the kit's models as loaded, in
+checkpointed segments (docs/runs.md). mash11 ended **SIGNOFF OPEN** (30 of 32 spec items passed,
+both its planted faults caught) and int1 (signoff/int1.toml) **SIGNOFF OPEN**: DRC 0, LVS match,
+47,856 um^2, the layout fault caught, and its pole error on the extracted int1 met at every corner
+(tt 1.36e-4, ss_cold 1.80e-4, ff_hot 3.82e-4) but open as the bench's other blocks are not drawn.
+The two rows missed are noise at ff_hot and, with it and the kit's beta there, the model's SNDR at
+ff_hot. Every item that failed stands in `signoff/pending`, with its reason; nothing is signed off.
+"Met on the schematic" marks rows whose benches hold blocks that are not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first-integrator pole error | at most 0.0005 | 0.00037978 |  | ff_hot | 5.5077e-05 | 0.00037978 | met on the schematic |
-| first-integrator pole error over the mismatch run | at most 0.0005 |  |  |  |  |  | not measured |
+| first-integrator pole error | at most 0.0005 | 0.00038198 |  | ff_hot | 0.00013564 | 0.00038198 | met on the schematic |
+| first-integrator pole error over the mismatch run | at most 0.0005 | 0.00021163 |  | tt sample 3 | 5.3577e-06 | 0.00021163 | met on the schematic |
 | first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 66.93 | ns | ss_cold | 57.16 | 66.93 | met on the schematic |
 | OTA1 loop phase margin | at least 60 | 78.207 | deg | ss_cold | 78.207 | 94.291 | met |
 | OTA1 CMFB loop phase margin | at least 55 | 89.442 | deg | ff_hot | 89.442 | 96.992 | met |
@@ -52,39 +46,26 @@ are not drawn yet.
 | OTA1 input offset sigma | at most 3 | 1.1623 | mV | tt, sigma of 30 samples | 1.1623 | 1.1623 | met |
 | OTA2 input offset sigma | at most 3 | 1.7731 | mV | tt, sigma of 30 samples | 1.7731 | 1.7731 | met |
 | comparator offset sigma | at most 10 | 3.3884 | mV | tt, sigma of 30 samples | 3.3884 | 3.3884 | met on the schematic |
-| stage-1 ones in 256 cycles at +0.25 FS, off ideal 160 | at most 2 |  | counts |  |  |  | not measured |
-| stage-1 ones in 256 cycles at -0.5 FS, off ideal 64 | at most 2 |  | counts |  |  |  | not measured |
-| stage-1 ones in 256 cycles, DC sweep at typical | at most 2 |  | counts |  |  |  | not measured |
-| power from supply, bias and references | at most 1 |  | mW |  |  |  | not measured |
+| stage-1 ones in 256 cycles at +0.25 FS, off ideal 160 | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| stage-1 ones in 256 cycles at -0.5 FS, off ideal 64 | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| stage-1 ones in 256 cycles, DC sweep at typical | at most 2 | 0 | counts | tt xin=-0.75 | 0 | 0 | met on the schematic |
+| power from supply, bias and references | at most 1 | 0.85929 | mW | tt | 0.85929 | 0.85929 | met on the schematic |
 | input-referred in-band noise at 85 C, estimated from .noise and sampled kT/C | at most 14 | 16.527 | uV | ff_hot temp=85 | 12.472 | 16.527 | missed |
-| model SNDR at -6 dBFS, 5 kHz, with the estimated noise | at least 80 |  | dB |  |  |  | not measured |
-| model against transistors, stage-1 ones in 256 cycles at +0.25 FS | at most 2 |  | counts |  |  |  | not measured |
-| model against transistors, stage-1 ones in 256 cycles at -0.5 FS | at most 2 |  | counts |  |  |  | not measured |
-| noiseless model SQNR at -6 dBFS, below an ideal MASH 1-1 | at most 1 |  | dB |  |  |  | not measured (stretch) |
+| model SNDR at -6 dBFS, 5 kHz, with the estimated noise | at least 80 | 79.65 | dB | ff_hot | 79.65 | 82.29 | missed on the schematic |
+| model against transistors, stage-1 ones in 256 cycles at +0.25 FS | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| model against transistors, stage-1 ones in 256 cycles at -0.5 FS | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
+| noiseless model SQNR at -6 dBFS, below an ideal MASH 1-1 | at most 1 | 5.7 | dB | ss_cold | 1.53 | 5.7 | missed on the schematic (stretch) |
 | self-checking bench of the test logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs after reset that are unknown | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 57.68 | ns | tt | 57.68 | 57.68 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.19 | ns | tt | 0.19 | 0.19 | met |
-| int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 | 13.166 | mV | ff_hot | 0.937 | 13.166 | met on the schematic |
+| int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 | 13.167 | mV | ff_hot | 0.937 | 13.167 | met on the schematic |
 | p1b width, the time cbuf has to settle (design review R2) | at least 50 | 57.672 | ns | ss_cold | 57.672 | 64.501 | met on the schematic |
 | smallest non-overlap gap between phases (design review R2) | at least 1 | 1.54 | ns | ff_hot | 1.54 | 2.0692 | met on the schematic |
-| stage-2 pole error fitted from the whole modulator's v2 (second review case 1) | at most 0.005 |  |  |  |  |  | not measured |
-| stage-2 input and DAC gains fitted from the whole modulator, largest relative error (second review case 1) | at most 0.02 |  |  |  |  |  | not measured |
-| model SNDR at -6 dBFS, 5 kHz, with the noise at 85 C; pole, gain, stage-2 and offset figures from transistor runs with the MOS gate current off (stand-in for sndr, whose kit runs ngspice stops) | at least 80 | 80.48 | dB | ff_hot | 80.48 | 81.86 | met on the schematic |
-| model against transistors, stage-1 ones in 256 cycles at +0.25 FS; transistor runs with the MOS gate current off (stand-in for agree_p25, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| model against transistors, stage-1 ones in 256 cycles at -0.5 FS; transistor runs with the MOS gate current off (stand-in for agree_m50, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| noiseless model SQNR at -6 dBFS, below an ideal MASH 1-1; model fed by transistor runs with the MOS gate current off (stand-in for sqnr_gap) | at most 1 | 5.99 | dB | ss_cold | 1.38 | 5.99 | missed on the schematic (stretch) |
-| stage-1 ones in 256 cycles at +0.25 FS, off ideal 160; MOS gate current off (stand-in for density_p25, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| stage-1 ones in 256 cycles at -0.5 FS, off ideal 64; MOS gate current off (stand-in for density_m50, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| stage-1 ones in 256 cycles, DC sweep at typical; MOS gate current off (stand-in for main_tt, whose kit runs ngspice stops) | at most 2 | 0 | counts | tt xin=-0.75 | 0 | 0 | met on the schematic |
-| power from supply, bias and references at +0.25 FS; MOS gate current off (stand-in for power, whose kit runs ngspice stops) | at most 1 | 0.85933 | mW | tt | 0.85933 | 0.85933 | met on the schematic |
-| stage-2 pole error fitted from the whole modulator's v2, the worse of the +0.25 and -0.5 runs; MOS gate current off (stand-in for s2_pole) | at most 0.005 | 0.00107 |  | ss_cold | 0.00072 | 0.00107 | met on the schematic |
-| stage-2 input and DAC gains fitted from the whole modulator, largest relative error, the worse of the +0.25 and -0.5 runs; MOS gate current off (stand-in for s2_gain) | at most 0.02 | 0.00275 |  | ss_cold | 0.00122 | 0.00275 | met on the schematic |
-| first-integrator pole error; MOS gate current off (stand-in for pole_error, on the same deck as int1_pole) | at most 0.0005 | 0.00023695 |  | ff_hot | 1.9577e-05 | 0.00023695 | met on the schematic |
-| first-integrator pole error over the mismatch run; MOS gate current off (stand-in for pole_error_mc, some of whose kit runs ngspice stops) | at most 0.0005 | 0.00020996 |  | tt sample 6 | 2.0768e-05 | 0.00020996 | met on the schematic |
-| int1_pole's x common mode off vrefn (design review R1); MOS gate current off (stand-in for xcm) | at most 20 | 13.195 | mV | ff_hot | 0.935 | 13.195 | met on the schematic |
-| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count): what the gate-current-off stand-in leaves out | at most 390 | 153.24 | uV | ff_hot temp=85 | 46.203 | 153.24 | met on the schematic |
+| stage-2 pole error fitted from the whole modulator's v2, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.005 | 0.00087 |  | ss_cold | 0.00069 | 0.00087 | met on the schematic |
+| stage-2 input and DAC gains fitted from the whole modulator, largest relative error, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.02 | 0.00328 |  | ss_cold | 0.00123 | 0.00328 | met on the schematic |
+| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count) | at most 390 | 153.24 | uV | ff_hot temp=85 | 46.203 | 153.24 | met on the schematic |
 | cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 4.0902e-07 | mV | tt, sigma of 30 samples | 4.0902e-07 | 4.0902e-07 | met |
 
 ## Use

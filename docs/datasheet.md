@@ -35,8 +35,8 @@ schematic, tt unless named); the CI run's figures, at every corner, are in the R
 | comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset, mended deck: sigma 3.39 mV over 30 samples at tt (CI run of commit f36edaf), 1 mV decided in 0.71 ns (ss_cold 1.24, ff_hot 0.49 ns; nominal design runs 2026-12-24); the old deck's figures were artifacts of its time step (docs/failures.md) |
 | clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters (~15 fF each), p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases (2026-12-24, delay MIMs at 2.9 um): p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 62.3 (57.7, 64.5), gap 1.58 (2.07, 1.54) ns; 1.23 ns at ff, 1.08 V, 85 C (docs/crossings.md) |
 | bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc (2026-12-24, each pin into its block's own diode): within 1.24% (ss_cold 0.42%, ff_hot 1.94%), 12 uW |
-| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole on the kit's models (power-up start, two runs leaving reset one cycle apart, 16 fitted cycles, the extracted int1, CI run of commit f36edaf): beta -5.51e-5 at tt (a1_eff 0.5004), +1.79e-4 at ss_cold (0.5175), -3.80e-4 at ff_hot (0.4996; x's CM 13.2 mV off vrefn); the stand-in int1_pole_gateoff read +1.96e-5, +1.91e-4, -2.37e-4 in the same run. On the schematic before the drawing (CI run of 918d8bd, 32 cycles): 1.56e-5, 1.26e-4, 2.0e-4. The corners, the mismatch run and settling on the extracted int1: the README's table (CI run) |
-| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C) on the extracted int1, CI run of commit f36edaf: 13.92 uV at tt, 12.47 at ss_cold, 16.53 at ff_hot (missed; signoff/pending); schematic, CI run of 918d8bd: 13.94, 12.47, 16.62 |
+| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole on the kit's models (power-up start, two runs leaving reset one cycle apart, 16 fitted cycles, in segments, the extracted int1, CI run of commit e8eef95): beta -1.36e-4 at tt (a1_eff 0.5004), +1.80e-4 at ss_cold (0.5175), -3.82e-4 at ff_hot (0.4996; x's CM 13.2 mV off vrefn); over the ten mismatch samples at tt at most 2.12e-4. At tt the bench resolves beta to about 5e-5 (docs/failures.md: -5.5e-5 to -1.36e-4 from runs that differ only numerically). On the schematic before the drawing (CI run of 918d8bd, 32 cycles, gate current off): 1.56e-5, 1.26e-4, 2.0e-4 |
+| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C) on the extracted int1, CI run of commit e8eef95: 13.92 uV at tt, 12.47 at ss_cold, 16.53 at ff_hot (missed; signoff/pending); schematic, CI run of 918d8bd: 13.94, 12.47, 16.62 |
 
 
 ## int1 as drawn (layout/int1.py)
@@ -70,17 +70,21 @@ over 4 seeded start states, read -0.29 dB: one set of four start states against 
 that gap by about 1 dB (tones of the undithered loop). These are the model at typed-in figures. The `model` bench (bench/model_bench.py) takes
 them instead from each corner's own transistor runs: int1_pole (signed beta, a1_eff), mod_dc at
 +0.25 and -0.5 FS (stage 2's fit, the counts the model is held to), the noise at 85 C at the
-corner's process and supply, cbuf's and the comparator's offsets. On the kit's models its mod_dc
-runs stop (signoff/pending); its stand-in model_gateoff in the CI run of commit f36edaf:
+corner's process and supply, cbuf's and the comparator's offsets, all on the kit's models, the
+whole runs in segments. In the CI run of commit e8eef95:
 
 | corner | SNDR, dB (row 80) | agree +0.25 / -0.5 | SQNR gap, dB (stretch 1) | noise at 85 C, uV | beta (signed) | a1_eff | stage-2 p | comparator offset, mV | power, mW |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 81.86 | 0 / 0 | 1.38 | 13.92 | +1.96e-5 | 0.5005 | 0.9993 | 0.50 | 0.859 |
-| ss_cold | 81.76 | 0 / 0 | 5.99 | 12.47 | +1.91e-4 | 0.5175 | 0.9992 | 0.50 | 0.743 |
-| ff_hot | 80.48 | 0 / 0 | 3.01 | 16.53 | -2.37e-4 | 0.4996 | 0.9993 | 0.50 | 0.978 |
+| tt | 81.23 | 0 / 0 | 1.53 | 13.92 | -1.36e-4 | 0.5004 | 0.9993 | 0.50 | 0.859 |
+| ss_cold | 82.29 | 0 / 0 | 5.70 | 12.47 | +1.80e-4 | 0.5175 | 0.9991 | 0.50 | 0.742 |
+| ff_hot | 79.65 | 0 / 0 | 4.46 | 16.53 | -3.82e-4 | 0.4996 | 0.9992 | 0.50 | 0.978 |
+
+At ff_hot the model misses the SNDR row: the kit's beta there, -3.82e-4, leaks more stage-1 error
+than the gate-current-off stand-in's -2.37e-4, which had given 80.48 dB with the same noise
+(signoff/pending).
 
 The comparator offset is the nominal deck's reading, its 1 mV grid's half step (the design is
-symmetric; its mismatch sigma is 3.39 mV); cbuf's offset read below 1 nV at every corner. The
+symmetric; its mismatch sigma is 3.39 mV); cbuf's offset read below 1 nV at every corner (nominal). The
 stretch row's gap is largest where a1_eff is furthest from 0.5 (ss_cold, 3.5% high); that this
 is its cause was not tested, and the gap moves with the start states as above.
 
@@ -114,41 +118,37 @@ results.
 
 ## The whole modulator on transistors
 
-The stand-in's runs in the CI run of commit f36edaf (model_gateoff's +0.25 and -0.5 FS runs at
-every corner and mod_dc_gateoff's typical sweep; the kit's MOS models with only the gate-current
-flag off, bench/gateoff.py; int1 as extracted):
+The whole runs of the CI run of commit e8eef95 on the kit's models as loaded, in segments
+(bench/segmented.py): mod_dc's typical sweep and the model bench's +0.25 and -0.5 FS runs at every
+corner, int1 as extracted.
 
 | corner | xin | ones1 (ideal) | ones2 | power, mW | stage-2 pole error | stage-2 gain error | y1 against v1's sign (largest v1) | s a cycle |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.75 | 32 (32) | 129 | 0.857 | 0.067% | 0.124% | 1 (0.01 mV) | 8.9 |
-| tt | -0.5 | 64 (64) | 142 | 0.858 | 0.072% | 0.122% | 3 (3.10 mV) | 9.8 |
-| tt | -0.25 | 96 (96) | 133 | 0.859 | 0.065% | 0.119% | 5 (3.41 mV) | 9.6 |
-| tt | 0.25 | 160 (160) | 124 | 0.859 | 0.069% | 0.120% | 3 (20.1 mV) | 9.9 |
-| tt | 0.5 | 192 (192) | 120 | 0.859 | 0.067% | 0.121% | 1 (1.29 mV) | 9.5 |
-| tt | 0.75 | 224 (224) | 129 | 0.857 | 0.061% | 0.124% | 1 (1.36 mV) | 9.0 |
-| ss_cold | -0.5 | 64 (64) | 103 | 0.741 | 0.107% | 0.275% | 0 | 9.0 |
-| ss_cold | 0.25 | 160 (160) | 122 | 0.743 | 0.053% | 0.236% | 0 | 9.0 |
-| ff_hot | -0.5 | 64 (64) | 133 | 0.977 | 0.071% | 0.139% | 2 (4.72 mV) | 10.0 |
-| ff_hot | 0.25 | 160 (160) | 129 | 0.978 | 0.079% | 0.138% | 2 (1.52 mV) | 10.5 |
+| tt | -0.75 | 32 (32) | 129 | 0.857 | 0.062% | 0.121% | 1 (0.01 mV) | 7.6 |
+| tt | -0.5 | 64 (64) | 142 | 0.858 | 0.069% | 0.123% | 3 (3.03 mV) | |
+| tt | -0.25 | 96 (96) | 132 | 0.859 | 0.066% | 0.119% | 5 (3.38 mV) | 9.4 |
+| tt | 0.25 | 160 (160) | 125 | 0.859 | 0.068% | 0.118% | 2 (1.37 mV) | |
+| tt | 0.5 | 192 (192) | 120 | 0.858 | 0.065% | 0.122% | 1 (1.22 mV) | 7.6 |
+| tt | 0.75 | 224 (224) | 133 | 0.857 | 0.088% | 0.134% | 2 (204 mV) | 7.4 |
+| ss_cold | -0.5 | 64 (64) | 148 | 0.742 | 0.085% | 0.328% | 0 | |
+| ss_cold | 0.25 | 160 (160) | 122 | 0.742 | 0.087% | 0.253% | 0 | |
+| ff_hot | -0.5 | 64 (64) | 133 | 0.977 | 0.074% | 0.148% | 2 (4.88 mV) | |
+| ff_hot | 0.25 | 160 (160) | 129 | 0.978 | 0.077% | 0.166% | 2 (1.57 mV) | |
 
-Stage 2's comparator decided with v2's sign in every counted cycle (one run counts its first
-cycle, where reset leaves v2 at zero). Stage 1's few decisions against v1's sign are part of its
-quantisation error, which stage 2 measures from v1 and y1 as decided and the cancellation takes
-out; the 20.1 mV one at tt, +0.25 FS is not the circuit's: the latch decided right and flipped in
-one long simulator step 34 ns into phi1 (docs/failures.md).
+The model bench prints one time for its four segmented runs together (7.8, 7.3 and 8.2 s a cycle
+at tt, ss_cold and ff_hot). Stage 2's comparator decided with v2's sign in every counted cycle.
+Stage 1's few decisions against v1's sign at a few millivolts are part of its quantisation error,
+which stage 2 measures from v1 and y1 as decided and the cancellation takes out. The one at 204 mV
+(tt, 0.75) is not the circuit's: by its size it is the latch flipping inside one long simulator
+step, seen before at 20.1 mV (docs/failures.md; signoff/pending, latch_flip_step).
 
-The same runs on the kit's models as loaded stop at clock edges (docs/failures.md); CI bounds them
-to 1 minute. The leakage that the stand-in leaves out, with the gate current on, at 85 C
-(gate_leak): the README's table.
+![DC transfer on transistors (CI run of commit e8eef95)](img/dc_transfer.png)
 
-![DC transfer on transistors, MOS gate current off (CI run of commit f36edaf)](img/dc_transfer.png)
+![v1 and v2 over two periods at ss_cold (CI run of commit e8eef95)](img/v1v2_cycle.png)
 
-![v1 and v2 over two periods at ss_cold, MOS gate current off (CI run of commit f36edaf)](img/v1v2_cycle.png)
+## Simulation time (design review R14, R21, R37)
 
-## Simulation time (design review R14, R21)
-
-docs/runs.md lists every long run of CI with its measured seconds. A whole-modulator cycle took
-4.4 s of one core alone at tt (design run, trap, reltol 1e-4, trtol 7, chgtol 1e-13) and 8.9-10.5 s
-in the CI run of commit f36edaf, where up to eleven runs shared eight cores (and, in its first 37
-minutes, other runs on the same machine: docs/runs.md); most of its points sit at the clock's
-edges.
+docs/runs.md lists every long run of CI with its measured CPU time. A whole-modulator cycle took
+7.4-9.4 s of CPU in the CI run of commit e8eef95, where up to thirteen runs shared eight cores,
+and 7.5 s alone in a design run (a 17-cycle copy of mod_dc at tt, 2026-12-24); most of its points sit at the clock's edges, and the segments
+add about 1.5 s of start-up to every four cycles.

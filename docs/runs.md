@@ -1,37 +1,81 @@
-# Long runs in CI, with their measured seconds (design review R14, R21)
+# Long runs in CI, with their measured seconds (design review R14, R21, R37)
 
-Every run that CI's `signoff run` makes that lasts minutes, from the CI run of commit f36edaf
-(`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-24): "Total analysis
-time" as ngspice reported it in each run's log (one core a run; the pole bench reports its first
-run of two). signoff runs several benches at once and the model bench runs its two mod_dc runs
-side by side, so up to eleven ngspice runs shared the eight cores and each ran slower than alone:
-a whole-modulator cycle took 4.4 s alone at tt (design run, chgtol 1e-13) and 8.9-10.5 s in this run. In
-this run's first 37 minutes (its set-up, short benches and the first 17 minutes of the long
-runs) the machine also carried one other whole-modulator run and the end of another CI run.
+## How a whole run is made
 
-| bench | runs in CI | length of a run | seconds a run in the CI run | core-minutes |
+On the kit's models as loaded, ngspice stops a whole-circuit transient with "timestep too small"
+at about one clock edge in fifty. Every whole run therefore goes through bench/segmented.py: the
+deck runs in segments of four clock periods, each a fresh ngspice started from the state at the
+end of the last (every node voltage as .ic, without uic, so the operating point solves the kit
+devices' internal nodes with the nodes held), joined 85 ns into phi1. A segment that stops is run
+again from the same state at a maximum step of 4, 3.7, 3.3 and 2.9 ns in turn, and when all four
+stop, the segment before is run again at each step with the stopped one after it. The bench
+prints its segments, retries (tries that stopped), tries_max (the most tries one segment took),
+step_backs, cpu_s (the CPU time of every try, the stopped ones too) and sec_per_cycle (cpu_s over
+the cycles simulated). ngspice's own output goes only to each try's log in the run folder.
+
+## The joins, judged on their own
+
+`python3 bench/check_joins.py FOLDER RECORD --joins ... --vdd V --spread trtol=6.5` takes the
+state that started the segment before a join, runs one ngspice over that segment and the next,
+and compares it with the joined run at the three clk falling edges after the join. With
+`--spread` it also runs the same double segment at trtol 6.5, which shows the simulator's own
+spread from that state. Design runs of 2026-12-24:
+
+| run | join | bits | largest difference over 3 cycles | the same double run at trtol 6.5 |
 |---|---|---|---|---|
-| mod_dc (kit's models) | 10: xin 0.25 and -0.5 at three corners, -0.75, -0.25, 0.5, 0.75 at tt | bounded by minutes = 1 (signoff: "had not finished after 1 minutes (patience = 3 triples every time-out)"); none gives a count | the bound | 10-30 |
-| mod_dc_gateoff (stand-in) | 4: xin -0.75, -0.25, 0.5, 0.75 at tt | 272 cycles: 200 ns power-up, 8 of reset, 256 counted | 2372-2563 (8.9-9.6 s a cycle) | 164 |
-| model_gateoff: its mod_dc runs | 6: xin 0.25 and -0.5 at three corners, two side by side | 272 cycles | 2379-2780 (9.0-10.5 s a cycle) | 257 |
-| model_gateoff: pole, noise, both offsets | 3 corners | the pole deck's two runs of 16 cycles; .noise; cbuf_offset and comp_offset nominal | pole 145-178 (first run of two) | ~15 |
-| int1_pole (kit's models) | 13: three corners, ten mismatch samples at tt | two runs of 5.9 us | 141-183 for the first run (samples 3 and 9 stopped) | ~66 (twice 1976 s) |
-| int1_pole_gateoff (stand-in) | 13, as int1_pole | as int1_pole | 138-266 for the first run | ~80 (twice 2407 s) |
-| planted fault cbuf_outputs_crossed | pole_error_gateoff again on the patched copy, three corners | as int1_pole | the fault check took 284 s of wall time | ~15 |
-| comp_offset | 30 mismatch samples at tt | two runs: the ramps (60 decisions at a 0.1 ns maximum step) and the decision time | ~45 (a design run, 2026-12-24) | ~25 |
-| int1.toml | DRC, LVS, extraction, pole_error on the extracted int1 at three corners | as int1_pole | its spec check 290 s of wall time | ~15 |
-| the rest (loops, OTA offsets over 30 samples, noise, clkgen, bias, gate_leak, cbuf_offset, int1_settle, logic_tb, flow) | short | | | ~40 |
+| int1_pole at tt, run a | 2, 3, 4, 5 | equal | v1 0.0033, 0.0027, 0.0029, 0.0093 mV | not run |
+| mod_dc at ff_hot, xin = -0.5 | 11 (8.93 us) | equal | v1 0.081, v2 0.013 mV | v1 0.097, v2 0.30 mV |
+| | 20 (15.96 us) | equal | v1 0.013, v2 0.023 mV | stopped (no figure) |
+| | 30 (23.77 us) | equal | v1 0.0005, v2 0.0009 mV | v1 0.29, v2 1.14 mV |
+| | 50 (39.40 us) | equal | v1 0.010, v2 0.081 mV | v1 0.20, v2 0.87 mV |
+| | 60 (47.21 us) | equal | v1 0.012, v2 0.023 mV | v1 0.058, v2 0.035 mV |
 
-Totals: `time bash .ci/run` read 78.6 minutes of wall time and 531 core-minutes of user
-time; signoff's spec check of mash11.toml 4102 s, its fault check 284 s. An earlier CI run of the
-same commit, with the machine to itself through its spec check, read 66.2 minutes and 456
-core-minutes (spec check 3384 s); its fault check failed, as one of its fault runs was ended from
-outside the run (SIGTERM), so it is not the run that this page and the README cite.
+In the pole bench every join stays within 0.01 mV for three cycles. In the whole modulator one
+join of five does, and the others move v1 or v2 by 0.01-0.08 mV within three cycles, in every case
+less than a trtol change alone moves the same double run (and one of those stopped), so what a
+join adds is smaller than the simulator's own spread.
+
+## A segmented whole run against a continuous one
+
+mod_dc at ff_hot, xin = -0.5, on the kit's models, design runs of 2026-12-24. The continuous run
+is the same deck in one ngspice; it ran through, as the same case did in the plan's review.
+
+| run | ones1 (ideal 64) | ones2 | stage-2 pole error | stage-2 gain error | fit residual | power | CPU |
+|---|---|---|---|---|---|---|---|
+| continuous | 64 | 133 | 0.075% | 0.146% | 0.117 mV | 0.97719 mW | |
+| segmented, 67 segments, 2 retries | 64 | 133 | 0.074% | 0.148% | 0.118 mV | 0.97715 mW | 2296 s, 8.6 s a cycle with up to 13 runs on 8 cores |
+
+The counts are equal, the power within 0.004% and the stage-2 fit within 0.002% of its rows'
+0.5% and 2%. At tt, a trtol change alone (6.5 or 8 against 7) moved a 17-cycle continuous run's v1
+and v2 by up to 0.25 and 0.76 mV (copies of mod_dc cut to 3.3 us, 2026-12-24).
+
+## CI's long runs
+
+The CI run of commit e8eef95 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
+2026-12-24, nothing else on the machine): 81.3 minutes of wall time and 535 core-minutes of user
+time (`time`). signoff/int1.toml took its spec check 304 s; signoff/mash11.toml its spec check
+4203 s and its fault check 335 s. signoff runs one bench on each core and the model bench runs its
+two mod_dc runs and its pole runs side by side (`--jobs 3`), so up to thirteen ngspice runs shared
+the eight cores. The CPU time below is what each segmented bench printed (cpu_s, every try).
+
+| bench | runs in CI | length of a run | segments, retries (most tries of one segment, steps back) | CPU a run, s | core-minutes |
+|---|---|---|---|---|---|
+| mod_dc | 4: xin -0.75, -0.25, 0.5, 0.75 at tt | 272 cycles: 200 ns power-up, 8 of reset, 256 counted | 67 each; 1, 21 (4, one step back), 1, 0 | 1964-2511 (7.4-9.4 s a cycle) | 142 |
+| model: its two mod_dc runs and the pole's two runs | 3 corners | 272 cycles each and 2 x 30 cycles | 150 a corner; 2, 3, 4 (2) at tt, ss_cold, ff_hot | 4076-4685 a corner (7.3-8.2 s a cycle) | 221 |
+| model: noise, cbuf_offset, comp_offset, the model | 3 corners | .noise; two short decks; 11 Icarus runs | | ~80 a corner | ~4 |
+| int1_pole | 13: three corners, ten mismatch samples at tt | 2 x 30 cycles | 16 each; 0 but sample 3: 4 (3) | 315-417 | 76 |
+| planted fault cbuf_outputs_crossed | int1_pole at three corners on the patched copy | 2 x 30 cycles | 16 each, no retry | 295-324 | 16 |
+| int1.toml | DRC, LVS, extraction, int1_pole at three corners | 2 x 30 cycles | 16 each, no retry | 259-300 | 14 |
+| comp_offset | 30 mismatch samples at tt | two runs at a 0.1 ns maximum step | | ~45 | ~25 |
+| the rest (loops, OTA offsets over 30 samples, cbuf_offset over 30, noise, clkgen, gate_leak, int1_settle, logic_tb, flow, unit tests) | short | | | | ~37 |
+
+Every whole run went through. The closest to failing was mod_dc at tt, xin = -0.25: segment 28
+stopped at 22.5199 us at all four maximum steps, then again at all four after segment 27 had been
+run again at 4 ns, and went through at its first try after segment 27 had been run at 3.7 ns. A
+stop that recurs at one time for every maximum step is what the step back is for, and it has two
+more steps to try, but a case that outlasts all four would fail its bench (design review R34).
 
 That is over the 240 core-minutes that fit CI's 120 minutes on a 2-core machine (architecture
-§8, design review R21): listed as ci_time in signoff/pending. What was done (docs/failures.md,
-"CI time"): int1_pole fits 16 cycles (5.9 us a run, from 9.1); chgtol 1e-13; the kit's runs that
-are known to stop bounded to 1 minute; the model bench's +0.25 and -0.5 runs feed the stand-in's
-density, power and stage-2 rows, so mod_dc_gateoff runs only the typical sweep. The model-moving
-planted fault, whose three model_gateoff reruns would add about 35 minutes of wall time, is not in
-CI (signoff/pending, fault_model_circuit).
+§8): listed as ci_time in signoff/pending. On 8 cores the run is inside 100 minutes. What is
+left to take is the cost of a cycle itself (about 270 accepted points, each a PSP evaluation of
+every transistor, design review R28).
