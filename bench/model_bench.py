@@ -2,10 +2,11 @@
 
 At one corner it measures on transistors what the real-number model takes, runs the model with
 it, and compares the model's stage-1 ones with fresh transistor runs:
-  pole     bench/int1_pole.sp + bench/post_pole.py: beta_signed, a1_eff (and beta, xcm_err_mv)
+  pole     bench/int1_pole.sp + bench/post_pole.py, its two runs in segments (bench/segmented.py):
+           beta_signed, a1_eff (and beta, xcm_err_mv)
   mod_p25, mod_m50
-           bench/mod_dc.sp + bench/post_mod_dc.py at xin = +0.25 and -0.5: ones1 (the transistor
-           counts the model is held to), stage 2's fit, power, seconds a cycle
+           bench/mod_dc.sp + bench/post_mod_dc.py at xin = +0.25 and -0.5, in segments: ones1 (the
+           transistor counts the model is held to), stage 2's fit, power
   noise    bench/noise.py at the corner's process and supply but at 85 C, the specification's
            noise temperature (the corner's header with its .temp line set to 85; design review
            R18: at ss_cold the corner's -40 C would read about 2 uV less)
@@ -36,18 +37,19 @@ What the model takes, and why:
 and prints one "name = value" a line: sndr_db, agree_p25, agree_m50, sqnr_gap_db, noise_temp_c,
 vn_uv, beta, beta_signed, a1_eff, xcm_err_mv, ones1_err_p25, ones1_err_m50, ones1_p25_tran,
 ones1_m50_tran, power_mw (the +0.25 run), s2_pole_err and s2_gain_err (the worse of the two runs),
-sec_per_cycle (the slower of the two mod_dc runs), then what the model took: s2_p, s2_gb, s2_g1,
-s2_g2, vos_cbuf_mv, vos_comp_mv, and the model's own ones1_p25_model, ones1_m50_model, sqnr_db,
-sqnr_ideal_db. It prints nothing and exits non-zero when a simulation fails or stops, when a post
-script fails, or when a figure that it needs is missing.
+sec_per_cycle (the slower of the two mod_dc runs), segments, retries, tries_max and cpu_s (the
+segmented runs together), then what the model took: s2_p, s2_gb, s2_g1, s2_g2, vos_cbuf_mv,
+vos_comp_mv, and the model's own ones1_p25_model, ones1_m50_model, sqnr_db, sqnr_ideal_db. It
+prints nothing and exits non-zero when a simulation fails (a segment that stops at every maximum
+step, or any other ngspice error), when a post script fails, or when a figure that it needs is
+missing.
 
 --gateoff runs every transistor deck (pole, both mod_dc runs, both offsets) on the stand-in of
-bench/gateoff.py, the kit's low-voltage MOS cards copied with only the gate-current flag off, as
-the kit's models stop whole-modulator runs at clock edges (docs/failures.md). The noise stays on
-the kit's models in both: it is a .noise analysis, which runs on them.
+bench/gateoff.py, the kit's low-voltage MOS cards copied with only the gate-current flag off, for
+diagnosis. The noise stays on the kit's models in both: it is a .noise analysis.
 
-Runs go one after another (one core, as signoff counts a command bench); --jobs N runs up to N
-side by side, for local use.
+Runs go one after another by default; --jobs N runs up to N side by side (signoff/mash11.toml
+gives 3: both mod_dc runs and the pole runs at once).
 
 Usage (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD; PDK_ROOT is set):
     python3 bench/model_bench.py [--gateoff] [--jobs N]

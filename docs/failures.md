@@ -450,8 +450,8 @@ Design runs (`signoff sim`, 2026-12-24, up to thirteen runs on eight cores):
 - mod_dc at ff_hot, xin = -0.5: 67 segments, 2 stops, each passed at 3.7 ns.
 - the model bench at tt: its two mod_dc runs and two pole runs in 150 segments, 2 stops.
 What a join costs was measured on its own (docs/runs.md): from one saved state, one run over two
-segments against the two segments joined. The stop, and not the join, still sets the speed: the
-segments add 1.5 s of start-up to each 30 s or so of simulation.
+segments against the two segments joined. Each segment adds about 1.5 s of ngspice start-up (a
+10 ns copy of mod_dc at tt, 2026-12-24) to its 30-60 s of simulation.
 A first try passed each board source's PWL a negative td to move it in time; the current source
 ibias refused it ("unknown parameter (td)"), so the PWL points themselves are moved now. A try
 that fails with any other error than a time-step stop fails the run at once, with no retry.
@@ -467,3 +467,11 @@ does not, at no join, on a 0.25 V difference fitted over 16 cycles, which is 1-4
 step. Not mended: the row (5e-4) is ten times this resolution, but the architecture's aim of 5e-5
 is below what the bench resolves at reltol 1e-4, so a figure under 1e-4 at tt says only that
 beta is small.
+
+## Model SNDR at ff_hot below 80 dB once the model takes the kit's beta
+Run: the CI run of commit e8eef95, the model bench on the kit's models: 79.65 dB at ff_hot (81.23
+at tt, 82.29 at ss_cold). Cause: int1_pole's beta on the kit's models at ff_hot is -3.82e-4, where
+the gate-current-off stand-in read -2.37e-4 and gave 80.48 dB; its leak adds to ff_hot's 16.53 uV of
+noise, itself over its row (design review R30 estimated about 79.7 dB). Not mended: the levers are
+the noise row's (OTA1's phi2 share, cbuf's noise) and a smaller beta at ff_hot; listed in
+signoff/pending.
