@@ -1,6 +1,6 @@
 int1_pole: first-integrator pole error from the decay of two runs' difference
 * Method (architecture §6, design review R1, R4; second review case 2): int1 at its operating
-* point (references 0.80/0.30/0.55 V, input shorted to vcm by short_in), its phases from the
+* point (references 0.80/0.30/0.55 V, input shorted to vcm outside int1), its phases from the
 * transistor clkgen and bias (only clk, ibias and the y1 pattern come from the bench), v1 loaded
 * by int2's sampling network and a comparator as in the modulator. Both runs start from power-up
 * (no .ic) and follow one fixed alternating y1 pattern; they differ only in when rst lets go:
@@ -19,10 +19,13 @@ int1_pole: first-integrator pole error from the decay of two runs' difference
 .param release=8 trel={tck0+release*tclk+2n}
 
 * --- Force: clk 5.12 MHz, high (phi1) first from tck0 = 250 ns (bench/clock.inc); input at vcm
-* through the driver's 100 ohm, short_in high, rst high from power-up until trel
+* through the driver's 100 ohm and int1's input switches, as in operation; short_in low (the test
+* mode's own short, 8u switches of 7.8 kohm at ss_cold, left part of the DAC level on Cs1's top
+* plates: a1_eff 0.5235 there, 0.4999 through the input path; docs/failures.md); rst high from
+* power-up until trel
 Rinp vcm vinp 100
 Rinn vcm vinn 100
-Vtest tst_s 0 pwl(0 0 {tpwr} {vdd})
+Vtest tst_s 0 0
 xdsh tst_s short_in vdd 0 drv
 Vrst rst_s 0 pwl(0 0 {tpwr} {vdd} {trel} {vdd} {trel+1n} 0)
 xdrst rst_s rst vdd 0 drv

@@ -9,9 +9,9 @@ phase each (the phases from DC levels, everything else as in the modulator):
   phi2 (p2 and p2d on): the voltage across Ci1, (v1p - xa) - (v1n - xb), whose charge is what
         the integrator keeps when p2 opens (v1 itself also moves with x above OTA1's bandwidth,
         which carries no charge), referred to the input by a1.
-Each device's density is computed over 1 Hz..3 GHz (above 3 GHz the devices' parts stop adding
-up in power, as their correlations start to count; at tt the whole density from 1 to 100 GHz
-added 0.04 uV in band to the phi1 figure) and folded into the 20 kHz band
+Each device's density is computed over 1 Hz..1 GHz (from about 2.4 GHz up the devices' parts stop
+adding up in power, as their correlations start to count; at ff_hot the whole density above 1 GHz
+held 0.03% of the phi1 variance) and folded into the 20 kHz band
 (bench/measure.py fold_inband: below the band edge it stays, above fs/2 it folds with weight
 1/OSR), by what the circuit does to it:
   cbuf's devices are chopped at fs/2 (cbuf swaps its inputs and outputs every sample): their
@@ -87,7 +87,7 @@ Eprobe2 probe2 0 vol='v(v1p) - v(xi1.xa) - v(v1n) + v(xi1.xb)'
 .control
 op
 print v(xi1.xa) v(xi1.xb) v(v1p) v(v1n) v({cmc})
-noise v({out}) Vin dec 40 1 3g 1
+noise v({out}) Vin dec 40 1 1g 1
 setplot noise1
 set filetype=ascii
 write {stem}.raw all

@@ -19,8 +19,9 @@ rows, then the side's supply spine (vss left, vdd right), then the clock and log
 pairs' spines and OTA1's CMFB nodes stand in a fixed mirror-symmetric order (SPINE_ORDER).
 cbuf's chopper logic and the switches its enables drive face one channel (rows_of), so none of
 their nets needs a spine.
-Area: `signoff run signoff/int1.toml --only drc,lvs,pex,goals,faults` gave int1.area_um2 = 47,856
-um^2 (182.9 x 261.7 um); the unit array with its dummies and buses is 183 x 123 um of it.
+Area: `signoff run signoff/int1.toml --only drc,lvs,pex,goals,faults` gave int1.area_um2 = 48,900
+um^2 (187.5 x 260.9 um; the run of 2026-12-24 after cbuf's output resistors grew to 10 um); the unit
+array with its dummies and buses is 183 x 123 um of it.
 """
 import math, os, re, sys
 

@@ -58,9 +58,9 @@ xmsn oan ib vdd vdd sg13_lv_pmos w=40u l=1u ng=10
 * p1b loop 52 deg at ff_hot; Cc up from 1 pF lowers the bandwidth over which p1b samples cbuf's
 * noise (ff_hot: 11.2 -> 10.6 uV) at the cost of rho at ss_cold (1.5 -> 2.2%, cbuf_loop)
 xccp oap czp cap_cmim w=31u l=31u
-xrzp czp ap vss rppd w=0.5u l=12u
+xrzp czp ap vss rppd w=0.5u l=8u
 xccn oan czn cap_cmim w=31u l=31u
-xrzn czn an vss rppd w=0.5u l=12u
+xrzn czn an vss rppd w=0.5u l=8u
 * --- CMFB: two pairs, 15 uA tails; the output-side halves into the diode cs (15 uA), the vrefn
 * halves into the dummy diode cr. The pairs' gm sets the output CM error: any mismatch between the
 * tails' and the loads' currents (a few %) needs dI/gm of CM to balance. 4u/0.5u (gm/Id ~ 11, about
@@ -151,17 +151,20 @@ xci3 inp gb e1 e1_b vdd vss tg wn=4u
 xci4 inn ga e1 e1_b vdd vss tg wn=4u
 xamp vdd vss ga gb oap oan fbp fbn vrefn ib cbuf_amp
 * --- output chopper: state 0 outp from oap, state 1 outp from oan (the loop itself closes at
-* oap/oan, ahead of it). With the isolation resistors, ~0.5 kohm at tt in all: the 4 pF of Cs1
-* behind the p1b TG brings a zero at 1/(R*Cs1) with it and the loop keeps its margin; more R would
-* cost p1b settling at ss_cold, where the input path is already ~1.5 kohm
+* oap/oan, ahead of it, so what follows adds no pole to the loop)
 xco1 oap op_c e0 e0_b vdd vss tg wn=8u
 xco2 oan on_c e0 e0_b vdd vss tg wn=8u
 xco3 oan op_c e1 e1_b vdd vss tg wn=8u
 xco4 oap on_c e1 e1_b vdd vss tg wn=8u
-* --- isolation resistors, 1 sq rppd (~260 ohm); no DC flows through them or the chopper, so g
-* and the offset are not touched
-xrip op_c outp vss rppd w=1u l=1u
-xrin on_c outn vss rppd w=1u l=1u
+* --- output resistors, 20 sq rppd (~5.2 kohm): with Cs1 (4 pF) behind the p1b TG they form a
+* ~25 ns RC that narrows the band over which Cs1 samples cbuf's white noise (1 sq, ~260 ohm, let
+* it sample cbuf's whole ~50-100 MHz: 10.5 uV in band at ff_hot on the drawn int1, 7.3 uV now).
+* The copy of X then settles only in part by p1b's end, which costs beta about beta0*rho, within
+* the row at every corner (docs/failures.md). 24 sq read 0.2 uV less (schematic, ff_hot) but
+* pushed int1's drawing over its area goal. No DC flows through them or the chopper, so g and
+* the offset are not touched.
+xrip op_c outp vss rppd w=0.5u l=10u
+xrin on_c outn vss rppd w=0.5u l=10u
 .ends cbuf_core
 
 .subckt cbuf vdd vss inp inn outp outn vrefn ib p2 p2_b rst

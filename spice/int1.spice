@@ -63,7 +63,9 @@ xipv_r rst_b rst vdd vdd sg13_lv_pmos w=3u l=0.13u
 * switch (~0.15 kohm) keep tau ~ 7 ns <= 8 ns with 4.1 pF
 xs_inp vinp tp ein ein_b vdd vss tg wn=40u
 xs_inn vinn tn ein ein_b vdd vss tg wn=40u
-* short_in (production test): vcm on both top plates; a test mode, ~3.5 kohm at ss_cold is enough
+* short_in (production test): vcm on both top plates; 7.8 kohm at ss_cold (a single device's .op,
+* design review V1) leaves part of the DAC level on the plates, which a count at a shorted input
+* does not see; the pole bench drives its input through the input path instead (docs/failures.md)
 xs_shp vcm tp esh esh_b vdd vss tg wn=8u
 xs_shn vcm tn esh esh_b vdd vss tg wn=8u
 * DAC: y1 = 1 puts vrefp on the p side and vrefn on the n side (subtracts +VREF); the

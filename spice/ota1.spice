@@ -4,7 +4,7 @@
 * (f = 0.96, ~1.1 pF) and phi2 integrate, CMFB PM >= 55 deg.
 * Polarity: v(outp) - v(outn) = +A (v(inp) - v(inn)). Input CM 0.30 V (vrefn), output CM = vcm.
 * Currents at tt: tail 160 uA, each folding sink 160 uA, each output branch 80 uA, ib diode 10 uA,
-* 2 x 10 uA internal bias branches, 2 x 5 uA boosters: ~350 uA, 0.42 mW (ota_offset bench).
+* 2 x 10 uA internal bias branches, 2 x 10 uA boosters: ~360 uA, 0.42 mW (ota_offset bench).
 * ota1 = ota1_amp (amplifier and its biasing) + ota1_cmfb (SC CMFB); they are split only so that
 * the loop bench can break the CM loop at the CMFB output (cmc) with the same two subcircuits.
 
@@ -48,12 +48,16 @@ xm4b  fp cmc vss vss sg13_lv_nmos w=16u l=1u ng=4
 * cascode would leave A0 ~ 48 dB: each cascode is regulated (gain-boosted) by one NMOS booster.
 xm5   outn gbn fn vss sg13_lv_nmos w=16u l=0.3u ng=4
 xm6   outp gbp fp vss sg13_lv_nmos w=16u l=0.3u ng=4
-* --- boosters: common-source NMOS in weak inversion, 5 uA; its Vgs (~0.23 V) sets the fold node,
-* i.e. the sinks' Vds; gain ~ 30 multiplies the NMOS side's output resistance.
-xmb1  gbn fn vss vss sg13_lv_nmos w=16u l=0.5u ng=4
-xmb2  gbp fp vss vss sg13_lv_nmos w=16u l=0.5u ng=4
-xmbl1 gbn ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xmbl2 gbp ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* --- boosters: common-source NMOS in weak inversion, 10 uA; its Vgs (~0.23 V) sets the fold node,
+* i.e. the sinks' Vds; gain ~ 30 multiplies the NMOS side's output resistance. The boosters and
+* their loads set the fold node's noise, which the sinks (in triode at ff_hot) and the fold
+* node's capacitance turn into current: at 5 uA they gave 7 of phi2's 10.8 uV at ff_hot; twice
+* the current at the same density halves that power (phi2 9.7 uV). A level-shifted booster as in
+* ota2 (strong inversion, gm/Id ~ 7) gave 19.7 uV and a 12 deg hold margin (docs/failures.md).
+xmb1  gbn fn vss vss sg13_lv_nmos w=32u l=0.5u ng=8
+xmb2  gbp fp vss vss sg13_lv_nmos w=32u l=0.5u ng=8
+xmbl1 gbn ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xmbl2 gbp ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 * --- PMOS cascodes, 80 uA
 xm7   outn vbcp dn vdd sg13_lv_pmos w=40u l=0.3u ng=8
 xm8   outp vbcp dp vdd sg13_lv_pmos w=40u l=0.3u ng=8

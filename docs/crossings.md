@@ -51,7 +51,24 @@ Mended:
   (2026-12-24, the eight corners: the five above and tt, ss_cold, ff_hot) reads at most 1.94%
   (ff, 1.32 V, 85 C), the lowest pin 0.440 V (clkgen's, at ss, 1.08 V, -40 C).
 
-Where a block misses, listed in signoff/pending under `crossings` (not mended yet):
+Rerun after the noise design (docs/failures.md, "Noise at ff_hot, fifth attempt": OTA1's boosters
+at 10 uA, cbuf's 20-square output resistors); noise and int1_settle on the drawn int1 (its
+extraction, as signoff/mash11.toml simulates it), the loop benches on their blocks' schematics:
+`signoff sim build/crossings.toml noise ota1_loop cbuf_loop --corner
+x_ss_hv_cold,x_ss_lv_hot,x_ff_lv_hot,x_ss_pass_bcs,x_ff_pass_wcs --samples 0` and the same for
+int1_settle (2026-12-24, build/crossings.toml remade from that day's configuration):
 
-- noise: 16.30 uV at ff, 1.08 V and 14.89 uV at ff with wcs passives (the row is already open at
-  ff_hot).
+| figure (row, limit) | x_ss_hv_cold | x_ss_lv_hot | x_ff_lv_hot | x_ss_pass_bcs | x_ff_pass_wcs |
+|---|---|---|---|---|---|
+| noise at 85 C, uV (≤ 14) | 10.01 | 9.90 | 12.40 | 11.29 | 11.00 |
+| ota1_pm, deg (≥ 60) | 95.4 | 87.1 | 88.8 | 77.2 | 87.9 |
+| ota1_cmfb_pm, deg (≥ 55) | 98.3 | 100.7 | 94.2 | 94.6 | 91.9 |
+| cbuf_pm, deg (≥ 60) | 94.6 | 98.8 | 88.2 | 97.0 | 99.9 |
+| cbuf_cmfb_pm, deg (≥ 55) | 96.6 | 84.8 | 75.0 | 84.5 | 85.1 |
+| settling, ns (≤ 80) | 60.84 | 76.05 | 60.14 | 58.19 | 68.05 |
+
+Settling is slowest at ss, 1.08 V, 85 C on the drawn int1 (76.05 ns; the schematic's 68.17 in the
+first run above): met, with 5% margin.
+
+The noise row, missed before at ff, 1.08 V (16.30 uV) and ff with wcs passives (14.89 uV), is met
+at all five; no block misses at the crossings now.

@@ -29,14 +29,25 @@ schematic, tt unless named); the CI run's figures, at every corner, are in the R
 
 | block | what | budget | design run figures |
 |---|---|---|---|
-| ota1 | PMOS-input folded cascode, NMOS cascodes gain-boosted, SC CMFB (Cc 200 fF, Cs 100 fF) | A0 ≥ 50 dB, GBW ≥ 40 MHz, 0.45 mW | ota1_loop: A0 65.7 dB (ss_cold 62.8, ff_hot 56.4), phi2 crossover 39.3 MHz, pm 93.5° (hold network), CMFB pm 96.8°; ota_offset: 0.416 mW |
+| ota1 | PMOS-input folded cascode, NMOS cascodes gain-boosted (weak-inversion boosters at 10 uA each, twice the first cut's, for the fold node's noise), SC CMFB (Cc 200 fF, Cs 100 fF) | A0 ≥ 50 dB, GBW ≥ 40 MHz, 0.45 mW | ota1_loop (design runs 2026-12-24, boosters at 10 uA): A0 65.7 dB (ss_cold 62.8, ff_hot 56.4), phi2 crossover 39.6 MHz, pm 94.9° (ss_cold 78.9°, ff_hot 85.4°), CMFB pm 97.1° (94.0°, 90.9°); ota_offset: 0.423 mW |
 | ota2 | OTA1's topology at 1/8 the current, its boosters level-shifted (a long NMOS through a PMOS follower) so that the fold node follows the sinks' Vdsat and the output spans 0.30-0.80 V at ss_cold | A0 ≥ 50 dB, 0.08 mW | ota2_loop (design runs 2026-12-24): A0 70.2 dB, pm 74.3°, CMFB pm 80.6° (ff_hot 74.1°, 81.3°); open-loop gain at ±0.45 V out 1630 (ss_cold), 1930 (tt), 400 (ff_hot); ota_offset: 0.069 mW |
-| cbuf | chopped DDA follower (inputs and outputs swapped every sample; the chopper's enables from 4x and 2x buffers), Miller two-stage, 1-square output resistors | g ≥ 0.99, rho ≤ 1% in p1b, 0.15 mW | cbuf_loop: g 0.9976 (ss_cold 0.9975, ff_hot 0.9958), output CM 292.3 mV (292.5, 288.0), rho_50ns 0.46% (ss_cold 2.2%, over the budget), pm 83.6° (65.7°, 81.4°), CM pm 75.9° (82.7°, 65.1°), 0.277 mW |
+| cbuf | chopped DDA follower (inputs and outputs swapped every sample; the chopper's enables from 4x and 2x buffers), Miller two-stage, 20-square (~5.2 kohm) output resistors that with Cs1 narrow the band of its noise that Cs1 samples | g ≥ 0.99; rho ≤ 0.3 at 50 ns into p1b (amended from 1%, below); 0.28 mW (amended from 0.15) | cbuf_loop (design runs 2026-12-24): g 0.9976 (ss_cold 0.9975, ff_hot 0.9958), output CM 292.3 mV (292.5, 288.0), rho_50ns 0.149 (0.287, 0.093), pm 99.0° (95.5°, 88.6°), CM pm 85.1° (96.1°, 74.9°), 0.277 mW |
 | comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset, mended deck: sigma 3.39 mV over 30 samples at tt (CI run of commit f36edaf), 1 mV decided in 0.71 ns (ss_cold 1.24, ff_hot 0.49 ns; nominal design runs 2026-12-24); the old deck's figures were artifacts of its time step (docs/failures.md) |
 | clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters (~15 fF each), p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases (2026-12-24, delay MIMs at 2.9 um): p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 62.3 (57.7, 64.5), gap 1.58 (2.07, 1.54) ns; 1.23 ns at ff, 1.08 V, 85 C (docs/crossings.md) |
 | bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc (2026-12-24, each pin into its block's own diode): within 1.24% (ss_cold 0.42%, ff_hot 1.94%), 12 uW |
 | int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole on the kit's models (power-up start, two runs leaving reset one cycle apart, 16 fitted cycles, in segments, the extracted int1, CI run of commit e8eef95): beta -1.36e-4 at tt (a1_eff 0.5004), +1.80e-4 at ss_cold (0.5175), -3.82e-4 at ff_hot (0.4996; x's CM 13.2 mV off vrefn); over the ten mismatch samples at tt at most 2.12e-4. At tt the bench resolves beta to about 5e-5 (docs/failures.md: -5.5e-5 to -1.36e-4 from runs that differ only numerically). On the schematic before the drawing (CI run of 918d8bd, 32 cycles, gate current off): 1.56e-5, 1.26e-4, 2.0e-4 |
 | noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C) on the extracted int1, CI run of commit e8eef95: 13.92 uV at tt, 12.47 at ss_cold, 16.53 at ff_hot (missed; signoff/pending); schematic, CI run of 918d8bd: 13.94, 12.47, 16.62 |
+
+cbuf's budgets, amended (design review V6). rho, the part of the copy of X not settled when p1b
+opens, enters the pole error as beta1 ≈ beta0·(rho + 1 - g) with beta0 = a1/A1 ≤ 7.6e-4 (A1 ≥
+56.4 dB, ff_hot). Its first budget, 1%, asked cbuf to copy X into Cs1 over its whole bandwidth,
+and Cs1 then sampled cbuf's white noise over that bandwidth (10.5 uV in band at ff_hot). Now
+the output resistors make the copy an RC of ~25 ns, and rho is held to what keeps beta0·rho at
+half the pole-error row or less: rho ≤ 0.3 at 50 ns (cbuf_loop's rho_50ns: 0.149 at tt, 0.287 at
+ss_cold, 0.093 at ff_hot, where beta0 is largest), which leaves the other half of the row to the
+drawing's parasitics. The pole error itself is judged by int1_pole at every corner. cbuf's power
+is amended to what it draws, 0.28 mW, inside the 1.0 mW row at tt (the architecture's 0.84 mW
+split gave it 0.15).
 
 
 ## int1 as drawn (layout/int1.py)
@@ -51,7 +62,7 @@ pairs split A B B A; a guard ring around each transistor row; every wire on fixe
 channels between rows, Metal4 spines beside them), clock and logic nets never on a track beside
 an analog net, a supply spine between them; ports labelled on Metal4 in the top cell.
 `signoff run signoff/int1.toml --only drc,lvs,pex,goals,faults` (design run 2026-12-24): DRC 0
-(the kit's KLayout deck; antennas are not checked), LVS match (Magic and Netgen), 47,856 um^2
+(the kit's KLayout deck; antennas are not checked), LVS match (Magic and Netgen), 48,900 um^2
 (budget 50,000), wiring capacitance extracted; the planted layout fault (one Cs1p strip dropped on
 the Ci1p bus) caught by LVS. What the drawing cost and how it was mended (clock couplings, the
 CMFB spines' order, the strips' order, cbuf's chopper enables) is in docs/failures.md.

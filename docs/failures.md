@@ -475,3 +475,55 @@ the gate-current-off stand-in read -2.37e-4 and gave 80.48 dB; its leak adds to 
 noise, itself over its row (design review R30 estimated about 79.7 dB). Not mended: the levers are
 the noise row's (OTA1's phi2 share, cbuf's noise) and a smaller beta at ff_hot; listed in
 signoff/pending.
+
+## Noise at ff_hot, fourth attempt: OTA1's boosters with a level shift, as in OTA2
+Run: `signoff sim signoff/mash11.toml noise --corner ff_hot --schematic` and ota1_loop at ss_cold
+(2026-12-24), with each OTA1 booster made a long NMOS in strong inversion (w=1.2u l=8u, 5 uA)
+behind a PMOS source follower (w=40u l=0.5u, 2 uA), so that the fold node would track the sinks'
+Vdsat as in OTA2: phi2's part rose from 10.82 to 19.74 uV (the boosters' loads alone 11.0 uV
+each) and the hold-phase margin fell to 12.4 deg at ss_cold (row 60). Cause: the fold node's
+noise is the boosters' input noise, which the sinks' gds and the node's capacitance turn into
+current and which phi2 samples over its whole band; a booster at gm/Id ~ 7 has four times the
+noise voltage of a weak-inversion one at the same current, its loads' noise referred to its gate
+grows with it, and its long gate (10 um^2) behind a 2 uA follower puts a pole inside the booster
+loop. OTA2 (8x less current, a slower loop) affords it; OTA1 does not. Not kept.
+
+## Noise at ff_hot, fifth attempt: twice the boosters' current, and an RC at cbuf's outputs
+Runs: noise at 85 C on the schematic (`--schematic`) and on the drawn int1, 2026-12-24.
+- OTA1's boosters at 10 uA instead of 5 (w=32u, same density, so the same Vgs and fold node;
+  loads w=8u): phi2's part at ff_hot 10.82 -> 9.66 uV, OTA1's part copied by cbuf in phi1
+  4.06 -> 3.60 uV; ota1_loop's margins 94.9 (tt), 78.9 (ss_cold), 85.4 deg (ff_hot), A0 65.7,
+  62.8, 56.4 dB; OTA1's power 0.416 -> 0.423 mW (ota_offset at tt).
+- cbuf's output resistors (outside its loop, between the output chopper and the p1b TGs) from
+  1 square of rppd (~260 ohm) to 16, 20 and 24 squares (w=0.5u, l=8u, 10u, 12u): with Cs1 they
+  form an RC of 20-35 ns that narrows the band over which Cs1 samples cbuf's white noise (cbuf's
+  closed loop reaches 50-100 MHz; a narrower p1b TG, the third attempt, added too little R to do
+  it). ff_hot schematic, with the booster change: 12.95, 12.75, 12.54 uV (cbuf's part 7.77,
+  7.56, 7.33 uV against 10.65 at 1 square). 24 squares drew int1 at 55,321 um^2 with the rows
+  cut at 150 um, 50,886 at 160 um (goal 50,000), 20 squares at 48,900 um^2: kept at 20.
+- With the larger R, the devices' noise parts stopped adding up to the total (the bench's 2%
+  check) from about 2.2 GHz: the .noise grid now ends at 1 GHz (above it 0.03% of phi1's
+  variance at ff_hot, 16-square run).
+Drawn int1 (`signoff sim signoff/mash11.toml noise --corner C`): 10.82 uV at tt, 9.90 at ss_cold,
+12.53 at ff_hot (row 14); at the crossings (docs/crossings.md) 9.90-12.40 uV. Cost on the pole
+error: the copy of X settles only in part by p1b's end (rho), which leaves beta1 = beta0*rho:
+int1_pole on the drawn int1 read -6.96e-5 (tt), +1.69e-4 (ss_cold), -2.17e-4 (ff_hot), within the
+row (5e-4), and cbuf's rho budget of 1% (architecture §5) no longer holds (docs/datasheet.md).
+Cost on the input path: in p1b the top plates finish settling through Cs1 in series with the
+bottom path, now ~30 ns at ss_cold instead of ~10, so the top plate keeps about 0.2% of its
+step at p1b's end instead of about 0.01% (hand estimates from the switches' and resistors' values); that part is linear in the step (vin less the last DAC
+level, which the loop keeps first-order shaped), and int1_pole's a1_eff reads 0.4997-0.5011; a
+sine on transistors, which would show the part that the switches' nonlinearity leaves, is not run
+(review_v3 in signoff/pending).
+
+## int1_pole: a1_eff 3.5% high at ss_cold came from the bench's input short
+Runs: int1_pole at ss_cold on the schematic, 2026-12-24 (cbuf's output resistors at 16 squares):
+a1_eff 0.5235 and beta +2.69e-4 with the input shorted by int1's short_in switches (wn = 8u, 7.8
+kohm at ss_cold), 0.4998 and +3.5e-5 with those switches at 40u, and 0.4999 and +8.5e-5 with
+short_in low and the input at vcm through the driver's 100 ohm and the input switches (40u).
+Cause: the test-mode short is five times slower than the input path, so Cs1's top plates kept
+part of the last DAC level at p1b's end: a bench error (design review V1, R26), not the
+integrator's gain. Fix: int1_pole drives the input at vcm through the input path, as in
+operation, with short_in low; short_in's switches stay at 8u (a 40u pair drew int1 at 50,051
+um^2, over its goal), as the test mode counts at a shorted input, where the gain does not move
+the density. The drawn int1 then read a1_eff 0.5011 at ss_cold (0.5175 before).
