@@ -20,52 +20,54 @@ D[n] = y1[n-1] + y2[n] - y2[n-1] (values -3, -1, 1, 3) and the decimation filter
 
 ## Results
 
-signoff's spec table of signoff/mash11.toml from the CI run of commit e8eef95 (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-24, 81.3 minutes and 535 core-minutes on 8 cores; corners
-tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C; int1 as drawn and extracted, the other
-blocks schematics). Every whole-circuit run went through on the kit's models as loaded, in
-checkpointed segments (docs/runs.md). mash11 ended **SIGNOFF OPEN** (30 of 32 spec items passed,
-both its planted faults caught) and int1 (signoff/int1.toml) **SIGNOFF OPEN**: DRC 0, LVS match,
-47,856 um^2, the layout fault caught, and its pole error on the extracted int1 met at every corner
-(tt 1.36e-4, ss_cold 1.80e-4, ff_hot 3.82e-4) but open as the bench's other blocks are not drawn.
-The two rows missed are noise at ff_hot and, with it and the kit's beta there, the model's SNDR at
-ff_hot. Every item that failed stands in `signoff/pending`, with its reason; nothing is signed off.
-"Met on the schematic" marks rows whose benches hold blocks that are not drawn yet.
+signoff's spec table of signoff/mash11.toml from the CI run of commit c593289 (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-24, 75.5 minutes on 8 cores; corners tt, ss_cold =
+ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C; int1 as drawn and extracted, the other blocks
+schematics). Every whole-circuit run went through on the kit's models as loaded, in checkpointed
+segments (docs/runs.md). mash11 ended **SIGNOFF PASS** (32 of 32 spec items met, both its planted
+faults caught; the stretch row's SQNR gap, 0.64-2.6 dB against 1, is printed and does not gate).
+int1 (signoff/int1.toml) ended **SIGNOFF OPEN**: DRC 0, LVS match, 48,900 um^2, the layout fault
+caught, and its pole error on the extracted int1 met at every corner (tt 6.96e-5, ss_cold
+1.69e-4, ff_hot 2.17e-4) but open as the bench's other blocks are not drawn. What is open or not
+built yet stands in `signoff/pending`, with its reason: the verdict judges the configured rows and
+faults, and the specification's parts not built yet (its fourth planted fault among them) are
+listed there, not judged. "Met on the schematic" marks rows whose
+benches hold blocks that are not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first-integrator pole error | at most 0.0005 | 0.00038198 |  | ff_hot | 0.00013564 | 0.00038198 | met on the schematic |
-| first-integrator pole error over the mismatch run | at most 0.0005 | 0.00021163 |  | tt sample 3 | 5.3577e-06 | 0.00021163 | met on the schematic |
-| first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 66.93 | ns | ss_cold | 57.16 | 66.93 | met on the schematic |
-| OTA1 loop phase margin | at least 60 | 78.207 | deg | ss_cold | 78.207 | 94.291 | met |
-| OTA1 CMFB loop phase margin | at least 55 | 89.442 | deg | ff_hot | 89.442 | 96.992 | met |
+| first-integrator pole error | at most 0.0005 | 0.00021675 |  | ff_hot | 6.9573e-05 | 0.00021675 | met on the schematic |
+| first-integrator pole error over the mismatch run | at most 0.0005 | 8.7959e-05 |  | tt sample 6 | 5.9725e-05 | 8.7959e-05 | met on the schematic |
+| first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 67.41 | ns | ss_cold | 58.28 | 67.41 | met on the schematic |
+| OTA1 loop phase margin | at least 60 | 78.89 | deg | ss_cold | 78.89 | 94.925 | met |
+| OTA1 CMFB loop phase margin | at least 55 | 90.948 | deg | ff_hot | 90.948 | 97.093 | met |
 | OTA2 loop phase margin | at least 60 | 72.275 | deg | ss_cold | 72.275 | 74.286 | met |
 | OTA2 CMFB loop phase margin | at least 55 | 80.637 | deg | tt | 80.637 | 81.328 | met |
-| compensation buffer loop phase margin | at least 60 | 65.73 | deg | ss_cold | 65.73 | 83.557 | met |
-| compensation buffer common-mode loop phase margin | at least 55 | 65.092 | deg | ff_hot | 65.092 | 82.589 | met |
-| OTA1 input offset sigma | at most 3 | 1.1623 | mV | tt, sigma of 30 samples | 1.1623 | 1.1623 | met |
+| compensation buffer loop phase margin | at least 60 | 88.568 | deg | ff_hot | 88.568 | 98.971 | met |
+| compensation buffer common-mode loop phase margin | at least 55 | 74.857 | deg | ff_hot | 74.857 | 96.058 | met |
+| OTA1 input offset sigma | at most 3 | 1.1765 | mV | tt, sigma of 30 samples | 1.1765 | 1.1765 | met |
 | OTA2 input offset sigma | at most 3 | 1.7731 | mV | tt, sigma of 30 samples | 1.7731 | 1.7731 | met |
 | comparator offset sigma | at most 10 | 3.3884 | mV | tt, sigma of 30 samples | 3.3884 | 3.3884 | met on the schematic |
 | stage-1 ones in 256 cycles at +0.25 FS, off ideal 160 | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | stage-1 ones in 256 cycles at -0.5 FS, off ideal 64 | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | stage-1 ones in 256 cycles, DC sweep at typical | at most 2 | 0 | counts | tt xin=-0.75 | 0 | 0 | met on the schematic |
-| power from supply, bias and references | at most 1 | 0.85929 | mW | tt | 0.85929 | 0.85929 | met on the schematic |
-| input-referred in-band noise at 85 C, estimated from .noise and sampled kT/C | at most 14 | 16.527 | uV | ff_hot temp=85 | 12.472 | 16.527 | missed |
-| model SNDR at -6 dBFS, 5 kHz, with the estimated noise | at least 80 | 79.65 | dB | ff_hot | 79.65 | 82.29 | missed on the schematic |
+| power from supply, bias and references | at most 1 | 0.87161 | mW | tt | 0.87161 | 0.87161 | met on the schematic |
+| input-referred in-band noise at 85 C, estimated from .noise and sampled kT/C | at most 14 | 12.53 | uV | ff_hot temp=85 | 9.899 | 12.53 | met |
+| model SNDR at -6 dBFS, 5 kHz, with the estimated noise | at least 80 | 82.14 | dB | ff_hot | 82.14 | 83.74 | met on the schematic |
 | model against transistors, stage-1 ones in 256 cycles at +0.25 FS | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
 | model against transistors, stage-1 ones in 256 cycles at -0.5 FS | at most 2 | 0 | counts | tt | 0 | 0 | met on the schematic |
-| noiseless model SQNR at -6 dBFS, below an ideal MASH 1-1 | at most 1 | 5.7 | dB | ss_cold | 1.53 | 5.7 | missed on the schematic (stretch) |
+| noiseless model SQNR at -6 dBFS, below an ideal MASH 1-1 | at most 1 | 2.6 | dB | ff_hot | 0.64 | 2.6 | missed on the schematic (stretch) |
 | self-checking bench of the test logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs after reset that are unknown | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 57.68 | ns | tt | 57.68 | 57.68 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.19 | ns | tt | 0.19 | 0.19 | met |
-| int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 | 13.167 | mV | ff_hot | 0.937 | 13.167 | met on the schematic |
+| int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 | 13.571 | mV | ff_hot | 0.864 | 13.571 | met on the schematic |
 | p1b width, the time cbuf has to settle (design review R2) | at least 50 | 57.672 | ns | ss_cold | 57.672 | 64.501 | met on the schematic |
 | smallest non-overlap gap between phases (design review R2) | at least 1 | 1.54 | ns | ff_hot | 1.54 | 2.0692 | met on the schematic |
-| stage-2 pole error fitted from the whole modulator's v2, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.005 | 0.00087 |  | ss_cold | 0.00069 | 0.00087 | met on the schematic |
-| stage-2 input and DAC gains fitted from the whole modulator, largest relative error, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.02 | 0.00328 |  | ss_cold | 0.00123 | 0.00328 | met on the schematic |
-| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count) | at most 390 | 153.24 | uV | ff_hot temp=85 | 46.203 | 153.24 | met on the schematic |
+| stage-2 pole error fitted from the whole modulator's v2, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.005 | 0.00087 |  | ss_cold | 0.00068 | 0.00087 | met on the schematic |
+| stage-2 input and DAC gains fitted from the whole modulator, largest relative error, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.02 | 0.00262 |  | ss_cold | 0.0012 | 0.00262 | met on the schematic |
+| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count) | at most 390 | 153.25 | uV | ff_hot temp=85 | 46.202 | 153.25 | met on the schematic |
 | cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 4.0902e-07 | mV | tt, sigma of 30 samples | 4.0902e-07 | 4.0902e-07 | met |
 
 ## Use
@@ -130,7 +132,7 @@ Measured figures, with the run that made them, are in the table of results above
 ## Status
 
 A first cut on transistors with its first integrator drawn: every analog block is a circuit of
-the kit's devices, int1 is drawn (layout/int1.py: DRC clean, LVS matched, 47,856 um^2) and every
+the kit's devices, int1 is drawn (layout/int1.py: DRC clean, LVS matched, 48,900 um^2) and every
 bench that holds it simulates its extraction; the other blocks are schematics (int2, OTA2 and the
 clock lines with estimated wire loads). What is open is exactly what `signoff/pending` lists (CI
 prints it), each row with its figure and reason.
@@ -147,7 +149,7 @@ error and the end figures against a continuous run are in docs/runs.md.
 | view | state |
 |---|---|
 | schematic (spice/) | all blocks; simulated at tt, ss_cold, ff_hot |
-| layout, DRC, LVS, extraction | int1 drawn (layout/int1.py, signoff/int1.toml): DRC 0, LVS match, 47,856 um^2 (budget 50,000); extracted int1 in every bench; the other blocks not drawn |
+| layout, DRC, LVS, extraction | int1 drawn (layout/int1.py, signoff/int1.toml): DRC 0, LVS match, 48,900 um^2 (budget 50,000); extracted int1 in every bench; the other blocks not drawn |
 | model (SystemVerilog) | model/mash11_model.sv, fed at each corner by that corner's transistor runs on the kit's models (the `model` bench) |
 | production-test logic | rtl/mash_test.sv; self-checking bench and reset test around the model (logic_tb) |
 | flow | the stock OpenROAD flow on rtl/mash_test.sv (flow/), slow and fast corners, 5% derate |

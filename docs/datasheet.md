@@ -35,8 +35,8 @@ schematic, tt unless named); the CI run's figures, at every corner, are in the R
 | comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset, mended deck: sigma 3.39 mV over 30 samples at tt (CI run of commit f36edaf), 1 mV decided in 0.71 ns (ss_cold 1.24, ff_hot 0.49 ns; nominal design runs 2026-12-24); the old deck's figures were artifacts of its time step (docs/failures.md) |
 | clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters (~15 fF each), p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases (2026-12-24, delay MIMs at 2.9 um): p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 62.3 (57.7, 64.5), gap 1.58 (2.07, 1.54) ns; 1.23 ns at ff, 1.08 V, 85 C (docs/crossings.md) |
 | bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc (2026-12-24, each pin into its block's own diode): within 1.24% (ss_cold 0.42%, ff_hot 1.94%), 12 uW |
-| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole on the kit's models (power-up start, two runs leaving reset one cycle apart, 16 fitted cycles, in segments, the extracted int1, CI run of commit e8eef95): beta -1.36e-4 at tt (a1_eff 0.5004), +1.80e-4 at ss_cold (0.5175), -3.82e-4 at ff_hot (0.4996; x's CM 13.2 mV off vrefn); over the ten mismatch samples at tt at most 2.12e-4. At tt the bench resolves beta to about 5e-5 (docs/failures.md: -5.5e-5 to -1.36e-4 from runs that differ only numerically). On the schematic before the drawing (CI run of 918d8bd, 32 cycles, gate current off): 1.56e-5, 1.26e-4, 2.0e-4 |
-| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C) on the extracted int1, CI run of commit e8eef95: 13.92 uV at tt, 12.47 at ss_cold, 16.53 at ff_hot (missed; signoff/pending); schematic, CI run of 918d8bd: 13.94, 12.47, 16.62 |
+| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole on the kit's models (power-up start, two runs leaving reset one cycle apart, the input at vcm through the input path, 16 fitted cycles, in segments, the extracted int1, CI run of commit c593289): beta -6.96e-5 at tt (a1_eff 0.5005), +1.69e-4 at ss_cold (0.5011), -2.17e-4 at ff_hot (0.4997; x's CM 13.6 mV off vrefn); over the ten mismatch samples at tt at most 8.80e-5. At tt the bench resolves beta to about 5e-5 (docs/failures.md). int1_settle: 67.41 ns at ss_cold (58.28-67.41 over the corners) |
+| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C) on the extracted int1, CI run of commit c593289: 10.82 uV at tt, 9.90 at ss_cold, 12.53 at ff_hot (table below) |
 
 cbuf's budgets, amended (design review V6). rho, the part of the copy of X not settled when p1b
 opens, enters the pole error as beta1 ≈ beta0·(rho + 1 - g) with beta0 = a1/A1 ≤ 7.6e-4 (A1 ≥
@@ -48,6 +48,21 @@ ss_cold, 0.093 at ff_hot, where beta0 is largest), which leaves the other half o
 drawing's parasitics. The pole error itself is judged by int1_pole at every corner. cbuf's power
 is amended to what it draws, 0.28 mW, inside the 1.0 mW row at tt (the architecture's 0.84 mW
 split gave it 0.15).
+
+Noise at 85 C on the extracted int1, by part (bench/noise.py, CI run of commit c593289), in uV
+in band at the input. The phi1 parts add in power to the phi1 figure, and phi1 and phi2 add in
+power to the total.
+
+| corner | cbuf in phi1 | OTA1 copied by cbuf in phi1 | switches in phi1 | phi1 | phi2 (OTA1 and switches) | total (row 14) |
+|---|---|---|---|---|---|---|
+| tt | 6.91 | 2.42 | 1.03 | 7.39 | 7.90 | 10.82 |
+| ss_cold | 6.48 | 2.04 | 1.50 | 6.96 | 7.04 | 9.90 |
+| ff_hot | 7.31 | 3.12 | 1.03 | 8.02 | 9.63 | 12.53 |
+
+The CI run of commit e8eef95 had read 16.53 uV at ff_hot (cbuf 10.49, OTA1 via cbuf 6.65, phi2
+10.76). Two changes brought it down (docs/failures.md, fifth noise attempt): OTA1's boosters at
+twice the current, which halves the power of the fold node's noise, and cbuf's 20-square output
+resistors, which with Cs1 narrow the band of cbuf's white noise that Cs1 samples.
 
 
 ## int1 as drawn (layout/int1.py)
@@ -82,22 +97,27 @@ that gap by about 1 dB (tones of the undithered loop). These are the model at ty
 them instead from each corner's own transistor runs: int1_pole (signed beta, a1_eff), mod_dc at
 +0.25 and -0.5 FS (stage 2's fit, the counts the model is held to), the noise at 85 C at the
 corner's process and supply, cbuf's and the comparator's offsets, all on the kit's models, the
-whole runs in segments. In the CI run of commit e8eef95:
+whole runs in segments. In the CI run of commit c593289:
 
 | corner | SNDR, dB (row 80) | agree +0.25 / -0.5 | SQNR gap, dB (stretch 1) | noise at 85 C, uV | beta (signed) | a1_eff | stage-2 p | comparator offset, mV | power, mW |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 81.23 | 0 / 0 | 1.53 | 13.92 | -1.36e-4 | 0.5004 | 0.9993 | 0.50 | 0.859 |
-| ss_cold | 82.29 | 0 / 0 | 5.70 | 12.47 | +1.80e-4 | 0.5175 | 0.9991 | 0.50 | 0.742 |
-| ff_hot | 79.65 | 0 / 0 | 4.46 | 16.53 | -3.82e-4 | 0.4996 | 0.9992 | 0.50 | 0.978 |
+| tt | 82.79 | 0 / 0 | 0.64 | 10.82 | -6.96e-5 | 0.5005 | 0.9993 | 0.50 | 0.872 |
+| ss_cold | 83.74 | 0 / 0 | 1.39 | 9.90 | +1.69e-4 | 0.5011 | 0.9993 | 0.50 | 0.753 |
+| ff_hot | 82.14 | 0 / 0 | 2.60 | 12.53 | -2.17e-4 | 0.4997 | 0.9993 | 0.50 | 0.992 |
 
-At ff_hot the model misses the SNDR row: the kit's beta there, -3.82e-4, leaks more stage-1 error
-than the gate-current-off stand-in's -2.37e-4, which had given 80.48 dB with the same noise
-(signoff/pending).
+The SNDR row is met at every corner with 2.1 dB or more of margin (the CI run of commit e8eef95
+read 79.65 dB at ff_hot, with 16.53 uV and beta -3.82e-4). Power is a row at tt only (1.0 mW).
 
 The comparator offset is the nominal deck's reading, its 1 mV grid's half step (the design is
-symmetric; its mismatch sigma is 3.39 mV); cbuf's offset read below 1 nV at every corner (nominal). The
-stretch row's gap is largest where a1_eff is furthest from 0.5 (ss_cold, 3.5% high); that this
-is its cause was not tested, and the gap moves with the start states as above.
+symmetric; its mismatch sigma is 3.39 mV); cbuf's offset read below 1 nV at every corner (nominal).
+
+Stage 1's gain (design review R26). a1_eff had read 0.5175 at ss_cold, and the stretch row's gap
+there 5.70 dB. The cause was the pole bench, not the integrator: it shorted the input with int1's
+test-mode switches (8u, 7.8 kohm at ss_cold), which left part of the DAC level on Cs1's top plates
+(docs/failures.md). Driven through the input path, as in operation, int1 reads a1_eff 0.4997 to
+0.5011 at the three corners, and the model's gap to an ideal MASH 1-1 is 0.64 dB at tt, 1.39 dB at
+ss_cold and 2.60 dB at ff_hot (stretch aim 1 dB; the gap moves with the start states as above).
+ff_hot also has the largest beta, -2.17e-4; which of its figures sets its gap was not tested.
 
 ![SNDR against input level, model at tt figures](img/model_sndr_vs_level.png)
 
@@ -126,40 +146,47 @@ results.
   only by the pole-error rows (int1_pole at every corner and over mismatch) and the model.
 - A stage 2 whose input gain is lost merely toggles: its count reads near 2048 and passes. The
   stage-2 window catches a stuck stage 2 or a dead comparator 2 (0 or 4096 ones).
+- The test-mode short (short_in's switches, 8u, 7.8 kohm at ss_cold) settles Cs1's top plates
+  five times slower than the input path, so with the input shorted stage 1's gain reads 0.5235
+  at ss_cold instead of 0.4999 (int1_pole on the schematic, 2026-12-24, docs/failures.md). A
+  count at a shorted input does not depend on that gain, so the test is not moved; it is said
+  here so that nobody measures the gain in the test mode.
 
 ## The whole modulator on transistors
 
-The whole runs of the CI run of commit e8eef95 on the kit's models as loaded, in segments
+The whole runs of the CI run of commit c593289 on the kit's models as loaded, in segments
 (bench/segmented.py): mod_dc's typical sweep and the model bench's +0.25 and -0.5 FS runs at every
-corner, int1 as extracted.
+corner, int1 as extracted. The last column is the longest delay from clk rising to a d1 edge.
 
-| corner | xin | ones1 (ideal) | ones2 | power, mW | stage-2 pole error | stage-2 gain error | y1 against v1's sign (largest v1) | s a cycle |
-|---|---|---|---|---|---|---|---|---|
-| tt | -0.75 | 32 (32) | 129 | 0.857 | 0.062% | 0.121% | 1 (0.01 mV) | 7.6 |
-| tt | -0.5 | 64 (64) | 142 | 0.858 | 0.069% | 0.123% | 3 (3.03 mV) | |
-| tt | -0.25 | 96 (96) | 132 | 0.859 | 0.066% | 0.119% | 5 (3.38 mV) | 9.4 |
-| tt | 0.25 | 160 (160) | 125 | 0.859 | 0.068% | 0.118% | 2 (1.37 mV) | |
-| tt | 0.5 | 192 (192) | 120 | 0.858 | 0.065% | 0.122% | 1 (1.22 mV) | 7.6 |
-| tt | 0.75 | 224 (224) | 133 | 0.857 | 0.088% | 0.134% | 2 (204 mV) | 7.4 |
-| ss_cold | -0.5 | 64 (64) | 148 | 0.742 | 0.085% | 0.328% | 0 | |
-| ss_cold | 0.25 | 160 (160) | 122 | 0.742 | 0.087% | 0.253% | 0 | |
-| ff_hot | -0.5 | 64 (64) | 133 | 0.977 | 0.074% | 0.148% | 2 (4.88 mV) | |
-| ff_hot | 0.25 | 160 (160) | 129 | 0.978 | 0.077% | 0.166% | 2 (1.57 mV) | |
+| corner | xin | ones1 (ideal) | ones2 | power, mW | stage-2 pole error | stage-2 gain error | y1 against v1's sign (largest v1) | clk to d1, ns | s a cycle |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.75 | 32 (32) | 126 | 0.869 | 0.065% | 0.123% | 1 (2.77 mV) | 5.35 | 7.6 |
+| tt | -0.5 | 64 (64) | 130 | 0.871 | 0.068% | 0.120% | 3 (3.10 mV) | 5.36 | |
+| tt | -0.25 | 96 (96) | 128 | 0.872 | 0.070% | 0.120% | 2 (2.34 mV) | 5.36 | 8.0 |
+| tt | 0.25 | 160 (160) | 130 | 0.872 | 0.064% | 0.120% | 1 (152 mV) | 34.07 | |
+| tt | 0.5 | 192 (192) | 153 | 0.871 | 0.068% | 0.119% | 0 | 5.25 | 8.1 |
+| tt | 0.75 | 224 (224) | 143 | 0.869 | 0.064% | 0.124% | 1 (0.30 mV) | 5.30 | 7.6 |
+| ss_cold | -0.5 | 64 (64) | 128 | 0.752 | 0.087% | 0.262% | 0 | 7.59 | |
+| ss_cold | 0.25 | 160 (160) | 127 | 0.753 | 0.058% | 0.255% | 1 (0.74 mV) | 7.76 | |
+| ff_hot | -0.5 | 64 (64) | 128 | 0.991 | 0.066% | 0.138% | 2 (3.82 mV) | 4.35 | |
+| ff_hot | 0.25 | 160 (160) | 130 | 0.992 | 0.069% | 0.139% | 3 (3.02 mV) | 4.41 | |
 
-The model bench prints one time for its four segmented runs together (7.8, 7.3 and 8.2 s a cycle
+The model bench prints one time for its four segmented runs together (8.0, 7.5 and 8.3 s a cycle
 at tt, ss_cold and ff_hot). Stage 2's comparator decided with v2's sign in every counted cycle.
 Stage 1's few decisions against v1's sign at a few millivolts are part of its quantisation error,
-which stage 2 measures from v1 and y1 as decided and the cancellation takes out. The one at 204 mV
-(tt, 0.75) is not the circuit's: by its size it is the latch flipping inside one long simulator
-step, seen before at 20.1 mV (docs/failures.md; signoff/pending, latch_flip_step).
+which stage 2 measures from v1 and y1 as decided and the cancellation takes out. The one at 152 mV
+(tt, +0.25) is not the circuit's: d1 changed 34.07 ns after clk rose, where every other decision
+settles within 4.4-7.8 ns, which is the signature of the latch flipping inside one long simulator
+step, seen before at 20.1 and 204 mV (docs/failures.md; signoff/pending, latch_flip_step).
 
-![DC transfer on transistors (CI run of commit e8eef95)](img/dc_transfer.png)
+![DC transfer on transistors (CI run of commit c593289)](img/dc_transfer.png)
 
-![v1 and v2 over two periods at ss_cold (CI run of commit e8eef95)](img/v1v2_cycle.png)
+![v1 and v2 over two periods at ss_cold (CI run of commit c593289)](img/v1v2_cycle.png)
 
 ## Simulation time (design review R14, R21, R37)
 
 docs/runs.md lists every long run of CI with its measured CPU time. A whole-modulator cycle took
-7.4-9.4 s of CPU in the CI run of commit e8eef95, where up to thirteen runs shared eight cores,
+7.5-8.3 s of CPU in the CI run of commit c593289 (7.4-9.4 s in that of e8eef95), where up to
+thirteen runs shared eight cores,
 and 7.5 s alone in a design run (a 17-cycle copy of mod_dc at tt, 2026-12-24); most of its points sit at the clock's edges, and the segments
 add about 1.5 s of start-up to every four cycles.

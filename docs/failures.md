@@ -475,6 +475,8 @@ the gate-current-off stand-in read -2.37e-4 and gave 80.48 dB; its leak adds to 
 noise, itself over its row (design review R30 estimated about 79.7 dB). Not mended: the levers are
 the noise row's (OTA1's phi2 share, cbuf's noise) and a smaller beta at ff_hot; listed in
 signoff/pending.
+Mended by the noise design below (fifth noise attempt): the CI run of commit c593289 reads 82.14 dB
+at ff_hot (12.53 uV, beta -2.17e-4), 82.79 at tt and 83.74 at ss_cold.
 
 ## Noise at ff_hot, fourth attempt: OTA1's boosters with a level shift, as in OTA2
 Run: `signoff sim signoff/mash11.toml noise --corner ff_hot --schematic` and ota1_loop at ss_cold

@@ -32,14 +32,14 @@ by the run that made them.
 | R20 the model bench with no path if transistor runs need the stand-in | the model bench's pole and mod_dc runs go through bench/segmented.py on the kit's models, so no stand-in is needed | handled: the model bench's rows at every corner in the README's table |
 | R21 CI's time with stand-ins and faults | docs/runs.md: every long run in CI with its measured seconds; no stand-in runs in CI; int1_pole fits 16 cycles (5.9 us a run); chgtol 1e-13; the cbuf fault reruns the pole bench only | the budget of 240 core-minutes is not met: the CI run's total in docs/runs.md, listed as ci_time in signoff/pending |
 | R22 the work does not fit its written order | int1.limits.toml copied from the lock; the model, the logic, its bench and the flow were built beside the corners work; the drawing started once the corners' sizes held, and its extraction sent two circuit changes back (cbuf's chopper buffers, docs/failures.md) | handled |
-| R23 noise budget broke in cbuf and OTA1's phi2 | bench/noise.py by device at 85 C: OTA1's boosters and their loads gave 7 of phi2's 10.8 uV at ff_hot and cbuf's sampled white noise 10.5 uV; OTA1's boosters at twice the current (same density) and cbuf's output resistors at 20 squares, which with Cs1 narrow the band of cbuf's noise that Cs1 samples (docs/failures.md, fourth and fifth noise attempts; the level-shifted booster was tried and not kept) | handled: noise on the drawn int1 in the CI_RUN: NOISE_FIGS (row 14); the crossings 9.90-12.40 uV (docs/crossings.md) |
+| R23 noise budget broke in cbuf and OTA1's phi2 | bench/noise.py by device at 85 C: OTA1's boosters and their loads gave 7 of phi2's 10.8 uV at ff_hot and cbuf's sampled white noise 10.5 uV; OTA1's boosters at twice the current (same density) and cbuf's output resistors at 20 squares, which with Cs1 narrow the band of cbuf's noise that Cs1 samples (docs/failures.md, fourth and fifth noise attempts; the level-shifted booster was tried and not kept) | handled: noise on the drawn int1 in the CI run of commit c593289: 10.82 uV at tt, 9.90 at ss_cold, 12.53 at ff_hot (row 14); the crossings 9.90-12.40 uV (docs/crossings.md) |
 | R24 the model-moving fault is not in CI | a short stage-2 bench feeding a short model bench is not built | open (signoff/pending, fault_model_circuit) |
 | R25 the drawn block's own row cannot pass | int1.toml's bench still holds bias, clkgen and comp as schematics | open (signoff/pending, int1:spec:pole_error) |
-| R26 a1_eff 3.5% high at ss_cold | int1_pole at ss_cold on the schematic with the input short at 8u, at 40u, and with the input through the input path (docs/failures.md, "a1_eff 3.5% high at ss_cold came from the bench's input short"): 0.5235, 0.4998, 0.4999; int1_pole now drives the input through the input path | handled: a1_eff in the CI_RUN: A1_FIGS; the model's stretch gap at each corner in docs/datasheet.md |
+| R26 a1_eff 3.5% high at ss_cold | int1_pole at ss_cold on the schematic with the input short at 8u, at 40u, and with the input through the input path (docs/failures.md, "a1_eff 3.5% high at ss_cold came from the bench's input short"): 0.5235, 0.4998, 0.4999; int1_pole now drives the input through the input path | handled: a1_eff in the CI run of commit c593289: 0.5005 at tt, 0.5011 at ss_cold, 0.4997 at ff_hot; the model's stretch gap at each corner in docs/datasheet.md |
 | R27 a held decision flips inside one long step | post_mod_dc prints y1_wrong and y2_wrong in every whole run | open (signoff/pending, latch_flip_step) |
 | R28 CI time set by device evaluations and duplicated runs | the stand-in's duplicate runs left CI; the kit's pole runs at three corners and the fault run on the kit's pole row | ci_time still open (docs/runs.md) |
 | R29 stopped kit runs can be carried through from checkpoints | bench/segmented.py (tests/test_segmented.py: a latch and an RC of the kit's devices segmented against continuous; a stopped try retried; all steps stopped, one join back; every try stopped fails the run; a garbled or missing state fails); mod_dc, int1_pole and the model bench run through it; the lock's density, power and stage-2 figures come from the model bench | handled: every whole run of the CI run went through (docs/runs.md) |
-| R30 the noise aim leaves too little SNDR with the kit's beta | the noise design of R23 (ff_hot 12.53 uV on the drawn int1, design run 2026-12-24) and beta at ff_hot from -3.82e-4 to about -2.2e-4 (cbuf's output RC adds beta0·rho, docs/datasheet.md) | handled: the model bench's SNDR in the CI_RUN: SNDR_FIGS (row 80, aim 81.5) |
+| R30 the noise aim leaves too little SNDR with the kit's beta | the noise design of R23 (ff_hot 12.53 uV on the drawn int1, design run 2026-12-24) and beta at ff_hot from -3.82e-4 to about -2.2e-4 (cbuf's output RC adds beta0·rho, docs/datasheet.md) | handled: the model bench's SNDR in the CI run of commit c593289: 82.79 dB at tt, 83.74 at ss_cold, 82.14 at ff_hot with the kit's beta (-2.17e-4 there; row 80, aim 81.5) |
 | R33 the stage-2 rows keep six duplicate whole runs | s2_pole and s2_gain take model.s2_pole_err and model.s2_gain_err; mod_dc runs main_tt's four points | handled |
 | R34 one segment that fails every try turns CI red | four-cycle segments, four maximum steps, one join back; segments, retries, tries_max and step_backs printed by every whole-run bench | handled: the CI run's counts in docs/runs.md |
 | R35 end counts do not validate the joins; instance order fixes the mismatch draw | bench/check_joins.py judges each join from one saved state (docs/runs.md: pole bench within 0.01 mV; whole modulator 0.0005-0.08 mV, below a trtol change's own spread at every join); the end figures of a segmented ff_hot -0.5 FS run against a continuous one (docs/runs.md); segment decks change only source lines and add .ic lines (bench/segmented.py), and the mismatch sample whose unsegmented run stopped read its beta through segments | handled |
@@ -61,5 +61,5 @@ and each open one stands in signoff/pending.
 | V4 no range is stated for ibias, the clock's duty cycle or the input's source impedance, and the phases and settling depend on them | clkgen_phases and int1_settle at 8 and 12 uA and at 45/55% duty; the input path behind 1 kohm | open |
 | V5 a stopped clock lets x's common mode drift with the gate leakage (up to about 0.4 mV/us at 85 C by hand), and no restart rule is stated | int1 with clk held for 100 us, then restarted with and without rst | open |
 | V6 cbuf's settling (rho 2.2% at ss_cold against 1%) and its power (0.277 mW against 0.15 mW) miss their budgets with no row or pending line | both budgets amended in docs/datasheet.md with the beta arithmetic: rho ≤ 0.3 at 50 ns (now 0.149, 0.287, 0.093 at tt, ss_cold, ff_hot: cbuf's output RC, R23), power 0.28 mW within the 1.0 mW row; the pole error judged by int1_pole at every corner | handled |
-| V7 the model took the stand-in's beta | answered: the model bench takes int1_pole's beta on the kit's models (R20, R29); at ff_hot that moves its SNDR below 80 dB (signoff/pending, sndr) | handled |
+| V7 the model took the stand-in's beta | answered: the model bench takes int1_pole's beta on the kit's models (R20, R29); at ff_hot that moved its SNDR below 80 dB in the CI run of commit e8eef95; after the noise design (R23, R30) the CI run of commit c593289 reads 82.14 dB there | handled |
 | V8 overload and its recovery are neither tested nor stated | mod_dc with xin stepping from 1.5 to 0.5 at tt and ss_cold, counting the cycles to recover | open |

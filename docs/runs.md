@@ -51,12 +51,30 @@ and v2 by up to 0.25 and 0.76 mV (copies of mod_dc cut to 3.3 us, 2026-12-24).
 
 ## CI's long runs
 
-The CI run of commit e8eef95 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
-2026-12-24, nothing else on the machine): 81.3 minutes of wall time and 535 core-minutes of user
-time (`time`). signoff/int1.toml took its spec check 304 s; signoff/mash11.toml its spec check
-4203 s and its fault check 335 s. signoff runs one bench on each core and the model bench runs its
-two mod_dc runs and its pole runs side by side (`--jobs 3`), so up to thirteen ngspice runs shared
-the eight cores. The CPU time below is what each segmented bench printed (cpu_s, every try).
+The CI run of commit c593289 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
+started 2026-12-24 at 23:29 and ended at 00:45, nothing else on the machine but a few edits):
+75.5 minutes of wall time. It was not run under `time`, so its core-minutes are not measured; the
+segmented benches' own CPU (cpu_s, every try) adds up to 459 core-minutes, against 469 in the CI
+run of commit e8eef95, which `time` put at 535 core-minutes and 81.3 minutes in all.
+signoff/int1.toml took its spec check 297 s; signoff/mash11.toml its spec check 3812 s and its
+fault check 375 s. signoff runs one bench on each core and the model bench runs its two mod_dc
+runs and its pole runs side by side (`--jobs 3`), so up to thirteen ngspice runs shared the
+eight cores. The CPU time below is what each segmented bench printed.
+
+| bench | runs in CI | length of a run | segments, retries (most tries of one segment, steps back) | CPU a run, s | core-minutes |
+|---|---|---|---|---|---|
+| mod_dc | 4: xin -0.75, -0.25, 0.5, 0.75 at tt | 272 cycles: 200 ns power-up, 8 of reset, 256 counted | 67 each; 1, 1, 7, 1 (2, no step back) | 2008-2153 (7.6-8.1 s a cycle) | 138 |
+| model: its two mod_dc runs and the pole's two runs | 3 corners | 272 cycles each and 2 x 30 cycles | 150 a corner; 4, 3, 4 (2) at tt, ss_cold, ff_hot | 4214-4714 a corner (7.5-8.3 s a cycle) | 224 |
+| model: noise, cbuf_offset, comp_offset, the model | 3 corners | .noise; two short decks; 11 Icarus runs | | ~100 a corner | ~5 |
+| int1_pole | 13: three corners, ten mismatch samples at tt | 2 x 30 cycles | 16 each; 0 but samples 1 and 8: 1 and 2 (2) | 276-343 | 67 |
+| planted fault cbuf_outputs_crossed | int1_pole at three corners on the patched copy | 2 x 30 cycles | 16 each, no retry | 286-366 | 16 |
+| int1.toml | DRC, LVS, extraction, int1_pole at three corners | 2 x 30 cycles | 16 each, no retry | 250-293 | 14 |
+
+Every whole run went through, none with a step back. The planted cbuf fault read beta 4.67e-4
+at tt, 1.05e-3 at ss_cold and 1.33e-3 at ff_hot: caught at ss_cold and ff_hot; at tt it stays
+just under the row (5e-4).
+
+The CI run of commit e8eef95, for comparison (81.3 minutes, 535 core-minutes by `time`):
 
 | bench | runs in CI | length of a run | segments, retries (most tries of one segment, steps back) | CPU a run, s | core-minutes |
 |---|---|---|---|---|---|
