@@ -1,25 +1,23 @@
-* board.inc: the board around mash11 in every whole-circuit bench (architecture §2 "Pins").
-* Needs .param vdd (signoff's) and tpwr > 0, the power-up ramp: every source of the board starts
-* at 0 V (or 0 A) and ramps linearly with vdd to its value at t = tpwr, so the operating point is
-* all zeros and the run shows the start-up (design review R16: a DC operating point leaves both
-* comparators metastable and both DAC gates half on, and found none at ss_cold).
-* The supply vdd from an ideal source. Each reference from an ideal source behind 1 ohm: the
-* impedance that the board's 100 nF decoupling (with its ESR, trace and bond wire) leaves at the
-* clock frequency (architecture §2). The 100 nF itself is not simulated: at the clock edges' tiny
-* timesteps its companion conductance swamped vrefp and ngspice stopped with 'timestep too small'
-* (docs/failures.md), and behind the reference's 10 ohm it would take ~10 us (10 time constants)
-* to charge after power-up. ibias 10 uA from vdd with a 10 Mohm shunt. Each deck makes its own
-* clock (clk_s), which reaches the pin clk through 50 ohm here; its edges are 1 ns.
+* board.inc: the board around mash11
+
+* Every source starts at 0 V (or 0 A) and ramps with vdd to its value at tpwr, so the operating
+* point is all zeros (design review R16: a DC operating point leaves both comparators metastable
+* and both DAC gates half on, and found none at ss_cold). Needs .param vdd and tpwr > 0.
 .param vrefp_v=0.80 vrefn_v=0.30 vcm_v=0.55
 Vdd vdd 0 pwl(0 0 {tpwr} {vdd})
+* references behind 1 ohm, what the board's 100 nF decoupling leaves at the clock frequency. The
+* 100 nF itself is not simulated: at the clock edges' tiny timesteps its companion conductance
+* swamped vrefp and ngspice stopped with 'timestep too small' (docs/failures.md).
 Vrefp vrefp_s 0 pwl(0 0 {tpwr} {vrefp_v})
 Rrefp vrefp_s vrefp 1
 Vrefn vrefn_s 0 pwl(0 0 {tpwr} {vrefn_v})
 Rrefn vrefn_s vrefn 1
 Vcm vcm_s 0 pwl(0 0 {tpwr} {vcm_v})
 Rcm vcm_s vcm 1
+* ibias 10 uA from vdd with a 10 Mohm shunt
 Ibias vdd ibias pwl(0 0 {tpwr} 10u)
 Rbsh vdd ibias 10meg
+* each deck's own clock (clk_s) reaches the pin clk through 50 ohm
 Rclk clk_s clk 50
 
 * drv: a CMOS driver (two inverters of the kit's devices) for the logic pins rst and short_in

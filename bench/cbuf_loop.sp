@@ -1,19 +1,4 @@
 cbuf_loop: cbuf loop gain (differential and common mode) in the p1b-loaded and idle networks
-* Loop broken with Tian's method at the feedback nodes of cbuf_core (pair B and CM-sense gates):
-* a series voltage probe Vt (fb side +) and a shunt current probe It into fb, one pair per side.
-* cbuf_core's chopper is held in state 0 (rst high, p2 low, as in p1b); state 1 is the same
-* amplifier with its input and output swapped outside the loop.
-* Four AC runs: DM voltage, DM current, CM voltage, CM current. The probes are 0 at DC, so the
-* operating point is the closed loop's. T = -1/(1 - 1/(2(Iv*Vi - Vv*Ii) + Vv + Ii)), checked
-* against an ideal loop with a known answer. Each margin is read at every downward unity crossing
-* (phase unwrapped, crossing interpolated in log-magnitude); the lowest counts.
-* Prints: pm_deg (lower DM margin of the two networks), cmfb_pm_deg (lower CM margin), each
-* network's margin, crossover and DC loop gain, g (closed-loop DM gain at DC, from +-5 mV at the
-* input), cm_out_mv (output CM, target vrefn = 300 mV), power_uw (one cbuf), and rho: the
-* unsettled part of the charge on Cs1 (v(bp) - v(tp), differential) 50 ns (35 ns) after a 2 mV
-* differential step at the held input with the p1b TGs closed; rho_max_after_* is the largest
-* error from that time on (ringing can cross zero at the sampling instant).
-*
 * Include
 .include ../spice/cbuf.spice
 .include ../spice/tg.spice
@@ -68,6 +53,10 @@ Rs s vcm 100
 Vrp vrp0 0 0.80
 Rrp vrp0 vrefp 10
 Crp vrefp 0 100n
+* Break the loop at cbuf_core's feedback nodes (Tian): a series voltage probe Vt (fb side +)
+* and a shunt current probe It into fb, one pair a side. The probes are 0 at DC, so the
+* operating point is the closed loop's. The chopper is held in state 0 (rst high, p2 low, as in
+* p1b).
 * --- network 1, p1b: the p1b TGs closed
 xb1 vdd 0 xp xn op1 on1 ap1 an1 fp1 fn1 vrefn ib1 off on on cbuf_core
 Vtp1 fp1 ap1 dc 0 ac 0
@@ -165,7 +154,8 @@ let cvi1 = (v(fp1) + v(fn1))/2
 let cii1 = (i(vtp1) + i(vtn1))/2
 let cvi2 = (v(fp2) + v(fn2))/2
 let cii2 = (i(vtp2) + i(vtn2))/2
-* loop gains, in the last plot (ac4) so that meas can read them
+* loop gains, in the last plot (ac4) so that meas can read them; the combination was checked
+* against an ideal loop with a known answer
 let vv1 = {$pl1}.vv1
 let iv1 = {$pl1}.iv1
 let vv2 = {$pl1}.vv2
@@ -182,7 +172,7 @@ let t_dm_p1b = -1/(1 - 1/(2*(iv1*vi1 - vv1*ii1) + vv1 + ii1))
 let t_dm_idle = -1/(1 - 1/(2*(iv2*vi2 - vv2*ii2) + vv2 + ii2))
 let t_cm_p1b = -1/(1 - 1/(2*(civ1*cvi1 - cvv1*cii1) + cvv1 + cii1))
 let t_cm_idle = -1/(1 - 1/(2*(civ2*cvi2 - cvv2*cii2) + cvv2 + cii2))
-* margin at every downward unity crossing; the lowest one counts
+* margin at every downward unity crossing (interpolated in log-magnitude); the lowest one counts
 let names = 0
 foreach t t_dm_p1b t_dm_idle t_cm_p1b t_cm_idle
   let mag = mag($t)

@@ -1,17 +1,4 @@
 cbuf_offset: input offset of the chopped cbuf, signed, in each chopper state and as it reaches the input
-* The inputs are shorted at the X common mode (0.30 V); each output carries its idle load (the
-* open p1b TG's junctions and wire, ~40 fF). cbuf swaps its amplifier's input and output at each
-* rising edge of p2, so its own offset comes out with alternating sign: outp - outn = g*(inp - inn)
-* + (-1)^n * vos. What reaches the modulator's input in band is the mean of two consecutive
-* samples; the alternating part is a tone at fs/2.
-* Method: the closed-loop gain g from +-5 mV at the input (DC, chopper held in state 0 by rst);
-* then a transient with rst released and p2 clocked at 5.12 MHz (high in the second half of each
-* period, as phi2): the differential output is read at the end of two consecutive phi1 (where p1b
-* samples it) and divided by g. Sign: positive lifts outp above outn.
-* Prints vos_state0_mv, vos_state1_mv (each state's offset), vos_cbuf_mv (their mean: the offset
-* that reaches the input, ~0 with chopping), vos_chop_mv (half their difference: the fs/2 tone's
-* amplitude at the input) and g_offset.
-*
 * Include
 .include ../spice/tg.spice
 .include ../spice/cbuf.spice
@@ -67,6 +54,8 @@ let vod = v(outp) - v(outn)
 meas tran vs1 find vod at=491n
 meas tran vs0 find vod at=686.3n
 meas tran vs1b find vod at=881.6n
+* offsets in each chopper state, their mean (what reaches the input) and half their difference
+* (the fs/2 tone at the input); positive lifts outp above outn
 let v0 = 1000*vs0/$gv
 let v1 = 1000*(vs1 + vs1b)/2/$gv
 let vm = (v0 + v1)/2

@@ -1,16 +1,4 @@
 gate_leak: DC leakage into the design's high-impedance nodes, on the kit's models as loaded
-* Why (bench/gateoff.py): the stand-in runs of the whole modulator use the kit's MOS cards with
-* the gate current off; this bench measures, with it on, what flows into the nodes that nothing
-* drives but capacitors and gates: OTA1's and OTA2's virtual grounds (x), their CMFB control
-* nodes (cmc), and a comparator's inputs. Each node is held at its operating voltage by a source;
-* the source's current is the node's whole DC leakage (gate tunnelling of every device whose gate,
-* channel or overlap meets the node, and the junctions of the switches on it). Both ways: in the
-* phi1 configuration (comparator evaluating, pc high) and the phi2 one (pc low, precharge), with
-* the switches held by DC levels as bench/noise.py holds them. Row temperature 85 C.
-* Prints, in nA, the largest magnitude over both phases of: ileak_x1_na, ileak_cmc1_na,
-* ileak_x2_na, ileak_cmc2_na, ileak_comp_na; and err_x1_uv, OTA1's x leakage over one period
-* (195.3 ns) as charge on Cs1 (4 pF): the input voltage it stands for if all of it were
-* differential (it is common-mode to first order, so this bounds it).
 
 * --- Parameters: ph = 1 (phi1 switches on, pc high) or 2 (phi2 switches on, pc low)
 .param ph=2
@@ -118,6 +106,8 @@ let ileak_cmc1_na = c1*1e9
 let ileak_x2_na = x2*1e9
 let ileak_cmc2_na = c2*1e9
 let ileak_comp_na = k1*1e9
+* OTA1's x leakage over one period as charge on Cs1 (4 pF), in input volts. It is common-mode to
+* first order, so this bounds the differential part.
 let err_x1_uv = x1*195.3125e-9/4e-12*1e6
 echo "ileak_x1_na = $&ileak_x1_na"
 echo "ileak_cmc1_na = $&ileak_cmc1_na"

@@ -1,27 +1,4 @@
-"""gateoff: run a whole-circuit deck on a copy of the kit's low-voltage MOS models with only the
-gate-current flag off (swigate = 0), the stand-in for the locked rows whose runs ngspice stops.
-
-Why: with the kit's models as signoff loads them (PSP 103.6, swigate = 1), ngspice stops the
-whole-modulator transients with "timestep too small" 0.3 ns into a clk edge, in run after run
-and at a different edge with every change of circuit or tolerance; with the gate current off in a
-copy of the low-voltage cards those runs go through (docs/failures.md, "whole-circuit runs").
-What the stand-in leaves out, the gate leakage on the design's high-impedance nodes, is measured
-on its own by bench/gate_leak.sp.
-
-Usage (a command bench of signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_VDD and one SIGNOFF_<PARAMETER> for each `at` parameter of the rows):
-    python3 bench/gateoff.py bench/mod_dc.sp bench/post_mod_dc.py
-
-In SIGNOFF_DIR it copies the kit's cornerMOSlv.lib and sg13g2_moslv_*.lib from $PDK_ROOT (never
-into the project), sets every swigate = 1.0 there to 0.0 (and fails unless it found some),
-writes the corner's header with that copy in place of the kit's, checks by a .op of one NMOS and
-one PMOS that the copy's gate current is below 1% of the kit's, joins header, netlist and the
-deck's body into run.sp (the deck's own .include lines made absolute, its parameters set last),
-runs ngspice in that folder into run.log, then the post script there. It prints the deck's and the
-post script's "name = value" lines and exits non-zero when ngspice reports an error or stops,
-when the post script fails, or when neither printed a figure. bench/model_bench.py --gateoff runs
-its decks through the same functions.
-"""
+"""Whole-circuit deck on the kit's MOS cards with the gate current off"""
 import os
 import re
 import subprocess
@@ -215,16 +192,22 @@ def main(argv, env):
     if len(argv) != 3:
         raise StandInError("usage: gateoff.py DECK POST_SCRIPT")
     deck, post = argv[1], argv[2]
+
+    # check the environment and the files
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
         if not env.get(name):
             raise StandInError(f"{name} is not set")
     for path in (deck, post, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]):
         if not os.path.exists(path):
             raise StandInError(f"{path}: no such file")
+
+    # copy the cards with the gate current off, then write run.sp
     folder = env["SIGNOFF_DIR"]
     header = make_stand_in(folder, env["SIGNOFF_HEADER"], env["PDK_ROOT"])
     title = f"{os.path.basename(deck)} on the kit's MOS models with the gate current off (swigate = 0)"
     write_deck(folder, deck, header, env["SIGNOFF_NETLIST"], parameters(env), title)
+
+    # run the deck and its post script, then print their figures
     printed = figures(run_ngspice(folder))
     printed += figures(run_post(post, dict(env, SIGNOFF_DIR=folder)))
     if not printed:

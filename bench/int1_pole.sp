@@ -1,14 +1,4 @@
 int1_pole: first-integrator pole error from the decay of two runs' difference
-* Method (architecture §6, design review R1, R4; second review case 2): int1 at its operating
-* point (references 0.80/0.30/0.55 V, input shorted to vcm outside int1), its phases from the
-* transistor clkgen and bias (only clk, ibias and the y1 pattern come from the bench), v1 loaded
-* by int2's sampling network and a comparator as in the modulator. Both runs start from power-up
-* (no .ic) and follow one fixed alternating y1 pattern; they differ only in when rst lets go:
-* run A in cycle 8, where y1 = +1 (s1 = -1), run B one cycle later. From then on both see the same
-* y1, so their states differ by one DAC step (A between -1 and 0, B between 0 and +1: the same
-* swing about zero) and the DAC and every per-cycle offset cancel in the difference, which decays
-* as (1 - beta)^n. bench/post_pole.py fits beta over 16 cycles and prints beta = abs(beta),
-* beta_signed, a1_eff and the x common mode. Each run goes in segments (bench/segmented.py).
 
 * --- Include: the board (powered up from 0 over tpwr) and the clock
 .param tclk=195.3125n tpwr=200n

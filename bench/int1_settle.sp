@@ -1,15 +1,7 @@
 int1_settle: first integrator settling after the largest feedback step
-* Method (architecture §6, budget R7): int1 with the transistor clkgen and bias, loaded by int2 and
-* a comparator, started from power-up (no .ic: a DC operating point failed at ss_cold). rst holds
-* the differential charge at zero for 8 cycles; then one cycle with the input at vcm (x = 0) and
-* y1 = -1 brings v1 to +0.25 V differential (s1 = +1); the input then goes to x = -1
-* (vinp = 0.30 V, vinn = 0.80 V) and y1 stays -1 for two more cycles (x - y = 0: v1 stays). Then
-* y1 = +1, so the next phi2 integrates x - y = -2: v1 steps by -0.5 V differential, the full-scale
-* feedback step, after the wrong-way kick through Ci1 at p2d. That phi2 is held 400 ns; its end is
-* the final value. bench/post_settle.py prints t_settle_ns: from p2d rising to within 0.1% of the
-* step for good.
 
 * --- Include: the board, powered up from 0 over tpwr
+* The deck starts from power-up with no .ic, because a DC operating point failed at ss_cold.
 .param tclk=195.3125n tpwr=200n tck0=250n
 .include board.inc
 * rst released 2 ns into the phi1 of cycle 8; the step's phi1 starts at t3 (cycle 11)

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""logic_tb: the command bench of the production-test logic (rtl/mash_test.sv) around the model.
-
-Compiles and runs, in a temporary folder, with Icarus (iverilog -g2012, vvp):
-  tb/logic_tb.sv   the self-checking bench: dies with the model, directed d1/d2 streams at each
-                   window bound, the schedule and control cases; prints a FAIL line for each
-                   failing case, "cases N", then "failures = N"
-  tb/reset_tb.sv   the reset test: prints an UNKNOWN line for each of the first 10 unknown
-                   readings, "readings N", then "unknown_outputs = N"
-and prints the two figures, "failures = N" and "unknown_outputs = N", after the FAIL and UNKNOWN
-lines (which carry no '='). Exits non-zero, with no figure, if a tool is missing, a compile or a
-run fails, or a summary line is missing, repeated, garbled or disagrees with the lines it counts.
-The simulations' own output is kept in $SIGNOFF_DIR when signoff sets it.
-
-    python3 bench/logic_tb.py
-"""
+"""Command bench of the production-test logic"""
 import os
 import re
 import shutil
@@ -121,6 +107,8 @@ def main():
     with tempfile.TemporaryDirectory(prefix="logic_tb_") as wd:
         logic_out = simulate("tb/logic_tb.sv", wd)
         reset_out = simulate("tb/reset_tb.sv", wd)
+
+    # FAIL and UNKNOWN lines first, then the two figures
     failures, fails, cases = parse_logic(logic_out)
     unknown, shown, readings = parse_reset(reset_out)
     for line in fails + shown:

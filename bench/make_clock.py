@@ -1,20 +1,15 @@
-"""Writes bench/clock.inc, the benches' 5.12 MHz clock as a piecewise-linear source.
+"""Benches' clock as a PWL source"""
 
-ngspice's PULSE source with the period 195.3125 ns met 'timestep too small' (timestep 5e-21 s)
-at clk rising edges deep into long runs: the breakpoints it computes from the period drift by
-roundoff. A PWL source with every edge written out as a number has no such drift. The clock is
-high (phi1) first from START, 1 ns edges, for CYCLES periods, and then stays low. START leaves the
-boards' 200 ns power-up ramp (bench/board.inc) 50 ns to settle before the first edge; the decks read
-it as the parameter tck0.
-Run: python3 bench/make_clock.py > bench/clock.inc
-"""
 TCLK = 195.3125e-9
 CYCLES = 280
 EDGE = 1e-9
+# 50 ns after the boards' 200 ns power-up ramp (bench/board.inc); the decks read it as tck0
 START = 250e-9
 
 
 def main():
+    # Write every edge out as a number: PULSE's breakpoints drift by roundoff deep into long runs, and
+    # ngspice stopped with 'timestep too small' at clk rising edges.
     points = [(0.0, "0"), (START, "0")]
     for k in range(CYCLES):
         t0 = START + k * TCLK

@@ -1,15 +1,12 @@
-"""Measurements of the mash11 benches: reading ngspice's wrdata files, sampling logic on clock
-edges, counting ones, the pole error from a decaying difference, settling time and noise folding.
-
-Each function refuses input that it cannot measure (raises MeasureError) rather than return a
-number: a check that can't run fails.
-"""
+"""Measurements of the mash11 benches"""
 import math
 import os
 
 import numpy as np
 
 
+# Every function raises MeasureError on input it cannot measure rather than return a number, so
+# that a check that can't run fails.
 class MeasureError(Exception):
     """The input cannot be measured: missing, garbled, or without the feature looked for."""
 

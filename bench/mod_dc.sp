@@ -1,10 +1,4 @@
 mod_dc: the whole mash11 on transistors at a DC input
-* Method (architecture §6): rst for 8 cycles, then count d1 over the next 256 cycles (sampled on
-* clk falling) at the DC input xin (of full scale: vin = xin*0.5 V differential). Ideal ones:
-* 128*(1 + xin). bench/post_mod_dc.py counts and prints ones1_err, ones1, ones2, the timing of d1,
-* and fits stage 2's update from v1, v2, y1, y2 (second review case 1), and power_mw (supply, ibias
-* and the three references) over the counted cycles. It runs in segments (bench/segmented.py), so
-* its control section holds only what a segment can repeat.
 
 * --- Include: the board (powered up from 0 over tpwr), the clock, and the top (its leaf cells
 * come from signoff)
@@ -35,6 +29,8 @@ Cd2 d2 0 20f
 
 * --- Measure: the records that bench/post_mod_dc.py reads, with the power delivered by the
 * supply, the ibias source (from vdd) and the references
+* Keep in the control section only what a segment can repeat: bench/segmented.py runs the deck
+* in segments.
 .control
 save v(vdd) v(clk) v(d1) v(d2) v(rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd) i(vrefp) i(vrefn) i(vcm)
 tran 0.2n $&tend 0 4n

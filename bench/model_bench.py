@@ -1,59 +1,4 @@
-"""model: the command bench of the mash11 model (architecture §6, §7; design review R18, R20).
-
-At one corner it measures on transistors what the real-number model takes, runs the model with
-it, and compares the model's stage-1 ones with fresh transistor runs:
-  pole     bench/int1_pole.sp + bench/post_pole.py, its two runs in segments (bench/segmented.py):
-           beta_signed, a1_eff (and beta, xcm_err_mv)
-  mod_p25, mod_m50
-           bench/mod_dc.sp + bench/post_mod_dc.py at xin = +0.25 and -0.5, in segments: ones1 (the
-           transistor counts the model is held to), stage 2's fit, power
-  noise    bench/noise.py at the corner's process and supply but at 85 C, the specification's
-           noise temperature (the corner's header with its .temp line set to 85; design review
-           R18: at ss_cold the corner's -40 C would read about 2 uV less)
-  cbuf_offset, comp_offset
-           bench/cbuf_offset.sp and bench/comp_offset.sp at the corner, nominal (no mismatch)
-  model    model/run_model.py with those figures (about 7 s)
-Each run has its own subfolder of $SIGNOFF_DIR; nothing is shared with other benches or cached.
-
-What the model takes, and why:
-  BETA1    int1_pole's beta_signed (signed: an overcompensated stage leaks with |beta|, R4)
-  A1_EFF   int1_pole's a1_eff
-  S2_*     the mean of the two mod_dc runs' stage-2 fits: both fit the same linear update of the
-           same circuit, and the -6 dBFS record the model runs swings across both inputs, so the
-           mean stands for the range the signal covers and halves each fit's own scatter. The
-           fit's constant term (OTA2's offset, the comparator's at v2) is not taken: stage 2's
-           loop absorbs a constant in v2 and its density follows stage 1's error.
-  VOS_IN   minus cbuf's offset as it reaches the input (cbuf_offset's vos_cbuf_mv, the mean of
-           its two chopper states): cbuf copies X onto Cs1's bottom plates, and in phi2 stage 1
-           integrates a1*((vin - vdac) + (X - B)), so a B lifted by vos reads as vin - vos.
-           OTA1's offset is left out: cbuf samples it onto the bottom plates in phi1 and phi2
-           cancels it (correlated double sampling); (1 - g) of it, g >= 0.99, remains, and at the
-           nominal corner the offset itself is the systematic part only (no mismatch).
-  VOS_C1, VOS_C2
-           comp_offset's vos_mv (volts differential, positive: y = 1 needs inp - inn above it),
-           the one comparator cell at both places. OTA2's offset is not in the model: it acts in
-           stage 2's v domain, as the fit's constant term above.
-  VN_UV    the noise bench's vn_uv at 85 C
-and prints one "name = value" a line: sndr_db, agree_p25, agree_m50, sqnr_gap_db, noise_temp_c,
-vn_uv, beta, beta_signed, a1_eff, xcm_err_mv, ones1_err_p25, ones1_err_m50, ones1_p25_tran,
-ones1_m50_tran, power_mw (the +0.25 run), s2_pole_err and s2_gain_err (the worse of the two runs),
-sec_per_cycle (the slower of the two mod_dc runs), segments, retries, tries_max and cpu_s (the
-segmented runs together), then what the model took: s2_p, s2_gb, s2_g1, s2_g2, vos_cbuf_mv,
-vos_comp_mv, and the model's own ones1_p25_model, ones1_m50_model, sqnr_db, sqnr_ideal_db. It
-prints nothing and exits non-zero when a simulation fails (a segment that stops at every maximum
-step, or any other ngspice error), when a post script fails, or when a figure that it needs is
-missing.
-
---gateoff runs every transistor deck (pole, both mod_dc runs, both offsets) on the stand-in of
-bench/gateoff.py, the kit's low-voltage MOS cards copied with only the gate-current flag off, for
-diagnosis. The noise stays on the kit's models in both: it is a .noise analysis.
-
-Runs go one after another by default; --jobs N runs up to N side by side (signoff/mash11.toml
-gives 3: both mod_dc runs and the pole runs at once).
-
-Usage (signoff sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD; PDK_ROOT is set):
-    python3 bench/model_bench.py [--gateoff] [--jobs N]
-"""
+"""Command bench of the mash11 model"""
 import argparse
 import os
 import re
@@ -157,6 +102,10 @@ def combine(pole, mods, noise, cbuf, comp):
     for name in ("s2_p", "s2_gb", "s2_g1", "s2_g2"):
         out[name] = sum(run[name] for run in runs.values()) / len(runs)
     out["vos_cbuf_mv"], out["vos_comp_mv"] = vos_cbuf_mv, vos_comp_mv
+    # beta1 stays signed: an overcompensated stage leaks with |beta| (R4). Stage 2 is the mean of the
+    # two fits, whose constant term (OTA2's offset, the comparator's at v2) is left out because
+    # stage 2's loop absorbs a constant in v2. vos-in is minus cbuf's offset at the input: a bottom
+    # plate lifted by vos reads as vin - vos.
     params = {"beta1": pole["beta_signed"], "a1-eff": pole["a1_eff"], "s2-p": out["s2_p"], "s2-gb": out["s2_gb"],
               "s2-g1": out["s2_g1"], "s2-g2": out["s2_g2"], "vos-in": -vos_cbuf_mv / 1e3,
               "vos-c1": vos_comp_mv / 1e3, "vos-c2": vos_comp_mv / 1e3, "vn-uv": noise["vn_uv"], "seed": 1,
@@ -259,7 +208,8 @@ class Runner:
 
 
 def main(argv, env):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description="model: the command bench of the mash11 model (architecture §6, §7; "
+                                                 "design review R18, R20).")
     parser.add_argument("--gateoff", action="store_true", help="transistor decks on the gate-current-off stand-in")
     parser.add_argument("--jobs", type=int, default=1, help="runs side by side (default 1, as signoff counts)")
     args = parser.parse_args(argv)
@@ -275,10 +225,14 @@ def main(argv, env):
     folder = os.path.abspath(env["SIGNOFF_DIR"])
     kit_header = os.path.abspath(env["SIGNOFF_HEADER"])
     netlist = os.path.abspath(env["SIGNOFF_NETLIST"])
+
+    # the noise runs at 85 C, the specification's noise temperature (design review R18)
     header_text = open(kit_header).read()
     noise_header = os.path.join(folder, "noise", "header_85c.spice")
     os.makedirs(os.path.dirname(noise_header), exist_ok=True)
     open(noise_header, "w").write(header_at_temp(header_text, NOISE_TEMP_C))
+
+    # transistor decks on the kit's models, or on the stand-in for diagnosis
     if args.gateoff:
         header = gateoff.make_stand_in(os.path.join(folder, "standin"), kit_header, env["PDK_ROOT"])
         models = "the kit's MOS models with the gate current off (swigate = 0)"
@@ -294,6 +248,8 @@ def main(argv, env):
         os._exit(1)
 
     signal.signal(signal.SIGTERM, stopped_from_outside)
+
+    # the runs, each in its own subfolder
     bench = lambda name: os.path.join(HERE, name)  # noqa: E731
     steps = {
         "mod_p25": lambda: run.segmented(os.path.join(folder, "mod_p25"), bench("mod_dc.sp"), bench("post_mod_dc.py"),
@@ -325,6 +281,8 @@ def main(argv, env):
         print(f"model_bench: {name} done in {time.monotonic() - began:.0f} s", file=sys.stderr)
         return out
 
+
+    # run them; the first failure ends the others
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(timed, name): name for name in order}
         done, pending = wait(futures, return_when=FIRST_EXCEPTION)
@@ -337,6 +295,7 @@ def main(argv, env):
         for future, name in futures.items():
             results[name] = future.result()
 
+    # the model with the measured figures
     out, params = combine(results["pole"], {"p25": results["mod_p25"], "m50": results["mod_m50"]},
                           results["noise"], results["cbuf_offset"], results["comp_offset"])
     model_dir = os.path.join(folder, "model")
@@ -346,6 +305,7 @@ def main(argv, env):
     model = need(model, NEEDS["model"], "model/run_model.py")
     out.update({k: model[k] for k in ("sndr_db", "agree_p25", "agree_m50", "sqnr_gap_db", "sqnr_db", "sqnr_ideal_db")})
     out["ones1_p25_model"], out["ones1_m50_model"] = model["ones1_p25"], model["ones1_m50"]
+
     for name in PRINTED:
         value = out[name]
         counts = ("ones1_p", "ones1_m", "agree_", "segments", "retries", "tries_max")

@@ -1,40 +1,4 @@
-"""noise: input-referred in-band noise of the first integrator, an estimate from .noise.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
-this clocked circuit is estimated from two .noise runs of int1 with its switches held in one
-phase each (the phases from DC levels, everything else as in the modulator):
-  phi1 (p1b and p1d on): the voltage sampled across Cs1, (tp - bp) - (tn - bn), when p1b opens.
-        It holds the input switch's and the bottom switch's kT/C, cbuf's noise and OTA1's noise
-        copied by cbuf.
-  phi2 (p2 and p2d on): the voltage across Ci1, (v1p - xa) - (v1n - xb), whose charge is what
-        the integrator keeps when p2 opens (v1 itself also moves with x above OTA1's bandwidth,
-        which carries no charge), referred to the input by a1.
-Each device's density is computed over 1 Hz..1 GHz (from about 2.4 GHz up the devices' parts stop
-adding up in power, as their correlations start to count; at ff_hot the whole density above 1 GHz
-held 0.03% of the phi1 variance) and folded into the 20 kHz band
-(bench/measure.py fold_inband: below the band edge it stays, above fs/2 it folds with weight
-1/OSR), by what the circuit does to it:
-  cbuf's devices are chopped at fs/2 (cbuf swaps its inputs and outputs every sample): their
-        1/f noise and offset move to fs/2, and what lay near fs/2 moves into the band
-        (measure.chopped_inband);
-  OTA1's devices count only above fs/2: their slow part (offset, 1/f) is copied onto the bottom
-        plates in phi1 and cancelled in phi2 (the compensation's correlated double sampling);
-  every other device (the switches) counts whole.
-phi2 counts only what lies above fs/2: the static phi2 network integrates charge noise into X
-with no end (its density rises as 1/f^2 below ~100 kHz), while the real circuit lives in phi2 for
-half a period; its slow part is OTA1's offset and 1/f noise, which the compensation samples in
-phi1 and cancels. The two phases are added as independent.
-Sampled kT/C appears in these runs as the switches' thermal noise integrated over their RC
-bandwidth; as a check, the script computes the bare kT/C floor of Cs1 from the netlist's
-capacitors (two samplings a side) and fails if the .noise estimate comes out below it.
-
-DC: the nodes that the switched capacitors leave floating get their operating point through
-1 TH inductors (open at every frequency that counts): OTA1's inputs from vrefn, and OTA1's CMFB
-control (cmc) from a servo that holds v1's common mode at vcm, as the clocked CMFB does. Bench
-resistors (references' 10 ohm, the source's 100 ohm) are noiseless: they are the board's.
-Prints vn_uv (differential, rms, in band), and its parts vn_phi1_uv (with vn_phi1_cbuf_uv,
-vn_phi1_ota1_uv, vn_phi1_other_uv), vn_phi2_uv, ktc_uv, a1.
-"""
+"""Input-referred in-band noise of int1 from .noise"""
 import math
 import os
 import re
@@ -46,6 +10,9 @@ import measure
 BOLTZMANN = 1.380649e-23
 FS, OSR = 5.12e6, 128
 
+# .noise over 1 Hz..1 GHz: from about 2.4 GHz up the devices' parts stop adding up in power, as
+# their correlations start to count, and at ff_hot the density above 1 GHz held 0.03% of the phi1
+# variance.
 DECK = """noise of int1, {phase}
 .include {header}
 .include {netlist}
@@ -167,12 +134,20 @@ def main():
     folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     temp = float(os.environ["SIGNOFF_TEMP"])
     text = open(netlist).read()
+
+    # a1 from the netlist's capacitors
     cs = measure.mim_capacitance(text, "int1", "bp", "tp")
     ci = measure.mim_capacitance(text, "int1", "xa", "v1p")
     a1 = cs / ci
     blocks, cmc, vbref = int1_form(text)
+
+    # one .noise run a phase, its switches held
     f1, sources1 = run(folder, "phi1", header, netlist, cmc, vbref)
     f2, sources2 = run(folder, "phi2", header, netlist, cmc, vbref)
+
+    # Fold phi1 by what the circuit does to each device. cbuf's devices are chopped at fs/2; OTA1's
+    # count only above fs/2, as the compensation's correlated double sampling cancels their slow
+    # part; the switches count whole.
     parts = {"cbuf": 0.0, "ota1": 0.0, "other": 0.0}
     for device, density in sources1.items():
         kind = block_of(device, blocks)
@@ -183,11 +158,18 @@ def main():
     if parts["cbuf"] == 0 or parts["ota1"] == 0:
         raise measure.MeasureError("no noise from cbuf or OTA1 in the phi1 run: the device names are not as expected")
     var1 = sum(parts.values())
+
+    # Count phi2 only above fs/2, referred to the input by a1. The static phi2 network integrates
+    # charge noise into X with no end (1/f^2 below ~100 kHz), while the real circuit stays in phi2
+    # for half a period.
     var2 = sum(measure.fold_inband(f2, density ** 2, FS, OSR, above_nyquist_only=True) for density in sources2.values()) / a1 ** 2
+
     kelvin = temp + 273.15
     # bare floor: kT/C of each side's Cs1 twice (phi1 and phi2), two sides, 10% more C than typical
     floor = 2 * 2 * BOLTZMANN * kelvin / (1.1 * cs) / OSR
+    # the two phases add as independent
     vn = math.sqrt(var1 + var2)
+
     print(f"a1 = {a1:.4f}")
     print(f"vn_phi1_uv = {math.sqrt(var1) * 1e6:.3f}")
     for kind, var in parts.items():

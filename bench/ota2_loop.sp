@@ -1,12 +1,4 @@
 ota2_loop: OTA2 loop gain, differential and common mode, in the phi1-hold and phi2-integrate networks
-* Method: Middlebrook's double injection (voltage, then current) at the break, combined as
-* T = (Tv*Ti - 1)/(Tv + Ti + 2), so both sides keep their loading and the operating point stays.
-* Differential loop: broken at both OTA inputs, injected in antiphase. CM loop: broken at the
-* CMFB output (cmc, between ota2_cmfb and the sink gates of ota2_amp, the two halves of ota2).
-* DC: every node the switched caps leave floating gets its operating value through a 1 TH
-* inductor (open at AC): inputs from vrefn (0.30 V, the operating input CM), and cmc from a bench
-* servo that holds the output CM at vcm, which is what the clocked SC CMFB does in steady state.
-* Four copies of the DUT: {hold, integrate} x {differential probe, CM probe}.
 
 * --- Include
 .include ../spice/tg.spice
@@ -83,6 +75,7 @@ Iib3 ib3 0 10u
 Iib4 ib4 0 10u
 
 * --- DC paths through 1 TH (open at AC): inputs to vrefn, cmc to the output-CM servo
+* The servo holds the output CM at vcm, which is what the clocked SC CMFB does in steady state.
 Lp1 yp1 vrn {lbig}
 Ln1 yn1 vrn {lbig}
 Lp2 yp2 vrn {lbig}
@@ -160,7 +153,7 @@ let tid1 = (i(vdp1)-i(vdn1))/(2 - i(vdp1) + i(vdn1))
 let tid3 = (i(vdp3)-i(vdn3))/(2 - i(vdp3) + i(vdn3))
 let tic2 = i(vc2)/(1 - i(vc2))
 let tic4 = i(vc4)/(1 - i(vc4))
-* Middlebrook's combination
+* Middlebrook's combination: both sides of the break keep their loading
 let t1 = (ac1.tvd1*tid1 - 1)/(ac1.tvd1 + tid1 + 2)
 let t2 = (ac1.tvc2*tic2 - 1)/(ac1.tvc2 + tic2 + 2)
 let t3 = (ac1.tvd3*tid3 - 1)/(ac1.tvd3 + tid3 + 2)

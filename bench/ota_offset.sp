@@ -1,9 +1,4 @@
 ota_offset: signed input offsets of OTA1 and OTA2, open loop, slow differential ramp at 0.30 V input CM
-* Each OTA runs open loop with its inputs at the operating CM (vrefn = 0.30 V) and a slow
-* differential ramp, -12 mV -> +12 mV -> -12 mV, its SC CMFB clocked by real phases (bench clock
-* through 50 ohm, 1 ns edges), its outputs loaded as in operation. The offset is the input at
-* which the differential output crosses zero; the rising and the falling crossing are averaged,
-* which cancels the open-loop lag (ramp rate x dominant time constant) to first order.
 
 * --- Include
 .include ../spice/tg.spice
@@ -76,6 +71,8 @@ meas tran u1 find vid when vo1=0 rise=1 td=4u
 meas tran d1 find vid when vo1=0 fall=1 td=24u
 meas tran u2 find vid when vo2=0 rise=1 td=4u
 meas tran d2 find vid when vo2=0 fall=1 td=24u
+* average the rising and falling crossings: this cancels the open-loop lag (ramp rate times the
+* dominant time constant) to first order
 let vos1 = 1e3*(u1 + d1)/2
 let vos2 = 1e3*(u2 + d2)/2
 let lag1 = 1e3*(u1 - d1)/2

@@ -1,17 +1,4 @@
-"""Plots for the datasheet from the whole-modulator runs of a `signoff run` (or `signoff sim`):
-
-  dc_transfer.png  stage-1 ones-density (ones in 256 counted cycles / 256) against the DC input,
-                   at tt: mod_dc's sweep and the model bench's +0.25 and -0.5 runs, with
-                   the ideal (1 + xin)/2
-  v1v2_cycle.png   v1 and v2 (differential) over two clock periods at one corner, from
-                   the model bench's +0.25 run there, with clk
-
-It reads the run folders that signoff leaves (SPEC/<bench>/<where>/), each with its
-command.log or post.log (the figures printed) and mod_dc.txt (bench/mod_dc.sp's wrdata). A folder or a
-figure it needs that is missing, or a record it can't read, stops it with an error.
-
-    python3 bench/plot_runs.py build/signoff/mash11/spec --corner ss_cold --out docs/img
-"""
+"""Datasheet plots from the whole-modulator runs"""
 import argparse
 import glob
 import os
@@ -58,7 +45,8 @@ def dc_points(spec):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description="Plots for the datasheet from the whole-modulator runs of a "
+                                                 "`signoff run` (or `signoff sim`):")
     parser.add_argument("spec", help="signoff's spec folder (build/signoff/mash11/spec)")
     parser.add_argument("--corner", default="ss_cold", help="corner of the v1/v2 plot")
     parser.add_argument("--out", default="docs/img")
@@ -68,6 +56,7 @@ def main(argv):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # DC transfer at tt against the ideal (1 + xin)/2
     points = dc_points(args.spec)
     x = np.array([p[0] for p in points])
     d = np.array([p[1] for p in points]) / 256
@@ -86,6 +75,7 @@ def main(argv):
     fig.savefig(os.path.join(args.out, "dc_transfer.png"))
     plt.close(fig)
 
+    # v1 and v2 over two periods of the model bench's +0.25 run at the corner
     path = os.path.join(args.spec, "model", args.corner, "mod_p25", "mod_dc.txt")
     if not os.path.exists(path):
         raise PlotError(f"{path}: no such record")

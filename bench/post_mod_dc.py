@@ -1,15 +1,4 @@
-"""Post script of mod_dc: counts and timing of the whole modulator's outputs.
-
-Reads mod_dc.txt (time, clk, d1, d2, rst, v1d, v2d) and the input xin ($SIGNOFF_XIN). d1 and d2
-are sampled at the 256 clk falling edges after rst falls. Prints ones1, ones2, ones1_err =
-|ones1 - 128*(1 + xin)|; td_d1_ns, the longest delay from clk rising to a d1 edge, and
-t_first_d1_ns, the first d1 rising edge after rst falls (the loop is alive); and the fitted
-stage-2 update (second review case 1): s2_pole_err = |1 - p|, s2_gain_err, the largest relative
-error of gb (ideal 1), g1 and g2 (ideal 0.5 each), with the coefficients themselves; y1_wrong
-and y2_wrong, the counted decisions whose sign differs from their comparator's input (v1, v2
-sampled with the fit), and the largest such input (y1_wrong_max_mv, y2_wrong_max_mv); power_mw,
-the mean power from rst's release to the record's end. The segmented bench (bench/segmented.py)
-prints the run's time."""
+"""Post script of mod_dc"""
 import os
 import sys
 
@@ -28,6 +17,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     data = measure.read_wrdata(os.path.join(folder, "mod_dc.txt"))
     t, clk = data["time"], data["v(clk)"]
+
+    # d1 and d2 at the 256 clk falling edges after rst falls
     released = [measure.release(t, data["v(rst)"], clk, VDD)]
     d1, times = measure.bits_on_edges(t, clk, data["v(d1)"], VDD, released[0], COUNT)
     d2, _ = measure.bits_on_edges(t, clk, data["v(d2)"], VDD, released[0], COUNT)
@@ -36,6 +27,7 @@ def main():
     print(f"ones2 = {ones2}")
     print(f"ones1_err = {measure.ones_error(ones1, COUNT, xin):g}")
 
+    # timing of d1: the longest delay from clk rising to a d1 edge, and the first rise after rst
     rises = measure.edges(t, clk, VDD / 2, rising=True)
     d1_edges = np.sort(np.concatenate([measure.edges(t, data["v(d1)"], VDD / 2, True),
                                        measure.edges(t, data["v(d1)"], VDD / 2, False)]))
@@ -51,6 +43,7 @@ def main():
     if len(first_up):
         print(f"t_first_d1_ns = {(first_up[0] - released[0]) * 1e9:.2f}")
 
+    # stage 2's update fitted from v1, v2, y1 and y2 (second review case 1)
     v1 = measure.sample(t, data["v1d"], times)
     v2 = measure.sample(t, data["v2d"], times)
     y1, y2 = 2 * d1 - 1, 2 * d2 - 1
@@ -71,6 +64,7 @@ def main():
         if len(wrong):
             print(f"{name}_wrong_max_mv = {wrong[0] * 1e3:.3f}")
 
+    # mean power from rst's release to the record's end
     print(f"power_mw = {measure.mean_over(t, data['pw'], released[0], t[-1]) * 1e3:.5f}")
     return 0
 

@@ -1,10 +1,4 @@
-"""Post script of int1_pole: beta from the two runs the deck wrote (pole_a.txt, pole_b.txt).
-
-v1 is sampled at each clk falling edge (end of phi1, v1 held); the difference of the runs (one DAC
-step: run B leaves reset one cycle after run A) is fitted as d0*(1 - beta)^n over 16 cycles, after
-12 edges of reset, the two releases and settling. Prints beta (abs), beta_signed, a1_eff (from
-the per-cycle DAC steps), x_cm_v and xcm_err_mv; refuses (exit 1) when x's common mode is more
-than 20 mV from vrefn (design review R1: beta measured on a starved OTA means nothing)."""
+"""Post script of int1_pole"""
 import os
 import sys
 
@@ -22,6 +16,7 @@ def sampled(path):
     times = times[SKIP:SKIP + CYCLES + 1]
     if len(times) < CYCLES + 1:
         raise measure.MeasureError(f"{path}: {len(times)} cycles, {CYCLES + 1} wanted")
+    # v1 at each clk falling edge (end of phi1, v1 held)
     v1 = measure.sample(data["time"], data["v1d"], times)
     xcm = measure.sample(data["time"], data["xcm"], times)
     y = np.where(measure.sample(data["time"], data["v(y1)"], times) > VDD / 2, 1, -1)
@@ -34,9 +29,14 @@ def main():
     vb, xb, yb = sampled(os.path.join(folder, "pole_b.txt"))
     if not np.array_equal(ya, yb):
         raise measure.MeasureError("the two runs saw different y1 patterns")
+
+    # beta from the runs' difference (one DAC step) as d0*(1 - beta)^n; a1_eff from the DAC steps
     beta = measure.pole_error(va - vb)
     a1 = (measure.step_gain(va, ya[:-1], VREF) + measure.step_gain(vb, yb[:-1], VREF)) / 2
     xcm = float(np.mean(np.concatenate([xa, xb])))
+
+    # A beta measured on a starved OTA means nothing (design review R1): refuse one with x's
+    # common mode more than 20 mV from vrefn.
     print(f"x_cm_v = {xcm:.5f}")
     print(f"xcm_err_mv = {abs(xcm - VREFN) * 1e3:.3f}")
     if abs(xcm - VREFN) > 0.020:

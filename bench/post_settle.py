@@ -1,8 +1,4 @@
-"""Post script of int1_settle: settling time of v1 after the full-scale feedback step.
-
-Reads settle.txt (time, p2d, v1d). t0 is the last rising edge of p2d (integration starts); the
-final value is v1d at the end of the held phi2; the step is final - v1d(t0). Prints t_settle_ns
-(to 0.1% of the step, for good), step_v and, for a reader, t_settle_1pct_ns."""
+"""Post script of int1_settle"""
 import os
 import sys
 
@@ -17,6 +13,7 @@ def main():
     starts = measure.edges(t, data["v(p2d)"], VDD / 2, rising=True)
     if len(starts) == 0:
         raise measure.MeasureError("p2d never rises")
+    # from the last p2d rising edge (integration starts) to the end of the held phi2
     t0 = starts[-1]
     final = v[-1]
     step = final - measure.sample(t, v, [t0])[0]

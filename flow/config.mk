@@ -1,8 +1,5 @@
-# mash_test (production-test logic, rtl/mash_test.sv) through the kit's stock OpenROAD flow on
-# ihp-sg13g2. Run it with flow/run_flow.py, which copies flow/ and rtl/ to a run folder <run> and
-# calls there
-#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<run>/flow/config.mk WORK_HOME=<run> \
-#        NUM_CORES=2 finish
+# mash_test through the stock OpenROAD flow
+
 # Paths below count from this file's folder, so the same file serves in the repository and in a
 # run folder.
 MASH_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))

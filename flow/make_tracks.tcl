@@ -1,8 +1,10 @@
-# Routing tracks for mash_test on ihp-sg13g2: every routing layer from Metal1 to Metal5 on the
-# standard cells' grid, 0.48 um across (the site width) and 0.42 um down (a ninth of the 3.78 um
-# row). The top metals keep the platform's tracks (they carry only the power grid).
+# Routing tracks for mash_test
+
+# Metal1 to Metal5 on the standard cells' grid, 0.48 um across (the site width) and 0.42 um down
+# (a ninth of the 3.78 um row)
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
+# the top metals keep the platform's tracks: they carry only the power grid
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0

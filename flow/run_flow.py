@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""The command bench `flow`: rtl/mash_test.sv through the kit's stock OpenROAD flow (ihp-sg13g2).
-
-    python3 flow/run_flow.py [RUN_DIR]
-
-Copies flow/ and rtl/ into a run folder outside the repository: RUN_DIR or $FLOW_RUN_DIR, which
-must be new or empty (no stale stage is reused) and is kept; else a fresh folder under /tmp, which
-is removed after a clean run. Runs
-`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=RUN/flow/config.mk WORK_HOME=RUN NUM_CORES=2 finish`
-there, and prints from the flow's own reports:
-
-    violations = N   routing DRC violations left by the last detailed route (5_route_drc.rpt)
-                     plus nets with an antenna violation after routing (drt_antennas.log)
-    setup_ns = X     worst setup slack over the slow and fast corners, 5% derate (6_finish.rpt)
-    hold_ns = Y      worst hold slack likewise
-
-It stops at the routed and reported design: the flow's `make lvs` does not run as installed.
-A failed make, a missing report, a line or section it can't read, or a count that disagrees with
-the flow's log exits non-zero with a message naming the file.
-"""
+"""Command bench of the stock OpenROAD flow"""
 import os
 import re
 import shutil
@@ -237,6 +219,8 @@ def main(argv):
     cmd = ["make", "-f", os.path.join(flow_home, "Makefile"),
            f"DESIGN_CONFIG={work}/flow/config.mk", f"WORK_HOME={work}",
            f"NUM_CORES={CORES}", "finish"]
+
+    # the stock flow to the routed and reported design; its `make lvs` does not run as installed
     t0 = time.time()
     with open(os.path.join(work, "flow.log"), "w") as logf:
         rc = subprocess.call(cmd, cwd=work, env=env, stdout=logf, stderr=subprocess.STDOUT)
@@ -246,6 +230,8 @@ def main(argv):
             sys.stderr.write("".join(f.readlines()[-25:]))
         print(f"flow: make failed (exit {rc}); log {work}/flow.log", file=sys.stderr)
         return 1
+
+    # the figures from the flow's own reports
     try:
         drc, ant, setup, hold = figures(work)
     except ReportError as e:

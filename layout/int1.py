@@ -1,28 +1,4 @@
-"""int1 layout (architecture §7): the kit's SG13_dev PCells, placed in rows and wired on fixed tracks.
-
-    $PYTHON_EXE layout/int1.py [CELL [OUT.gds]]     default: int1 -> build/int1.gds + docs/img/int1_layout.png
-
-Connectivity comes from the schematic files themselves (spice/, flattened; the estimated wire
-loads, cparasitic, are no device), so the drawing is the schematic by construction. Floor plan,
-bottom to top: the Cs1/Ci1 unit array, a row of the other MIMs (OTA1's CMFB, cbuf's Miller and
-output caps), then NMOS and PMOS rows of int1's switches and logic, OTA1 and cbuf, in that order,
-each row in its own guard ring (ptap in pSD around NMOS, ntap in the row's NWell around PMOS).
-Wiring grid (um): rows come in pairs facing one channel of Metal3 tracks, 0.41 apart (nets that do
-not overlap in x share a track). Each terminal of the lower row rises to its net's track on its own
-Metal2 line, each of the upper (mirrored) row comes down on Metal4; a net in more than one channel,
-and every port, has a Metal4 spine (0.41 apart) left or right of the rows, on the side of most of
-its terminals, where its tracks end; nets in channels that do not overlap share a spine's x. Ports
-are labelled on their spines (Metal4, text 50/25).
-Clock and logic nets never run beside analog ones (apart()): on tracks a neighbouring track of the
-other kind holds no net over the same x, and on each side the analog spines stand next to the
-rows, then the side's supply spine (vss left, vdd right), then the clock and logic spines. The
-pairs' spines and OTA1's CMFB nodes stand in a fixed mirror-symmetric order (SPINE_ORDER).
-cbuf's chopper logic and the switches its enables drive face one channel (rows_of), so none of
-their nets needs a spine.
-Area: `signoff run signoff/int1.toml --only drc,lvs,pex,goals,faults` gave int1.area_um2 = 48,900
-um^2 (187.5 x 260.9 um; the run of 2026-12-24 after cbuf's output resistors grew to 10 um); the unit
-array with its dummies and buses is 183 x 123 um of it.
-"""
+"""int1 layout"""
 import math, os, re, sys
 
 KL = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
@@ -102,6 +78,8 @@ PAIRS = [("xota.xamp.xm1", "xota.xamp.xm2"), ("xbuf.xcore.xamp.xm1a", "xbuf.xcor
 
 
 # ---------------------------------------------------------------- netlist
+# Connectivity comes from the schematic files themselves, flattened (the estimated wire loads,
+# cparasitic, are no device), so the drawing is the schematic by construction.
 def num(s, env):
     s = s.strip("{}'")
     s = re.sub(r"(\d+(?:\.\d+)?)([munpf])\b", lambda m: "(%s*%s)" % (m.group(1), {
@@ -516,6 +494,7 @@ def draw(cell, ntracks=None):
             d.via(tx, ty, foot, m)
     for n, ys in span.items():
         d.box("M4", spine[n] - 0.1, min(ys) - 0.4, spine[n] + 0.1, max(ys) + 0.4)   # area >= 0.144 um2
+    # label the ports on their spines
     for n in ports:
         yl = max(span[n])
         d.box("M4pin", spine[n] - 0.1, yl - 0.145, spine[n] + 0.1, yl + 0.145)
@@ -592,6 +571,7 @@ def assign_tracks(terms, spine):
 def main():
     cell = sys.argv[1] if len(sys.argv) > 1 else "int1"
     gds = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "build", cell + ".gds")
+    # a first pass counts each channel's tracks, the second draws the channels at that height
     counts = draw(cell)[2]
     d, devs, again = draw(cell, counts)
     assert again == counts

@@ -1,24 +1,4 @@
-"""merge_fingers: int1's extracted netlist with each transistor's parallel fingers merged back into
-one multi-finger device, the netlist that mash11's benches simulate (signoff/mash11.toml and
-signoff/int1.toml name it as int1's `extracted`).
-
-Why: Magic extracts every finger of a drawn transistor as a device of its own, so the extraction
-of int1 holds 631 MOS devices where the schematic has 181 (OTA1's tail alone is 32). ngspice's time
-goes almost all into evaluating the PSP models (90% of a whole-modulator run is matrix load), so
-every bench that holds int1 would run about twice as slowly for no difference in what it computes.
-Parallel fingers (one model, one gate, one bulk, one length, the same two diffusion nets in either
-order) are one device with NF fingers in PSP: the merged device has w and the four junction
-geometries summed and ng set to the finger count, so the per-finger width that PSP's narrow-width
-terms see is kept. Junction areas and perimeters follow the nets: a finger drawn source-first adds
-its source side to the merged drain's net. Capacitor units whose two plates are one net (the
-array's dummies, tied to vss) carry no charge and are dropped, as LVS drops shorted dummies. Every
-other line (wiring capacitors, resistors, the other capacitors, the floating-net resistors) is
-copied unchanged.
-
-Usage: python3 layout/merge_fingers.py IN.spice OUT.spice
-IN is signoff's extraction (`signoff extract signoff/int1.toml int1` writes
-build/extracted/int1.spice); OUT is a generated file in build/, never committed. It exits non-zero
-on a missing input, a device line it cannot read, or an input with no transistor."""
+"""Finger merge of int1's extraction"""
 import re
 import sys
 
@@ -63,6 +43,8 @@ def merge(lines):
             for key in SUMMED + ("l",):
                 if key not in p:
                     raise MergeError(f"{name}: no {key}")
+            # parallel fingers: one model, gate, bulk and length, and the same two diffusion nets in
+            # either order
             key = (model.lower(), g, b, p["l"], p.get("pre_layout", ""), p.get("m", "1"), tuple(sorted((d, s))))
             if key not in groups:
                 groups[key] = {"name": name, "d": d, "s": s, "g": g, "b": b, "model": model, "l": p["l"],
@@ -70,6 +52,9 @@ def merge(lines):
                                **{k: 0.0 for k in SUMMED}}
                 order.append(key)
                 out.append(key)
+            # Sum w and the four junction geometries, and set ng to the finger count, so that PSP's
+            # narrow-width terms still see the per-finger width. A finger drawn source-first adds its
+            # source side to the merged drain's net.
             dev = groups[key]
             fingers += 1
             dev["ng"] += int(float(p.get("ng", "1")))
@@ -79,6 +64,8 @@ def merge(lines):
             dev["as"] += number(p["as"] if same else p["ad"])
             dev["pd"] += number(p["pd"] if same else p["ps"])
             dev["ps"] += number(p["ps"] if same else p["pd"])
+        # A capacitor unit whose plates are one net (the array's dummies, tied to vss) carries no
+        # charge: drop it, as LVS drops shorted dummies. Every other line is copied unchanged.
         elif cap and cap.group(2) == cap.group(3):
             dropped += 1
         elif line.startswith(("X", "x")) and not re.match(r"^X\S+\s+\S+\s+\S+\s+\S+\s+rppd\s", line, re.I) and not cap:

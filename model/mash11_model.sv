@@ -1,27 +1,5 @@
-// mash11_model: real-number model of the mash11 MASH 1-1 modulator (architecture §1, §7), for
-// chip simulation in Icarus (iverilog -g2012). The ports and their order are the transistor
-// top's (spice/mash11.spice); the analog pins are reals in volts, ibias in amperes.
-//
-// Normalised to VREF = vrefp - vrefn (0.5 V), x = vin/VREF, y = +1 or -1:
-//   stage 1   s1[n+1] = (1-beta1)*s1[n] + (1-alpha1)*(x[n] - y1[n]),  y1[n] = sgn(v1[n] - VOS_C1)
-//   stage 2   v2[n+1] = p*v2[n] + gb*v1[n] - g1*VREF*y1[n] - g2*VREF*y2[n],  y2[n] = sgn(v2[n] - VOS_C2)
-//             (bench/post_mod_dc.py's fit, in volts; nominal p = gb = 1, g1 = g2 = 0.5 give
-//             s2[n+1] = s2[n] + (s1[n] - y1[n]) - y2[n])
-//   states    v1 = a1*VREF*s1, v2 = a2*VREF*s2 (a1 = a2 = 0.5), each held within +-0.5 V
-//             differential (the OTAs' swing, +-0.25 V a side)
-//   digital   D[n] = y1[n-1] + y2[n] - y2[n-1], in {-3, -1, 1, 3}
-//
-// Timing as the transistors: clk high = phi1 (sample), clk low = phi2 (integrate). Both
-// comparators decide at clk rising on the states left by the last phi2; d1 = (y1 > 0),
-// d2 = (y2 > 0) and d follow TD_NS later (sample them on clk falling). The input is taken at clk
-// falling (the top plates open at the end of phi1) and both integrators update in phi2, stage 2
-// from the v1 that it sampled in phi1 (the value before stage 1's update).
-// rst high clears both integrators (the transistors short v1p-v1n and v2p-v2n); the comparators
-// go on deciding on the cleared states, so d1 and d2 are known (0 with offsets >= 0). When rst
-// rises, d1 = d2 = 0 and d = -1 at once. short_in high takes x = 0 (the input replaced by vcm);
-// the input offset and noise stay, as they arise inside int1.
-// d1, d2 and d are unknown (x) while vdd is under VDD_MIN or vrefp is not above vrefn: drive the
-// supply and the references. vss, vcm and ibias are pins only.
+// mash11_model: real-number model of the MASH 1-1 modulator
+
 `timescale 1ns/1ps
 
 module mash11_model #(
@@ -37,6 +15,8 @@ module mash11_model #(
   parameter real VN_UV  = 0.0,   // input-referred in-band noise, uV rms differential (the noise bench's vn_uv)
   parameter integer SEED = 1
 ) (
+  // the transistor top's ports in its order (spice/mash11.spice); analog pins in volts, ibias in A.
+  // vss, vcm and ibias are pins only.
   input real vdd, vss, vinp, vinn, vrefp, vrefn, vcm, ibias,
   input logic clk, rst, short_in,
   output logic d1, d2,
@@ -78,6 +58,7 @@ module mash11_model #(
     y2 = -1;
   end
 
+  // d1, d2 and d are unknown while vdd is under VDD_MIN or vrefp is not above vrefn
   always @* begin
     vref    = vrefp - vrefn;
     powered = (vdd >= VDD_MIN) && (vref > 0.0);
@@ -85,7 +66,9 @@ module mash11_model #(
     v2      = A2 * vref * s2;
   end
 
-  // rst rising: clear both integrators, outputs to the reset decisions at once
+  // rst rising: clear both integrators, outputs to the reset decisions at once. The comparators go
+  // on deciding on the cleared states while rst is high, so d1 and d2 stay known (0 with offsets
+  // >= 0).
   always @(posedge rst) begin
     s1 = 0.0;
     s2 = 0.0;
@@ -96,7 +79,8 @@ module mash11_model #(
     d  <= powered ? -3'sd1 : 3'bx;
   end
 
-  // clk rising (start of phi1): both comparators decide; the cancellation takes the new y2
+  // clk rising (start of phi1): both comparators decide on the states left by the last phi2; the
+  // cancellation takes the new y2. The outputs follow TD_NS later: sample them on clk falling.
   always @(posedge clk) begin
     y1_prev = y1;
     y2_prev = y2;
@@ -120,12 +104,16 @@ module mash11_model #(
       s1 = 0.0;
       s2 = 0.0;
     end else begin
-      // x[n] = (vin + offset + noise)/VREF; vin = 0 when short_in (top plates on vcm)
+      // x[n] = (vin + offset + noise)/VREF, taken as the top plates open at the end of phi1; vin = 0
+      // when short_in (top plates on vcm), while the offset and noise stay, as they arise in int1
       x = ((short_in ? 0.0 : (vinp - vinn)) + VOS_IN + SIGMA_V * n_draw / 1.0e6) / vref;
+      // each state held within +-0.5 V differential (the OTAs' swing, +-0.25 V a side)
       s1_max = VCLIP / (A1 * vref);
       s2_max = VCLIP / (A2 * vref);
       // stage 2 first: it integrates v1[n] as sampled in phi1, before stage 1's update
       // v2[n+1] = p*v2[n] + gb*v1[n] - g1*VREF*y1[n] - g2*VREF*y2[n], divided by A2*VREF
+      // (bench/post_mod_dc.py's fit, in volts; nominal p = gb = 1, g1 = g2 = 0.5 give
+      // s2[n+1] = s2[n] + (s1[n] - y1[n]) - y2[n])
       s2 = clip(S2_P * s2 + S2_GB * (A1 / A2) * s1 - (S2_G1 / A2) * y1 - (S2_G2 / A2) * y2, s2_max);
       // s1[n+1] = (1-beta1)*s1[n] + (1-alpha1)*(x[n] - y1[n])
       s1 = clip((1.0 - BETA1) * s1 + (1.0 - ALPHA1) * (x - y1), s1_max);

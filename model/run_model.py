@@ -1,29 +1,4 @@
-"""Runs the mash11 model (model/mash11_model.sv, in Icarus through model/tb_model.sv) with the
-parameters that block simulations measured, and prints one "name = value" a line:
-
-  sndr_db        SNDR at -6 dBFS, 5 kHz: 68608 samples after rst and 1024 settling cycles,
-                 noise on (model/spectrum.py)
-  sqnr_db        the same with the noise off, over 4 seeded start states (design review R11: a
-                 seeded random DC input for 64 cycles after rst, then 1024 settling cycles): the
-                 ratio of the 4 runs' mean signal power to their mean in-band noise power (their
-                 spectra averaged), since one noiseless run's SQNR moves by about 1.5 dB rms with
-                 its start state (tones of the undithered loop)
-  sqnr_ideal_db  an ideal MASH 1-1 (no pole, gain, offset or noise error) run the same way
-  sqnr_gap_db    sqnr_ideal_db - sqnr_db: how far the noiseless model lies below the ideal one
-  ones1_p25, ones1_m50
-                 stage-1 ones (d1 high) at DC inputs +0.25 and -0.5 of full scale, as
-                 bench/mod_dc.sp and bench/post_mod_dc.py count them on transistors: rst for 8
-                 cycles, then d1 at the 256 clk falling edges after rst falls; noise off, as in
-                 ngspice's transient
-  agree_p25, agree_m50
-                 |model - transistors| of those counts, printed when --ones1-p25-tran and
-                 --ones1-m50-tran give the transistor runs' counts
-
-Flags are the model's parameters in lower case (--beta1, --a1_eff or --a1-eff, ...). Each run
-compiles model/tb_model.sv with its parameters (iverilog -P) in --workdir and runs vvp there; at
-most --jobs runs at a time. A failed compile or simulation, or a record that model/spectrum.py
-refuses, exits non-zero.
-"""
+"""Runs the mash11 model"""
 import argparse
 import math
 import os
@@ -122,10 +97,13 @@ def ones1_of(params, workdir, name, xin):
 
 
 def figures(params, workdir, jobs=2, ones_tran=(None, None)):
-    """{name: value} of everything the module docstring lists, at most `jobs` runs at a time."""
+    """{name: value} of every figure the script prints (docs/design.md), at most `jobs` runs at a
+    time."""
     noiseless = dict(params, VN_UV=0.0)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         sndr = pool.submit(spectrum_of, params, workdir, "sndr")
+        # Average 4 seeded start states: one noiseless run's SQNR moves by about 1.5 dB rms with its
+        # start state (tones of the undithered loop).
         model = [pool.submit(spectrum_of, noiseless, workdir, f"sqnr_start{s}", s) for s in STARTS]
         ideal = [pool.submit(spectrum_of, IDEAL, workdir, f"ideal_start{s}", s) for s in STARTS]
         p25 = pool.submit(ones1_of, params, workdir, "ones_p25", 0.25)
@@ -149,7 +127,9 @@ def agreement(p25, m50, p25_tran=None, m50_tran=None):
 
 
 def parse_args(argv):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description="Runs the mash11 model (model/mash11_model.sv, in Icarus through "
+                                                 "model/tb_model.sv) with the parameters that block simulations "
+                                                 "measured, and prints one \"name = value\" a line:")
     for name, (kind, default) in PARAMS.items():
         flag = name.lower()
         names = [f"--{flag}"] + ([f"--{flag.replace('_', '-')}"] if "_" in flag else [])
@@ -179,6 +159,8 @@ def main(argv):
     params = {name: getattr(args, name) for name in PARAMS}
     began = time.monotonic()
     out = figures(params, os.path.abspath(args.workdir), args.jobs, (args.p25_tran, args.m50_tran))
+
+    # print the figures, refusing one that is not finite
     for key in ("sndr_db", "sqnr_db", "sqnr_ideal_db", "sqnr_gap_db"):
         if not math.isfinite(out[key]):
             raise ModelError(f"{key} is not finite")

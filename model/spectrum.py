@@ -1,30 +1,11 @@
-"""The spectrum of the model's output D and its SNDR (architecture §6, design review R11).
-
-A record is 68608 samples (67 cycles of exactly 5 kHz at 5.12 MHz: 68608 = 1024*67, a prime
-cycle count, so the quantization noise has no short repetition), one line a sample as
-model/tb_model.sv writes it: "d1 d2 D" with d1, d2 in {0, 1} and D = y1[n-1] + y2[n] - y2[n-1]
-in {-3, -1, 1, 3} (y = 2*d - 1). The record is windowed with a 4-term Blackman-Harris window in
-its periodic form, so that a tone on bin 67 occupies bins 64..70 and DC bins 0..3, nothing else.
-Powers are per bin, scaled so that a sine of amplitude A (in full-scale units, D's own) sums to
-A^2/2 over its bins and a white noise of variance s^2 to s^2*2/N a bin:
-    P[k] = 2*|X[k]|^2 / (N * sum(w^2)).
-In band: bins 1..268 (20 kHz = bin 268). The signal is the sum over bins 64..70; noise and
-distortion are the sum over the other in-band bins from bin 4 up (DC's bins 0..3 left out):
-    SNDR = 10*log10(P_signal / P_noise).
-Full scale is x = +-1 (+-0.5 V differential): signal_dbfs = 10*log10(P_signal / 0.5), and
-noise_uv = sqrt(P_noise) * VREF in microvolts differential (VREF = 0.5 V).
-
-A record of the wrong length, a line that is not three integers, a bit other than 0 or 1, a D
-outside {-3, -1, 1, 3} or a D that does not follow from the bits is refused (SpectrumError).
-
-    python3 model/spectrum.py RECORD     prints sndr_db, signal_dbfs, noise_uv
-"""
+"""Spectrum and SNDR of the model's output"""
 import math
 import sys
 
 import numpy as np
 
 FS = 5.12e6
+# 67 cycles of exactly 5 kHz: a prime cycle count, so the quantization noise has no short repetition
 NREC = 68608            # 67 * 1024 samples
 FBIN = 67               # 5 kHz
 BAND_BIN = 268          # 20 kHz: NREC * 20e3 / FS
@@ -91,7 +72,7 @@ def read_record(path, length=NREC):
 
 
 def bin_powers(values):
-    """P[k] for k = 0..N/2 of a record of NREC real samples (module docstring)."""
+    """P[k] for k = 0..N/2 of a record of NREC real samples."""
     v = np.asarray(values, float)
     if v.ndim != 1 or len(v) != NREC:
         raise SpectrumError(f"the record holds {v.size} samples, {NREC} wanted")
@@ -99,6 +80,8 @@ def bin_powers(values):
         raise SpectrumError("the record holds a value that is not finite")
     w = blackman_harris(NREC)
     spectrum = np.fft.rfft(v * w)
+    # P[k] = 2*|X[k]|^2 / (N * sum(w^2)): a sine of amplitude A sums to A^2/2 over its bins, a white
+    # noise of variance s^2 gives s^2*2/N a bin
     return 2 * np.abs(spectrum) ** 2 / (NREC * np.sum(w ** 2))
 
 
@@ -108,12 +91,16 @@ def analyse(values, fbin=FBIN):
     if not DC_BINS + HALF < fbin <= BAND_BIN - HALF:
         raise SpectrumError(f"signal bin {fbin} too near DC or the band edge")
     p = bin_powers(values)
+
+    # signal: the tone's bins; noise and distortion: the other in-band bins from bin 4 up
     signal = np.arange(fbin - HALF, fbin + HALF + 1)
     band = np.arange(DC_BINS + 1, BAND_BIN + 1)
     noise = np.setdiff1d(band, signal)
     p_signal, p_noise = float(p[signal].sum()), float(p[noise].sum())
     if p_noise <= 0:
         raise SpectrumError("no noise in band: SNDR is unbounded")
+
+    # SNDR = 10*log10(P_signal / P_noise); full scale is x = +-1, a sine of power 0.5
     sndr = 10 * math.log10(p_signal / p_noise) if p_signal > 0 else -math.inf
     dbfs = 10 * math.log10(p_signal / 0.5) if p_signal > 0 else -math.inf
     return {"sndr_db": sndr, "signal_dbfs": dbfs, "noise_uv": math.sqrt(p_noise) * VREF * 1e6,

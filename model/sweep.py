@@ -1,17 +1,4 @@
-"""SNDR of the mash11 model against input level, and its output spectrum at -6 dBFS.
-
-Runs the model (model/run_model.py's simulate, noise on) with a 5 kHz sine from -100 to 0 dBFS in
-5 dB steps and at -6 dBFS, each a 68608-sample record after rst and 1024 settling cycles, and
-writes:
-  --csv       level_dbfs, signal_dbfs, sndr_db, noise_uv: one row a level
-  --png       SNDR against level (matplotlib)
-  --spectrum  the output spectrum at -6 dBFS, dBFS a bin (4-term Blackman-Harris window)
-The parameters default to the schematic's figures at tt from the design runs (int1_pole's
-beta_signed -1.27e-5, mod_dc_gateoff's s2_p 0.9991, noise's 13.9 uV, comp_offset's sigma 3.2 mV
-for both comparators); each flag of run_model.py overrides one.
-
-    python3 model/sweep.py --workdir build/model_sweep
-"""
+"""SNDR of the mash11 model against input level"""
 import argparse
 import csv
 import math
@@ -25,6 +12,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import run_model  # noqa: E402
 import spectrum  # noqa: E402
 
+# the schematic's tt figures from the design runs: int1_pole's beta_signed, mod_dc_gateoff's s2_p,
+# noise's vn_uv and comp_offset's sigma for both comparators
 TT = dict(run_model.IDEAL, BETA1=-1.27e-5, S2_P=0.9991, VOS_C1=3.2e-3, VOS_C2=3.2e-3, VN_UV=13.9)
 LEVELS = sorted(set(range(-100, 1, 5)) | {-6})
 
@@ -79,7 +68,8 @@ def plot_spectrum(dd, result, path, title):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description="SNDR of the mash11 model against input level, and its output "
+                                                 "spectrum at -6 dBFS.")
     for name, (kind, _) in run_model.PARAMS.items():
         flag = name.lower()
         names = [f"--{flag}"] + ([f"--{flag.replace('_', '-')}"] if "_" in flag else [])
@@ -92,12 +82,16 @@ def main(argv):
     args = parser.parse_args(argv)
     params = {name: getattr(args, name) for name in run_model.PARAMS}
     workdir = os.path.abspath(args.workdir)
+
+    # one run a level
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         runs = {level: pool.submit(run_level, params, workdir, level) for level in LEVELS}
         results = {level: run.result() for level, run in runs.items()}
     rows = [{"level_dbfs": level, "signal_dbfs": round(r["signal_dbfs"], 2),
              "sndr_db": round(r["sndr_db"], 2), "noise_uv": round(r["noise_uv"], 3)}
             for level, (r, _) in sorted(results.items())]
+
+    # write the table and the plots
     for path in (args.csv, args.png, args.spectrum):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     with open(args.csv, "w", newline="") as handle:
@@ -111,6 +105,7 @@ def main(argv):
     plot_sndr(rows, args.png, title)
     result, dd = results[-6]
     plot_spectrum(dd, result, args.spectrum, title)
+
     for row in rows:
         print(f"level {row['level_dbfs']:+4d} dBFS: sndr_db = {row['sndr_db']:.2f}")
     peak = max(rows, key=lambda r: r["sndr_db"])

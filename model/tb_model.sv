@@ -1,20 +1,5 @@
-// tb_model: Icarus top around mash11_model. Parameters come from the command line, e.g.
-//   iverilog -g2012 -s tb_model -Ptb_model.BETA1=-1.27e-5 -Ptb_model.AMP=0.501 \
-//            -Ptb_model.OUT='"rec.txt"' -o tb.vvp model/tb_model.sv model/mash11_model.sv
-//   vvp -n tb.vvp
-// The board as in the transistor benches: vdd 1.2 V, vrefp/vrefn/vcm 0.80/0.30/0.55 V, ibias
-// 10 uA; the input vinp/vinn = vcm +- vin/2 with vin = x*(vrefp - vrefn), x = XIN + AMP*sin(...).
-// clk 5.12 MHz, high first; rst high from t = 0 until 2 ns after clk's 9th rising edge (8 cycles
-// after the first, as bench/mod_dc.sp); the input of cycle k is set 1 ns after its clk rising
-// edge, and the model takes it at clk falling.
-// Writes one line a sample, "d1 d2 D", sampled on clk falling, NREC lines from the NSETTLE-th
-// clk falling edge after rst falls (with NSETTLE = 0 the first line is the decision made on the
-// cleared state: the 256 lines at NREC = 256 are the cycles that bench/post_mod_dc.py counts).
-// With START = k > 0, the first PREROLL cycles after rst take a seeded random DC input (uniform
-// in +-0.5 of full scale, a new value every 8 cycles, seed k) before the sine and the settling
-// stretch start: a seeded start state of both integrators (design review R11). A sine of FCYC
-// cycles in NREC samples starts at phase 0 with the settling stretch, so it is coherent with the
-// record.
+// tb_model: Icarus top around mash11_model
+
 `timescale 1ns/1ps
 
 module tb_model;
@@ -65,7 +50,8 @@ module tb_model;
     vinn = vcm - xv * (vrefp - vrefn) / 2.0;
   endtask
 
-  // the record: the first written sample is the clk falling edge of cycle `first`
+  // the board as in the transistor benches; rst high until 2 ns after clk's 9th rising edge, as in
+  // bench/mod_dc.sp. The first written sample is the clk falling edge of cycle `first`.
   initial begin
     vdd = 1.2; vss = 0.0; vrefp = 0.80; vrefn = 0.30; vcm = 0.55; ibias = 10.0e-6;
     short_in = (SHORT != 0);
@@ -81,12 +67,15 @@ module tb_model;
     end
   end
 
-  // cycle count, rst release, the input of each cycle
+  // cycle count and rst release
   always @(posedge clk) begin
     k = k + 1;
     if (k == rel) #2 rst = 0;
   end
 
+  // the input, 1 ns after each rising edge: with START > 0 a seeded random DC input for PREROLL
+  // cycles (a new value every 8, design review R11), then the sine, which starts at phase 0 with
+  // the settling stretch so that it is coherent with the record
   always @(posedge clk) begin
     #1;
     if (START > 0 && k >= rel && k < rel + PREROLL) begin
@@ -100,6 +89,7 @@ module tb_model;
     drive(x);
   end
 
+  // one line a sample, "d1 d2 D", on clk falling
   always @(negedge clk) begin
     if (k >= first) begin
       $fwrite(fd, "%0d %0d %0d\n", d1, d2, d);

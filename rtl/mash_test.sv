@@ -1,31 +1,5 @@
-// mash_test: the production test of mash11 (architecture.md §7).
-//
-// While the tester pin `test` is high: the modulator's rst and short_in are held high for 8 cycles
-// (integrators cleared, input replaced by vcm), then rst is released with short_in kept high;
-// 16 cycles to settle; then the ones of d1 and of d2 are counted over 4096 cycles and pass1 and
-// pass2 rise when each count lies in its window (bounds inclusive), with done. The flags hold
-// until `test` falls, which ends the test (at any point: a fall mid-run aborts it). A new test
-// needs `test` low then high again.
-//
-// Timing. clk is the modulator's clk (5.12 MHz, T = 195.3 ns). d1/d2 change within 20 ns after clk
-// rises, so they are sampled on clk falling (about 98 ns after the rise: ~77 ns of setup and ~98 ns
-// of hold margin); a rising-edge sample would race the comparators' clock-to-output against this
-// block's clock-tree delay. Everything else runs on clk rising; the falling-edge samples reach
-// it half a period later.
-//
-// Which bits are counted (the bench's directed streams rely on it): call the rising edge after
-// which rst goes low edge 0. The bit that the modulator decides at rising edge j is sampled at the
-// falling edge that follows it; the bits of edges j = 16 .. 4111 are counted (16 cycles to settle,
-// then 4096).
-//
-// `test` is asynchronous (a tester pin): two flops synchronise it. rst_n is this block's own
-// reset (asynchronous assertion; the chip releases it synchronously to clk). rst_req is the
-// microcontroller's own reset of the modulator, passed through to rst when no test runs.
-//
-// What the test cannot see: a dead compensation (cbuf unbiased or its copy lost) leaves an
-// uncompensated first integrator (pole error about 2e-3, SNDR about 70.6 dB), whose densities at
-// a shorted input move by at most about 2 counts of 256 (design review R13): both windows still
-// pass. The pole-error rows and the model show the compensation's health, not this test.
+// mash_test: production test of mash11
+
 module mash_test #(
     // Windows on the ones in 4096 counted cycles at a shorted input, bounds inclusive.
     //
@@ -91,6 +65,7 @@ module mash_test #(
     logic testing;                    // a test runs (any state but IDLE), a flop of its own
     logic rst_hold, short_q, pass1_q, pass2_q, done_q;
 
+    // synchronise test, a tester pin, in two flops
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             test_meta <= 1'b0;
@@ -101,6 +76,9 @@ module mash_test #(
         end
     end
 
+    // Sample d1 and d2 on clk falling. They change within 20 ns after clk rises, so the falling edge,
+    // about 98 ns after the rise, leaves ~77 ns of setup and ~98 ns of hold. A rising-edge sample
+    // would race the comparators' clock-to-output against this block's clock-tree delay.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             d1_s <= 1'b0;
@@ -111,6 +89,9 @@ module mash_test #(
         end
     end
 
+    // Count the bits decided at rising edges 16 .. 4111, edge 0 being the one after which rst goes
+    // low; each is sampled on the falling edge that follows it. The bench's directed streams rely
+    // on exactly this window.
     assign ones1_next = ones1 + CW'(d1_s);
     assign ones2_next = ones2 + CW'(d2_s);
 
@@ -123,6 +104,7 @@ module mash_test #(
         endcase
     end
 
+    // the test: rst and short_in for 8 cycles, 16 to settle with short_in, 4096 counted
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= IDLE;

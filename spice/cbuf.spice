@@ -1,27 +1,7 @@
-* cbuf: compensation buffer of int1 (architecture §4), second cut: a chopped DDA follower.
-* outp - outn = g*(inp - inn) with g -> 1, output common mode = vrefn; used in p1b only.
-*
-* Why chopped: cbuf's output in p1b is sampled onto Cs1 and reaches the modulator's input 1:1, so
-* its offset and 1/f noise would land in band untouched (first cut: ~46 uV of the 55 uV input noise
-* was cbuf's flicker). The amplifier's input and output are swapped every clock period, at the
-* start of phi2, where cbuf's output is not used: the sign of the copied X is kept (two swaps), the
-* sign of the amplifier's own error alternates from one sample to the next. Its offset and 1/f
-* noise reach the input as a tone at fs/2 (a mV at most, far out of band); its white noise is not
-* doubled, as an auto-zero would double it, and no storage cap adds its kT/C. OTA1's X nodes see
-* only the input chopper's four small TGs (~20 fF of junctions) ahead of pair A's gates.
-* Ports: vdd vss inp inn (X, int1's xa xb) outp outn (to the p1b TGs) vrefn ib (10 uA sunk)
-*        p2 p2_b (int1's phi2 phase: the chopper toggles on p2's rising edge) rst (high: chopper
-*        state 0; the noise and loop benches hold it high for a known DC state).
-*
-* cbuf_amp: the DDA amplifier (first cut's core), re-sized for white noise: pair current 1.5x,
-* loads of lower gm (L = 2u, higher Vov), so pairs A and B dominate its noise.
-* Stage 1: two identical PMOS pairs, A on the inputs, B on the outputs, summed into NMOS loads, so
-* the loop drives (ina - inb) - (oap - oan) to zero; g = (gmA/gmB)*T/(1+T).
-* Stage 2: NMOS common source with PMOS current sources, Miller caps with nulling resistors.
-* CMFB: two PMOS pairs compare each output with vrefn and steer all of the stage-1 load current.
-* Current at tt: 10 (ib diode) + 2x45 (pair tails) + 2x50 (stage 2) + 2x15 (CMFB) = 230 uA,
-* 0.277 mW (cbuf_loop; the chopper's logic draws only at its edges). Output CM (cbuf_loop):
-* 292.3 mV at tt, 292.5 at ss_cold, 288.0 at ff_hot.
+* cbuf: chopped compensation buffer of int1
+
+* cbuf_amp: the DDA amplifier, re-sized for white noise (pair current 1.5x, loads of lower gm at
+* L = 2u and higher Vov), so pairs A and B dominate its noise
 .subckt cbuf_amp vdd vss inp inn oap oan fbp fbn vrefn ib
 * --- bias: the 10 uA sunk out of ib sets a PMOS diode; every current is a mirror of it
 xmb  ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2
@@ -167,6 +147,7 @@ xrip op_c outp vss rppd w=0.5u l=10u
 xrin on_c outn vss rppd w=0.5u l=10u
 .ends cbuf_core
 
+* cbuf: the core with its feedback nodes on the amplifier's outputs
 .subckt cbuf vdd vss inp inn outp outn vrefn ib p2 p2_b rst
 xcore vdd vss inp inn outp outn oap oan oap oan vrefn ib p2 p2_b rst cbuf_core
 .ends cbuf

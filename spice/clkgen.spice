@@ -1,25 +1,4 @@
-* clkgen: non-overlapping phases p1a p1b p1d p2 p2d pc (each with its complement) from the
-* 5.12 MHz clk (T = 195.3 ns; clk high = phi1, clk low = phi2), static CMOS gates only.
-*
-* Sequence (architecture section 3):
-*   clk rises -> p2 falls -> p2d falls (BD delay) -> p1a, p1d, pc rise (RD delay after the p2d
-*   line is seen low) -> p1a lasts 30 ns (ib current into a MIM cap up to an inverter threshold)
-*   -> p1a falls -> p1b rises (RD delay) ... clk falls -> p1b falls -> p1d falls (FD delay)
-*   -> pc falls -> p2 rises (RD delay after the p1d and pc lines are seen low) -> p2d rises (BD).
-* Non-overlap is by feedback from the loaded output lines themselves (a phase starts only after the
-* other phase's last line has crossed the NOR threshold), plus a ~1.5 ns delay.
-* Every delay (RD rise-only, FD fall-only, BD both edges) is a current-starved inverter: a mirror
-* of ib (5 uA) charging ~15 fF to the next inverter's threshold, t = C*vdd/2/I ~ 1.5 ns. C (MIM,
-* +-10 %) and vdd/2 (+-10 %) move against each other at the corners (ss_cold: C high, vdd low),
-* so the smallest gap stays 1.5..2.1 ns from ff_hot to ss_cold (1.23 ns at ff, 1.08 V, 85 C)
-* instead of tripling as a gate chain would.
-* The p1a timer is the same idea scaled up: 10 uA into 0.58 pF to ~vdd/2: 30 ns at tt, 33 ns at
-* ss_cold, 28.5 ns at ff_hot (row 30 ns +- 20 %).
-* Each output and its complement come from one node through identical two-stage drivers; the
-* complement's extra minimum inverter is matched by an always-on transmission gate in the true path.
-*
-* Bias: ib is sunk by the bias block (10 uA); the diode xpd sets pb for every PMOS current source;
-* one 5 uA branch (xpn -> xnd) sets nb for the NMOS current sources (6 uW static at tt).
+* clkgen: non-overlapping clock phases
 
 * --- helper cells (prefixed clkgen_ to keep the names local to this block)
 .subckt clkgen_inv a y vdd vss wn=0.5u wp=1u
@@ -43,6 +22,9 @@ xpa m1 a vdd vdd sg13_lv_pmos w=3u l=0.13u
 xpb m2 b m1 vdd sg13_lv_pmos w=3u l=0.13u
 xpc y c m2 vdd sg13_lv_pmos w=3u l=0.13u
 .ends clkgen_nor3
+
+* --- delay cells: current-starved inverters, a 5 uA mirror of ib charging ~15 fF to the next
+* inverter's threshold (t = C*vdd/2/I ~ 1.5 ns)
 
 * rise delay: output follows a, its rising edge ~1.4 ns late (starved pull-down of n1)
 .subckt clkgen_rd a y nb vdd vss

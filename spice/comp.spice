@@ -1,18 +1,14 @@
-* comp: StrongARM latched comparator with a NAND SR latch; one on each integrator's output.
-* pc high = evaluate, pc low = precharge. y = 1 when v(inp) > v(inn) at the decision; y and y_b
-* hold through precharge (SR latch), so the decision made at the start of phi1 is valid in phi2.
+* comp: StrongARM latched comparator
+
+.subckt comp vdd vss inp inn pc y y_b
+* tail: 4 um minimum-L switch, a fast pull of the pair's sources to ground
+xt tl pc vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * NMOS input: at 0.55 V common mode and vdd = 1.08 V, ss, -40 C the NMOS pair keeps
 * Vgs = 0.55 V over its source (the tail pulls it to ground) while a PMOS pair would see only
 * vdd - 0.55 = 0.53 V and carries half the mobility: NMOS decides faster.
 * Offset: the kit's Avt is 3.9 mV*um (NMOS), 2.2 mV*um (PMOS). Input pair 8 x 0.5 um (4 um^2):
 * sigma = sqrt(2)*3.9/2 = 2.8 mV; the latch's mismatch is divided by the pair's gain, total
 * ~3.5 mV (budget 5 mV).
-* Kickback: the input devices' Cgd sees the d1/d2 swing; the inputs are the integrator outputs,
-* held by the OTA in phi1. d1/d2 are precharged to vdd too, so the kick is common-mode to first
-* order and its differential part comes from mismatch only.
-.subckt comp vdd vss inp inn pc y y_b
-* tail: 4 um minimum-L switch, a fast pull of the pair's sources to ground
-xt tl pc vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * input pair: 8 x 0.5 um each (offset, above), two fingers
 xi1 d1 inp tl vss sg13_lv_nmos w=8u l=0.5u ng=2
 xi2 d2 inn tl vss sg13_lv_nmos w=8u l=0.5u ng=2

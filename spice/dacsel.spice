@@ -1,9 +1,7 @@
-* dacsel: gates a switch phase by a select bit, giving both senses for transmission gates.
-*   a = ph AND sel,  b = ph AND sel_b  (each with its complement a_b, b_b)
-* Used for the DAC (ph = p2d, sel = y) and the input short (ph = p1d, sel = short_in).
-* sel must be steady while ph is high (the comparator decides in phi1; short_in is static),
-* so a and b never glitch. NAND2 then inverter: the complement lags its true output by one
-* inverter delay (~0.1-0.3 ns), well inside the 1 ns non-overlap gaps.
+* dacsel: switch phase gated by a select bit
+
+* a = ph AND sel, b = ph AND sel_b, each with its complement. sel must be steady while ph is high
+* (the comparator decides in phi1, short_in is static), so a and b never glitch.
 .subckt dacsel vdd vss ph sel sel_b a a_b b b_b
 * The largest load is int1's input pair of gates: 2 x (40u NMOS + 120u PMOS), ~0.5 pF on a_b
 * (PMOS gates) and ~0.17 pF on a (NMOS gates) plus the inverter: the NAND's PMOS pull-ups are

@@ -1,18 +1,5 @@
-* int1: the compensated first integrator of mash11 (architecture §3, §4).
-*
-* Per side, Cs1 = 4 pF (16 units) samples the input against its bottom plate and Ci1 = 8 pF
-* (32 units) integrates: a1 = Cs1/Ci1 = 0.5, so v1 = a1*VREF*s1 swings ±0.25 V per side.
-*   phi1: top plate to vin (p1d; vcm when short_in), bottom plate to vrefn (p1a, the large
-*         sampling charge), then to cbuf's outputs (p1b): cbuf copies OTA1's held virtual ground
-*         (x) onto the bottom plates, so the charge Cs1*Vx that a plain integrator throws away
-*         each cycle is given back and the pole error cancels (beta1 = beta0*(1 - g*(1-rho))).
-*   phi2: bottom plate to the OTA input x (p2), top plate to vrefp or vrefn by y1 (p2d).
-* Charge into x: Cs1*[(vin - B) - (vref_sel - x)], so v1p - v1n gains a1*(vin_diff - y1*VREF):
-* s1[n+1] = s1[n] + x[n] - y1[n]. Cs1p's bottom plate meets xa (OTA inn), and Ci1 closes the
-* loop from v1p to xa; likewise n. The x common mode settles to the bottom plates' vrefn (0.30 V),
-* where OTA1's PMOS pair works (design review R1, R5).
-* rst shorts v1p to v1n and xa to xb (the differential charge of Ci1), never x to an output, so
-* the input (0.30 V) and output (0.55 V) common modes stay apart (design review R12).
+* int1: compensated first integrator
+
 .subckt int1 vdd vss vinp vinn vrefp vrefn vcm ib_ota1 ib_cbuf p1a p1a_b p1b p1b_b p1d p1d_b
 + p2 p2_b p2d p2d_b y1 y1_b rst short_in v1p v1n
 
@@ -87,6 +74,8 @@ xs_xp bp xa p2 p2_b vdd vss tg wn=16u
 xs_xn bn xb p2 p2_b vdd vss tg wn=16u
 
 * --- reset: differential shorts only
+* x is never shorted to an output, so the input (0.30 V) and output (0.55 V) common modes stay
+* apart (design review R12).
 xs_rv v1p v1n rst rst_b vdd vss tg wn=4u
 xs_rx xa xb rst rst_b vdd vss tg wn=4u
 

@@ -1,16 +1,5 @@
-* int2: the stage-2 integrator of mash11 (architecture §1, §3).
-*
-* Per side, 250 fF units: Cb = 2 samples v1, Cc(y1) = 1 and Cc(y2) = 1 are the two DACs, Ci2 = 2
-* integrates. Charge into x2 in phi2: Cb*v1 - Cc*VREF*(y1 + y2), so with Cb = Ci2 and
-* Cc = Ci2/2 the state v2 = a2*VREF*s2 (a2 = 0.5) follows s2[n+1] = s2[n] + (s1[n] - y1[n]) - y2[n]
-* (Cb*a1/(Ci2*a2) = 1, Cc = a2*Ci2).
-*   phi1: Cb's top plate to v1 (p1d), Cc's top plates to vcm (p1d), the shared bottom node to
-*         vrefn (p1a, which opens first: bottom-plate sampling; v1 is held by OTA1 all of phi1).
-*         The bottom node's charge is frozen when p1a opens (~30 ns into phi1, 24 ns at -20%), so
-*         every top plate must have settled by then, not by the end of phi1.
-*   phi2: bottom node to the OTA input (p2); Cb's top plate to vcm, each Cc's to vrefp or vrefn
-*         by its y (p2d).
-* The x2 common mode settles to vrefn (0.30 V) as in int1; rst shorts v2p-v2n and xa2-xb2 only.
+* int2: stage-2 integrator
+
 .subckt int2 vdd vss v1p v1n vrefp vrefn vcm ib_ota2 p1a p1a_b p1d p1d_b p2 p2_b p2d p2d_b
 + y1 y1_b y2 y2_b rst v2p v2n
 
@@ -36,6 +25,8 @@ xsel2 vdd vss p2d y2 y2_b e2p e2p_b e2n e2n_b dacsel
 xinv_r rst_b rst vss vss sg13_lv_nmos w=1u l=0.13u
 xipv_r rst_b rst vdd vdd sg13_lv_pmos w=3u l=0.13u
 
+* The bottom node's charge is frozen when p1a opens (~30 ns into phi1, 24 ns at -20%), so every
+* top plate must have settled by then, not by the end of phi1.
 * --- Cb top plates: v1 in phi1 (mid-rail, 0.40-0.70 V a side), vcm in phi2. wn = 8u: at ss_cold
 * Cb's top is within 0.2 mV of v1 (differential) 0.5 ns before p1a opens; 16u read the same.
 xs_v1p v1p tbp p1d p1d_b vdd vss tg wn=8u

@@ -1,8 +1,6 @@
-* mash11: the top of the MASH 1-1 modulator (architecture §2). Not a listed cell: benches
-* .include it; its leaf cells (int1 int2 comp clkgen bias) come from their own files.
-*   d1 = y1 (stage 1), d2 = y2 (stage 2); both change within 20 ns after clk rises (the
-*   comparators decide at the start of phi1); sample them on clk falling.
-*   Digital cancellation, outside: D[n] = y1[n-1] + y2[n] - y2[n-1].
+* mash11: top of the MASH 1-1 modulator
+
+* Not a listed cell: benches .include it, and its leaf cells come from their own files.
 .subckt mash11 vdd vss vinp vinn vrefp vrefn vcm ibias clk rst short_in d1 d2
 xbias vdd vss ibias ib_ota1 ib_ota2 ib_cbuf ib_clk bias
 xclk vdd vss clk ib_clk p1a p1a_b p1b p1b_b p1d p1d_b p2 p2_b p2d p2d_b pc pc_b clkgen

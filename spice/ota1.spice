@@ -1,13 +1,7 @@
-* ota1: PMOS-input folded-cascode OTA of the first integrator, with its switched-capacitor CMFB.
-* Budget (architecture §5): A0 >= 50 dB, GBW >= 40 MHz into 3.3 pF at f = 0.65, tail >= 150 uA,
-* folding branches = tail, ~0.45 mW at tt, offset sigma <= 3 mV, PM >= 60 deg in phi1 hold
-* (f = 0.96, ~1.1 pF) and phi2 integrate, CMFB PM >= 55 deg.
-* Polarity: v(outp) - v(outn) = +A (v(inp) - v(inn)). Input CM 0.30 V (vrefn), output CM = vcm.
-* Currents at tt: tail 160 uA, each folding sink 160 uA, each output branch 80 uA, ib diode 10 uA,
-* 2 x 10 uA internal bias branches, 2 x 10 uA boosters: ~360 uA, 0.42 mW (ota_offset bench).
-* ota1 = ota1_amp (amplifier and its biasing) + ota1_cmfb (SC CMFB); they are split only so that
-* the loop bench can break the CM loop at the CMFB output (cmc) with the same two subcircuits.
+* ota1: folded-cascode OTA of the first integrator
 
+* Split into amplifier and SC CMFB only so that bench/ota1_loop.sp can break the CM loop at the
+* CMFB output (cmc) with the same two subcircuits.
 .subckt ota1 vdd vss inp inn outp outn vcm ib p1 p1_b p2 p2_b
 xamp  vdd vss inp inn outp outn cmc vbref ib ota1_amp
 xcmfb vdd vss outp outn cmc vbref vcm p1 p1_b p2 p2_b ota1_cmfb

@@ -1,16 +1,6 @@
-* ota2: PMOS-input folded-cascode OTA of the second integrator, with its switched-capacitor CMFB.
-* OTA1's topology scaled down (architecture §5): ~0.08 mW at tt, A0 >= 50 dB, PM >= 60 deg in
-* phi1 hold (Ci2 = 0.5 pF, f ~ 0.9) and phi2 integrate (1 pF to AC ground, f ~ 0.33), CMFB PM
-* >= 55 deg, offset sigma <= 3 mV, settles to ~1% in ~85 ns.
-* Output swing: v2 spans +-0.47 V differential (+-0.235 V a side around 0.55 V) in the modulator,
-* so both output stacks must stay saturated from 0.30 to 0.80 V at ss_cold (1.08 V, -40 C). The
-* open-loop DC gain read in the phi1-hold network (DC sweep, gate current off) at +-0.45 V
-* differential: 1630 (ss_cold), 1930 (tt), 400 (ff_hot); at 0 V: 2540, 3250, 3440.
-* Polarity: v(outp) - v(outn) = +A (v(inp) - v(inn)). Input CM 0.30 V (vrefn), output CM = vcm.
-* Currents at tt: tail 20 uA, each folding sink 20 uA, each output branch 10 uA, ib diode 10 uA,
-* internal bias 2 x 2.5 uA, boosters 2 x 1.25 uA, level shifters 2 x 0.4 uA: ~59 uA, ~0.07 mW.
-* ota2 = ota2_amp + ota2_cmfb, split as in ota1 so that the loop bench can break the CM loop.
+* ota2: folded-cascode OTA of the second integrator
 
+* Split into amplifier and SC CMFB as in ota1, so that bench/ota2_loop.sp can break the CM loop.
 .subckt ota2 vdd vss inp inn outp outn vcm ib p1 p1_b p2 p2_b
 xamp  vdd vss inp inn outp outn cmc vbref ib ota2_amp
 xcmfb vdd vss outp outn cmc vbref vcm p1 p1_b p2 p2_b ota2_cmfb

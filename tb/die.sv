@@ -1,8 +1,5 @@
-// mash11_die: one modulator (model/mash11_model.sv) with its production-test logic
-// (rtl/mash_test.sv), on the board's references (vrefp 0.80, vrefn 0.30, vcm 0.55 V,
-// architecture.md §2), with a differential input VIN held on its pins, so that the counts come
-// right only if short_in really replaces the input. STUCK1/STUCK2 = 0 or 1 tie the wire from
-// d1/d2 to the logic to that level (a stuck output); -1 leaves it on the model.
+// mash11_die: one modulator with its production-test logic
+
 `timescale 1ns/1ps
 module mash11_die #(
     parameter real BETA1 = 0.0,
@@ -30,6 +27,8 @@ module mash11_die #(
     output logic pass2,
     output logic done
 );
+    // the board's references, and VIN held on the input pins: the counts come right only if
+    // short_in really replaces the input
     real vdd, vss, vinp, vinn, vrefp, vrefn, vcm, ibias;
     initial begin
         vdd = 1.2;
@@ -55,6 +54,8 @@ module mash11_die #(
         .d1(m_d1), .d2(m_d2), .d(m_d)
     );
 
+    // STUCK1/STUCK2 = 0 or 1 tie the wire from d1/d2 to the logic to that level; -1 leaves it on
+    // the model
     assign d1 = (STUCK1 < 0) ? m_d1 : STUCK1[0];
     assign d2 = (STUCK2 < 0) ? m_d2 : STUCK2[0];
 

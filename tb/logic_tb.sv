@@ -1,21 +1,5 @@
-// logic_tb: self-checking bench of the production-test logic (rtl/mash_test.sv).
-//
-// 1. Dies: the model (model/mash11_model.sv) with the logic around it (tb/die.sv, module
-//    mash11_die), all run at once from one `test` pulse. Passing dies: the nominal one, two
-//    seeded dies of the good-part spread (draws of tb/spread.py at tt and ff_hot), a die at
-//    +7 mV and one at -7 mV of input offset, inside the stage-1 window. Failing dies: the input
-//    offset pushed out of the window both ways (+-9 mV), each output stuck at 0 and at 1, and a
-//    stage-2 comparator whose offset lies beyond v2's swing (a dead stage 2).
-// 2. Directed streams: a mash_test driven by d1/d2 streams with an exact count of ones in the
-//    counted cycles, at each window bound, one below and one above (design review R19). The
-//    ones sit in the middle of the counted cycles and every bit outside them is 1, so a count
-//    window shifted by one cycle either way reads one more.
-// 3. Control: the schedule (rst for 8 cycles, short_in throughout, done 16 + 4096 cycles after rst
-//    falls), rst_req passed through only when idle, an abort by `test`, the logic's own reset in
-//    the middle of a count, and a new test after each.
-//
-// Prints "FAIL <case>: <reasons>" for each failing case, then "failures = N". Every wait is
-// bounded by a count of cycles.
+// logic_tb: self-checking bench of the production-test logic
+
 `timescale 1ns/1ps
 module logic_tb;
     localparam real T = 195.3125;   // 5.12 MHz
@@ -166,7 +150,8 @@ module logic_tb;
         .pass2(pass2_dir), .done(done_dir));
 
     // The bit the stream gives for the decision at rising edge jj: k ones in the middle of the
-    // counted cycles (jj = 16 .. 4111), zeros in the rest of them, ones everywhere else.
+    // counted cycles (jj = 16 .. 4111), zeros in the rest of them, ones everywhere else. A count
+    // window shifted by one cycle either way therefore reads one more.
     function automatic logic stream_bit(input int jj, input int k);
         int p, first;
         if (jj < N_SETTLE || jj >= N_SETTLE + N_COUNT) return 1'b1;
@@ -311,6 +296,8 @@ module logic_tb;
 
         run_dies();
 
+        // rst_req while idle, then directed streams at each window bound, one below and one above
+        // (design review R19)
         check_idle_rst_req("idle_rst_req");
         run_stream("w1_lo_minus1", w1_lo - 1, 2048, 0, 1, 0);
         run_stream("w1_lo", w1_lo, 2048, 1, 1, 0);
@@ -325,6 +312,8 @@ module logic_tb;
         run_stream("w2_hi", 2048, w2_hi, 1, 1, 0);
         run_stream("w2_hi_plus1", 2048, w2_hi + 1, 1, 0, 0);
         run_stream("both_out", w1_hi + 1, w2_lo - 1, 0, 0, 0);
+
+        // control: rst_req during a test, an abort, a new test, the logic's own reset
         run_stream("rst_req_during_test", 2048, 2048, 1, 1, 1);
         run_stream("abort_by_test", 2048, 2048, 0, 0, 2);
         run_stream("after_abort", w1_lo, w2_hi, 1, 1, 0);

@@ -1,12 +1,5 @@
-// reset_tb: the reset test of the production-test logic (rtl/mash_test.sv) around the model
-// (tb/die.sv, module mash11_die). From the first assertion of rst_n on, every output of the
-// logic (rst, short_in, pass1, pass2, done) must read 0 or 1, never X or Z: in reset, while idle
-// with rst_req toggling, through a whole test and after it, through rst_n asserted with test
-// already high, and through the test that follows. Outputs are read 1 ns after every clk edge
-// and 1 ns after every change of rst_n, test or rst_req. Prints "UNKNOWN <outputs> <values> at
-// <time> ns" for the first 10 unknown readings, "readings N", then "unknown_outputs = N"
-// (readings with an output unknown). Every wait is bounded by a count of cycles; a test whose
-// done never rises stops the run ($fatal), since the test cannot then reach "after the test".
+// reset_tb: reset test of the production-test logic
+
 `timescale 1ns/1ps
 module reset_tb;
     localparam real T = 195.3125;   // 5.12 MHz
@@ -38,6 +31,7 @@ module reset_tb;
         end
     endtask
 
+    // read every output 1 ns after each clk edge and each change of rst_n, test or rst_req
     always @(clk or rst_n or test or rst_req) begin
         if (checking) begin
             #1 read_outputs();

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""The good-part spread of the production test's counts, from the model over seeded dies.
-
-Each die is model/mash11_model.sv with rtl/mash_test.sv around it (tb/die.sv), its parameters drawn
-with a fixed seed from the spreads that the schematic's benches measured:
-  input offset   sigma = sqrt(cbuf's^2 + ((1 - g) * OTA1's)^2): cbuf_offset's sigma 4.5474e-7 mV
-                 (chopped: its offset reaches the input as a tone at fs/2, not as a mean),
-                 OTA1's 1.1621 mV (ota_offset) times 1 - g, g = 0.9975 (cbuf's copy gain);
-                 --vos-extra-mv adds a term that no bench measures (switch charge injection)
-  comparators    sigma 3.2069 mV at v1 and at v2 (comp_offset); they move no mean
-  noise          VN_UV 13.9 uV at tt, 16.2 uV at ff_hot (the noise bench's vn_uv)
-All dies run in one Icarus simulation; each prints its ones1 and ones2 at done. The script prints,
-for each corner, the mean, sigma, least and greatest of both counts, the window bounds read from the
-RTL, how many sigma of the spread lie between the mean and each bound of stage 1's window, and the
-dies outside a window.
-
-    python3 tb/spread.py [--dies 200] [--seed 1] [--vos-extra-mv 0]
-"""
+"""Good-part spread of the production test's counts"""
 import argparse
 import math
 import os
@@ -29,6 +13,7 @@ import numpy as np
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SOURCES = ["tb/die.sv", "rtl/mash_test.sv", "model/mash11_model.sv"]
 
+# cbuf is chopped, so its offset reaches the input as a tone at fs/2, not as a mean
 SIGMA_CBUF_MV = 4.5474e-7   # cbuf_offset row, sigma of 30 samples at tt
 SIGMA_OTA1_MV = 1.1621      # ota_offset row, OTA1, sigma of 30 samples at tt
 G_CBUF = 0.9975             # cbuf's copy gain g
@@ -149,13 +134,17 @@ def run(dies, workdir):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="The good-part spread of the production test's counts, from the model "
+                                             "over seeded dies.")
     ap.add_argument("--dies", type=int, default=200)
     ap.add_argument("--seed", type=int, default=1)
+    # an input offset that no bench measures (switch charge injection)
     ap.add_argument("--vos-extra-mv", type=float, default=0.0)
     a = ap.parse_args(argv)
     print(f"input offset sigma {input_offset_sigma_v(a.vos_extra_mv) * 1e6:.3f} uV, "
           f"comparators {SIGMA_COMP_MV} mV, {a.dies} dies a corner, seed {a.seed}")
+
+    # all dies of a corner in one Icarus simulation, then the counts against the windows
     for k, (corner, vn) in enumerate(CORNERS.items()):
         dies = draw_dies(a.dies, a.seed + k, vn, a.vos_extra_mv)
         with tempfile.TemporaryDirectory(prefix="spread_") as wd:

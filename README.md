@@ -166,4 +166,4 @@ error and the end figures against a continuous run are in docs/runs.md.
 | rtl/, tb/ | the production-test logic and its Icarus benches (tb/spread.py: the windows' good-part spread) |
 | flow/ | config.mk, constraints and the script (run_flow.py) for the stock OpenROAD flow |
 | tests/ | unit tests of the measurement code, the model and its bench, the logic bench's and the flow's report reading, the segmented runs and their join check, the stand-in, the layout script and the finger merge (`cases/`: own inputs), planted faults (`faults/`) |
-| docs/ | datasheet, design-review table, failures met, long runs in CI (`runs.md`), crossings (`crossings.md`), img/ (the datasheet's plots) |
+| docs/ | datasheet, design notes on every block, bench and script (`design.md`: method, use, printed figures, timing), design-review table, failures met, long runs in CI (`runs.md`), crossings (`crossings.md`), img/ (the datasheet's plots) |

@@ -34,7 +34,7 @@ Run: `signoff sim signoff/mash11.toml noise --corner tt`: vn_phi2_uv read 1292, 
 Cause: the static phi2 network integrates X's leakage noise with no end (a 1/f^2 density), and
 above OTA1's bandwidth v1 moves with X through Ci1 without any charge on Ci1. Fix: phi2 takes the
 voltage across Ci1 (the charge the integrator keeps) and counts only what lies above fs/2
-(bench/noise.py says why); 8 uV.
+(docs/design.md, "Noise estimate", says why); 8 uV.
 
 ## cbuf's 1/f noise dominates the input noise
 Run: noise at tt with the first-cut cbuf (DDA follower): vn_uv = 54.8 (row 14), of which ~53 uV
