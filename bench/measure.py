@@ -219,6 +219,18 @@ def wrong_decisions(v, y):
     return np.sort(wrong)[::-1]
 
 
+
+def edge_delays(t, clk, d, vdd, after):
+    """Delay of each edge of d (either way, after time `after`) from the last clk rising edge
+    before it, in time order. Refuses an edge that comes before the first clk rising edge."""
+    rises = edges(t, clk, vdd / 2, rising=True)
+    both = np.sort(np.concatenate([edges(t, d, vdd / 2, True), edges(t, d, vdd / 2, False)]))
+    both = both[both > after]
+    before = np.searchsorted(rises, both) - 1
+    if np.any(before < 0):
+        raise MeasureError("edge_delays: an edge comes before the first clk rising edge")
+    return both - rises[before]
+
 # --- capacitance of the kit's MIM in a netlist ------------------------------------------------
 
 MIM_AREA_F_PER_UM2 = 1.5e-15   # cap_cmim: CJ = cap_carea, typical

@@ -27,7 +27,7 @@ SEGMENTS = ("segments", "retries", "tries_max", "cpu_s")
 NEEDS = {
     "pole": ("beta", "beta_signed", "a1_eff", "xcm_err_mv") + SEGMENTS,
     "mod": ("ones1", "ones1_err", "power_mw", "s2_p", "s2_gb", "s2_g1", "s2_g2", "s2_pole_err",
-            "s2_gain_err", "sec_per_cycle") + SEGMENTS,
+            "s2_gain_err", "late_edges", "sec_per_cycle") + SEGMENTS,
     "noise": ("vn_uv",),
     "cbuf_offset": ("vos_cbuf_mv",),
     "comp_offset": ("vos_mv",),
@@ -36,7 +36,7 @@ NEEDS = {
 }
 PRINTED = ("sndr_db", "agree_p25", "agree_m50", "sqnr_gap_db", "noise_temp_c", "vn_uv", "beta",
            "beta_signed", "a1_eff", "xcm_err_mv", "ones1_err_p25", "ones1_err_m50", "ones1_p25_tran",
-           "ones1_m50_tran", "power_mw", "s2_pole_err", "s2_gain_err", "sec_per_cycle",
+           "ones1_m50_tran", "power_mw", "s2_pole_err", "s2_gain_err", "late_edges", "sec_per_cycle",
            "segments", "retries", "tries_max", "cpu_s",
            "s2_p", "s2_gb", "s2_g1", "s2_g2", "vos_cbuf_mv", "vos_comp_mv",
            "ones1_p25_model", "ones1_m50_model", "sqnr_db", "sqnr_ideal_db")
@@ -97,6 +97,8 @@ def combine(pole, mods, noise, cbuf, comp):
         out[f"ones1_err_{key}"] = runs[key]["ones1_err"]
         out[f"ones1_{key}_tran"] = int(round(runs[key]["ones1"]))
     out["power_mw"] = runs["p25"]["power_mw"]
+    # count late latch outputs over both runs: each one is a flip inside a long step
+    out["late_edges"] = int(sum(run["late_edges"] for run in runs.values()))
     for name in ("s2_pole_err", "s2_gain_err", "sec_per_cycle"):
         out[name] = max(run[name] for run in runs.values())
     for name in ("s2_p", "s2_gb", "s2_g1", "s2_g2"):

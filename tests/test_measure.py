@@ -363,3 +363,39 @@ def test_mean_over_refuses_a_window_outside_or_a_garbled_record():
         measure.mean_over(t, t[:-1], 0.1, 0.5)
     with pytest.raises(measure.MeasureError):
         measure.mean_over(t[::-1], t, 0.1, 0.5)
+
+
+# --- edge_delays: the latch-flip signature -------------------------------------------------------
+
+def _square(t, edges_at, vdd):
+    """A logic wave that toggles at each time in edges_at, 0.1 ns edges."""
+    v = np.zeros_like(t)
+    level = 0.0
+    for k in range(len(t)):
+        level = vdd * (np.sum(np.array(edges_at) <= t[k]) % 2)
+        v[k] = level
+    return v
+
+
+def test_edge_delays_known_answer_both_edges():
+    vdd = 1.2
+    t = np.arange(0, 1000e-9, 0.05e-9)
+    clk = _square(t, [100e-9, 300e-9, 500e-9, 700e-9], vdd)          # rises at 100 and 500 ns
+    d = _square(t, [105e-9, 534e-9], vdd)                            # up 5 ns, down 34 ns after
+    delays = measure.edge_delays(t, clk, d, vdd, 0.0)
+    assert list(delays * 1e9) == pytest.approx([5.0, 34.0], abs=0.06)
+    # measured from clk rising, not falling: from the fall at 300 ns the second would read 234 ns
+    # and from the fall at 700 ns nothing would come before it
+    assert delays[1] < 40e-9
+    # edges before `after` are left out
+    assert list(measure.edge_delays(t, clk, d, vdd, 200e-9) * 1e9) == pytest.approx([34.0], abs=0.06)
+
+
+def test_edge_delays_refuses_an_edge_before_the_clock_and_a_garbled_record():
+    vdd = 1.2
+    t = np.arange(0, 400e-9, 0.05e-9)
+    clk = _square(t, [100e-9, 300e-9], vdd)
+    with pytest.raises(MeasureError):
+        measure.edge_delays(t, clk, _square(t, [50e-9], vdd), vdd, 0.0)
+    with pytest.raises(MeasureError):
+        measure.edge_delays(t[:-1], clk, clk, vdd, 0.0)

@@ -78,6 +78,15 @@ def test_worst_of_two_and_the_inputs_of_each_run():
     assert (out["ones1_p25_tran"], out["ones1_m50_tran"]) == (160, 65)
     assert (out["ones1_err_p25"], out["ones1_err_m50"]) == (0, 1)
     assert params["ones1-p25-tran"] == 160 and params["ones1-m50-tran"] == 65
+    # late latch edges add over the runs (1 and 2): neither the worse run alone nor a mean
+    assert out["late_edges"] == 3
+
+
+def test_a_run_without_its_late_edge_count_fails():
+    pole, mods, noise, cbuf, comp = runs()
+    del mods["m50"]["late_edges"]
+    with pytest.raises(BenchError):
+        model_bench.combine(pole, mods, noise, cbuf, comp)
 
 
 def test_worst_of_two_with_the_runs_swapped():

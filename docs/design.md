@@ -321,10 +321,17 @@ post_mod_dc.py reads mod_dc.txt (time, clk, d1, d2, rst, v1d, v2d) and the input
 | s2_pole_err | abs(1 - p) |
 | s2_gain_err | the largest relative error of gb (ideal 1), g1 and g2 (ideal 0.5 each) |
 | y1_wrong, y2_wrong | the counted decisions whose sign differs from their comparator's input (v1, v2 sampled with the fit) |
+| y1_wrong_out, y2_wrong_out | those of them beyond 10 mV, outside the comparators' offset (sigma 3.4 mV) |
 | y1_wrong_max_mv, y2_wrong_max_mv | the largest such input |
+| late_edges, late_max_ns | the d1 and d2 edges more than 20 ns after clk rises, and the latest |
 | power_mw | the mean power from supply, ibias and the three references, from rst's release to the record's end |
 
 The segmented bench (bench/segmented.py) prints the run's time.
+
+A decision settles 4.4-7.8 ns after clk rises at every corner. A comparator's latch that flips
+inside one long simulator step changes d1 tens of ns later, and the decision then disagrees with a
+v1 far outside the offset (docs/failures.md). late_edges counts that signature, and the rows
+latch_late and latch_late_model hold it at 0 in every whole run.
 
 ### cbuf_loop (bench/cbuf_loop.sp)
 
@@ -555,6 +562,7 @@ The bench prints one "name = value" a line, in this order:
 | ones1_err_p25, ones1_err_m50, ones1_p25_tran, ones1_m50_tran | the transistor counts and their errors |
 | power_mw | from the +0.25 run |
 | s2_pole_err, s2_gain_err | the worse of the two mod_dc runs |
+| late_edges | the late latch outputs of the two mod_dc runs together |
 | sec_per_cycle | the slower of the two mod_dc runs |
 | segments, retries, tries_max, cpu_s | the segmented runs together |
 | s2_p, s2_gb, s2_g1, s2_g2, vos_cbuf_mv, vos_comp_mv | what the model took |

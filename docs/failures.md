@@ -529,3 +529,17 @@ integrator's gain. Fix: int1_pole drives the input at vcm through the input path
 operation, with short_in low; short_in's switches stay at 8u (a 40u pair drew int1 at 50,051
 um^2, over its goal), as the test mode counts at a shorted input, where the gain does not move
 the density. The drawn int1 then read a1_eff 0.5011 at ss_cold (0.5175 before).
+
+## The latch flip, counted by its signature
+Runs: the CI runs of commits e8eef95 and c593289, their records read again by bench/post_mod_dc.py
+(2026-12-25). y1_wrong cannot be the test for the flip above: it also counts genuine decisions
+within the comparators' offset (2-3 a run at 0.3-3.8 mV). The flip has a signature of its own:
+d1 changes long after clk rises. Every decision of the ten whole runs of c593289 settled within
+4.4-7.8 ns, but in the model bench's tt run at +0.25 FS d1 changed 34.07 ns after clk rose, with
+y1 = 1 against v1 at 152 mV. post_mod_dc.py now prints late_edges, the d1 and d2 edges more than
+20 ns after clk rises (the pins' stated timing), and y1_wrong_out and y2_wrong_out, the wrong
+decisions beyond 10 mV. The rows latch_late (mod_dc's sweep) and latch_late_model (the model
+bench's runs at every corner) hold late_edges at 0. Not mended: the tt +0.25 FS run reads 1, and
+the row is listed in signoff/pending with its count. The remedy that the design review names, a
+0.1 ns maximum step over phi1, costs about four times a cycle by its estimate and has not been
+timed on a 40-cycle copy yet.

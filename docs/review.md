@@ -36,10 +36,12 @@ by the run that made them.
 | R24 the model-moving fault is not in CI | a short stage-2 bench feeding a short model bench is not built | open (signoff/pending, fault_model_circuit) |
 | R25 the drawn block's own row cannot pass | int1.toml's bench still holds bias, clkgen and comp as schematics | open (signoff/pending, int1:spec:pole_error) |
 | R26 a1_eff 3.5% high at ss_cold | int1_pole at ss_cold on the schematic with the input short at 8u, at 40u, and with the input through the input path (docs/failures.md, "a1_eff 3.5% high at ss_cold came from the bench's input short"): 0.5235, 0.4998, 0.4999; int1_pole now drives the input through the input path | handled: a1_eff in the CI run of commit c593289: 0.5005 at tt, 0.5011 at ss_cold, 0.4997 at ff_hot; the model's stretch gap at each corner in docs/datasheet.md |
-| R27 a held decision flips inside one long step | post_mod_dc prints y1_wrong and y2_wrong in every whole run | open (signoff/pending, latch_flip_step) |
+| R27 a held decision flips inside one long step | post_mod_dc prints late_edges, the d1 and d2 edges more than 20 ns after clk rises, in every whole run; rows latch_late (mod_dc's sweep) and latch_late_model (the model bench's runs at every corner) hold it at 0 (docs/failures.md, "The latch flip, counted by its signature") | open: 1 at tt +0.25 FS in the model bench's run (signoff/pending, mash11:spec:latch_late_model); no remedy timed yet |
 | R28 CI time set by device evaluations and duplicated runs | the stand-in's duplicate runs left CI; the kit's pole runs at three corners and the fault run on the kit's pole row | ci_time still open (docs/runs.md) |
 | R29 stopped kit runs can be carried through from checkpoints | bench/segmented.py (tests/test_segmented.py: a latch and an RC of the kit's devices segmented against continuous; a stopped try retried; all steps stopped, one join back; every try stopped fails the run; a garbled or missing state fails); mod_dc, int1_pole and the model bench run through it; the lock's density, power and stage-2 figures come from the model bench | handled: every whole run of the CI run went through (docs/runs.md) |
 | R30 the noise aim leaves too little SNDR with the kit's beta | the noise design of R23 (ff_hot 12.53 uV on the drawn int1, design run 2026-12-24) and beta at ff_hot from -3.82e-4 to about -2.2e-4 (cbuf's output RC adds beta0·rho, docs/datasheet.md) | handled: the model bench's SNDR in the CI run of commit c593289: 82.79 dB at tt, 83.74 at ss_cold, 82.14 at ff_hot with the kit's beta (-2.17e-4 there; row 80, aim 81.5) |
+| R31 the model-moving fault makes its bench refuse instead of moving the model | the written patch tests/faults/int1_dac_switch_on_vcm.patch is not in CI; the short int2 bench and short model bench that a stage-2 slip would need are not built | open (signoff/pending, fault_model_circuit) |
+| R32 the latch-flip check cannot pass and its cheap remedy misses the flip | the flip counted by its signature (late_edges, above), y_wrong judged beyond a 10 mV band (y1_wrong_out, y2_wrong_out); tests/test_measure.py (edge_delays: a known answer from clk's rising edge, not its falling one; an edge before the clock and a garbled record refused) and tests/test_model_bench.py (the late edges of the two runs add) | handled for the count; the remedy's timing on a 40-cycle copy not run |
 | R33 the stage-2 rows keep six duplicate whole runs | s2_pole and s2_gain take model.s2_pole_err and model.s2_gain_err; mod_dc runs main_tt's four points | handled |
 | R34 one segment that fails every try turns CI red | four-cycle segments, four maximum steps, one join back; segments, retries, tries_max and step_backs printed by every whole-run bench | handled: the CI run's counts in docs/runs.md |
 | R35 end counts do not validate the joins; instance order fixes the mismatch draw | bench/check_joins.py judges each join from one saved state (docs/runs.md: pole bench within 0.01 mV; whole modulator 0.0005-0.08 mV, below a trtol change's own spread at every join); the end figures of a segmented ff_hot -0.5 FS run against a continuous one (docs/runs.md); segment decks change only source lines and add .ic lines (bench/segmented.py), and the mismatch sample whose unsegmented run stopped read its beta through segments | handled |
