@@ -1,0 +1,102 @@
+"""int1 pole bench on phases from sources"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import measure  # noqa: E402
+
+DECK = os.path.join(HERE, "int1_pole_alone.sp")
+POST = os.path.join(HERE, "post_pole.py")
+
+# Each line's (rising, falling) edge at the pin in ns from clk rising, both at vdd/2: clkgen
+# loaded as in the modulator, read off the meas lines of
+# `signoff sim signoff/mash11.toml clkgen_phases --corner C --samples 0` at commit fecfc21
+EDGES = {
+    "tt": {"p1a": (4.313, 34.505), "p1a_b": (34.528, 4.324), "p1b": (36.082, 98.354),
+           "p1b_b": (98.378, 36.105), "p1d": (4.413, 99.819), "p1d_b": (99.799, 4.431),
+           "p2": (102.002, 0.671), "p2_b": (0.687, 102.002), "p2d": (103.718, 2.202),
+           "p2d_b": (2.181, 103.715), "pc": (4.467, 99.790)},
+    "ss_cold": {"p1a": (6.036, 39.072), "p1a_b": (39.099, 6.061), "p1b": (41.141, 98.814),
+                "p1b_b": (98.849, 41.168), "p1d": (6.207, 100.807), "p1d_b": (100.768, 6.234),
+                "p2": (103.764, 1.064), "p2_b": (1.086, 103.765), "p2d": (106.156, 3.156),
+                "p2d_b": (3.119, 106.150), "pc": (6.300, 100.783)},
+    "ff_hot": {"p1a": (3.583, 32.100), "p1a_b": (32.110, 3.605), "p1b": (33.640, 98.141),
+               "p1b_b": (98.165, 33.666), "p1d": (3.649, 99.394), "p1d_b": (99.387, 3.667),
+               "p2": (101.211, 0.469), "p2_b": (0.490, 101.221), "p2d": (102.787, 1.824),
+               "p2d_b": (1.819, 102.797), "pc": (3.687, 99.373)},
+}
+
+# The drivers' lead in ns, from the start of a source edge to the pin's vdd/2 crossing: the mean
+# over every line and both edges on this bench's own pins (rising and falling agreed within 2 ps)
+LEADS = {"tt": 0.243, "ss_cold": 0.300, "ff_hot": 0.210}
+
+# Largest distance of a pin's edge from the table before the run is refused. The lines carry
+# different loads here (p2_b the most, pc the least), so each sits up to 0.09 ns off the mean lead.
+TOLERANCE_NS = 0.1
+# Cycles of the check, after the first two (the supply and the drivers settle)
+FIRST, LAST = 2, 28
+
+
+def param_lines(corner):
+    lines = [f".param {name}_r={rise:.3f}n {name}_f={fall:.3f}n" for name, (rise, fall) in EDGES[corner].items()]
+    return lines + [f".param lead={LEADS[corner]:.3f}n"]
+
+
+def phase_error(path, corner, vdd):
+    """The largest distance in ns of a pin's edge from the table, over cycles FIRST..LAST."""
+    data = measure.read_wrdata(path)
+    starts = measure.edges(data["time"], data["v(clk)"], vdd / 2, rising=True)[FIRST:LAST]
+    worst = 0.0
+    for name, (rise, fall) in EDGES[corner].items():
+        for rising, offset in ((True, rise), (False, fall)):
+            found = measure.edges(data["time"], data[f"v({name})"], vdd / 2, rising=rising)
+            for start in starts:
+                want = start + offset * 1e-9
+                near = found[np.argmin(abs(found - want))]
+                worst = max(worst, abs(near - want) * 1e9)
+    return worst
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if corner not in EDGES:
+        print(f"int1_pole_alone: no phase edges for corner {corner}", file=sys.stderr)
+        return 1
+
+    # write the corner's header: signoff's own and the phase edges
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header_phases.spice")
+    with open(header, "w") as out:
+        out.write(f".include {os.path.abspath(os.environ['SIGNOFF_HEADER'])}\n")
+        out.write("\n".join(param_lines(corner)) + "\n")
+    print(f"int1_pole_alone: {corner} phase edges in {header}", file=sys.stderr, flush=True)
+
+    # run both releases in segments, then post_pole
+    env = dict(os.environ, SIGNOFF_HEADER=header)
+    command = [sys.executable, os.path.join(HERE, "segmented.py"), DECK, POST,
+               "--run", "a:release=8", "--run", "b:release=9"]
+    code = subprocess.call(command, env=env)
+    if code != 0:
+        return code
+
+    # check the pins against the table in both runs
+    worst = max(phase_error(os.path.join(folder, f"phases_{run}.txt"), corner, vdd) for run in "ab")
+    print(f"phase_err_ns = {worst:.4f}")
+    if worst > TOLERANCE_NS:
+        print(f"int1_pole_alone: a phase edge is {worst:.3f} ns off clkgen's at {corner}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as error:
+        print(f"int1_pole_alone: {error}", file=sys.stderr)
+        sys.exit(1)

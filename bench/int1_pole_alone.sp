@@ -1,0 +1,113 @@
+int1_pole_alone: first-integrator pole error of int1 alone, its phases from sources
+
+* Include: the board (powered up from 0 over tpwr) and the clock
+.param tclk=195.3125n tpwr=200n
+.include board.inc
+.include clock.inc
+* rst lets go 2 ns into phi1 of cycle `release` (8 in run A, 9 in run B)
+.param release=8 trel={tck0+release*tclk+2n}
+
+* The corner's phase edges (p1a_r, p1a_f, ...: each line's rising and falling edge at the pin, from
+* clk's vdd/2 crossing) and the drivers' lead (from a source edge's start to the pin's vdd/2
+* crossing) come as .param lines from bench/int1_pole_alone.py.
+.param tck50={tck0+0.5n} tedge=0.2n
+
+* Tie the board's ibias to vdd. Nothing takes its 10 uA here, and its 10 Mohm shunt would hold the
+* node 100 V above vdd.
+Vibias ibias vdd 0
+
+* ib_ota1 and ib_cbuf: 10 uA sunk out of each pin, as the bias block does, ramped with vdd
+Iota1 ib_ota1 0 pwl(0 0 {tpwr} 10u)
+Icbuf ib_cbuf 0 pwl(0 0 {tpwr} 10u)
+
+* input at vcm through the driver's 100 ohm and int1's input switches, short_in low
+Rinp vcm vinp 100
+Rinn vcm vinn 100
+Vtest tst_s 0 0
+xdsh tst_s short_in vdd 0 drv
+Vrst rst_s 0 pwl(0 0 {tpwr} {vdd} {trel} {vdd} {trel+1n} 0)
+xdrst rst_s rst vdd 0 drv
+
+* y1: high in the even cycles from the first, changing 15 ns into phi1
+Vy y_s 0 pulse(0 {vdd} {tck0+15n} 1n 1n {tclk-1n} {2*tclk})
+xdy y_s y1 vdd 0 drv
+xdyb y_s y1_b vdd 0 drvn
+
+* phase driver: clkgen's last two stages (1.5/3 um into 6/12 um), for edges of clkgen's size
+* (0.04-0.24 ns at the pins)
+.subckt phdrv in out vdd vss
+xn1 mid in vss vss sg13_lv_nmos w=1.5u l=0.13u
+xp1 mid in vdd vdd sg13_lv_pmos w=3u l=0.13u
+xn2 out mid vss vss sg13_lv_nmos w=6u l=0.13u
+xp2 out mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
+.ends phdrv
+
+* phases high in phi1
+Vp1a s_p1a 0 pulse(0 {vdd} {tck50+p1a_r-lead} {tedge} {tedge} {p1a_f-p1a_r-tedge} {tclk})
+Vp1b s_p1b 0 pulse(0 {vdd} {tck50+p1b_r-lead} {tedge} {tedge} {p1b_f-p1b_r-tedge} {tclk})
+Vp1d s_p1d 0 pulse(0 {vdd} {tck50+p1d_r-lead} {tedge} {tedge} {p1d_f-p1d_r-tedge} {tclk})
+Vpc s_pc 0 pulse(0 {vdd} {tck50+pc_r-lead} {tedge} {tedge} {pc_f-pc_r-tedge} {tclk})
+Vp2b s_p2_b 0 pulse(0 {vdd} {tck50+p2_b_r-lead} {tedge} {tedge} {p2_b_f-p2_b_r-tedge} {tclk})
+Vp2db s_p2d_b 0 pulse(0 {vdd} {tck50+p2d_b_r-lead} {tedge} {tedge} {p2d_b_f-p2d_b_r-tedge} {tclk})
+
+* phases high in phi2 and through power-up
+Vp1ab s_p1a_b 0 pulse({vdd} 0 {tck50+p1a_b_f-lead} {tedge} {tedge} {p1a_b_r-p1a_b_f-tedge} {tclk})
+Vp1bb s_p1b_b 0 pulse({vdd} 0 {tck50+p1b_b_f-lead} {tedge} {tedge} {p1b_b_r-p1b_b_f-tedge} {tclk})
+Vp1db s_p1d_b 0 pulse({vdd} 0 {tck50+p1d_b_f-lead} {tedge} {tedge} {p1d_b_r-p1d_b_f-tedge} {tclk})
+Vp2 s_p2 0 pulse({vdd} 0 {tck50+p2_f-lead} {tedge} {tedge} {p2_r-p2_f-tedge} {tclk})
+Vp2d s_p2d 0 pulse({vdd} 0 {tck50+p2d_f-lead} {tedge} {tedge} {p2d_r-p2d_f-tedge} {tclk})
+
+* drivers, one a line
+xdp1a s_p1a p1a vdd 0 phdrv
+xdp1ab s_p1a_b p1a_b vdd 0 phdrv
+xdp1b s_p1b p1b vdd 0 phdrv
+xdp1bb s_p1b_b p1b_b vdd 0 phdrv
+xdp1d s_p1d p1d vdd 0 phdrv
+xdp1db s_p1d_b p1d_b vdd 0 phdrv
+xdp2 s_p2 p2 vdd 0 phdrv
+xdp2b s_p2_b p2_b vdd 0 phdrv
+xdp2d s_p2d p2d vdd 0 phdrv
+xdp2db s_p2d_b p2d_b vdd 0 phdrv
+xdpc s_pc pc vdd 0 phdrv
+
+* DUT: int1, extracted
+xi1 vdd 0 vinp vinn vrefp vrefn vcm ib_ota1 ib_cbuf p1a p1a_b p1b p1b_b p1d p1d_b
++ p2 p2_b p2d p2d_b y1 y1_b rst short_in v1p v1n int1
+
+* Load: int2's sampling network (Cb = 2 units a side, top switch on p1d, top to vcm on p2d,
+* bottom to vrefn on p1a and to int2's x, held near 0.30 V, on p2), as in spice/int2.spice
+.include ../spice/tg.spice
+xlt_p v1p lt_p p1d p1d_b vdd 0 tg wn=8u
+xlt_n v1n lt_n p1d p1d_b vdd 0 tg wn=8u
+xlv_p vcm lt_p p2d p2d_b vdd 0 tg wn=4u
+xlv_n vcm lt_n p2d p2d_b vdd 0 tg wn=4u
+xlc_p1 lb_p lt_p cap_cmim w=12.86u l=12.86u
+xlc_p2 lb_p lt_p cap_cmim w=12.86u l=12.86u
+xlc_n1 lb_n lt_n cap_cmim w=12.86u l=12.86u
+xlc_n2 lb_n lt_n cap_cmim w=12.86u l=12.86u
+xla_p lb_p vrefn p1a p1a_b vdd 0 tg wn=8u
+xla_n lb_n vrefn p1a p1a_b vdd 0 tg wn=8u
+xlx_p lb_p vrefn p2 p2_b vdd 0 tg wn=8u
+xlx_n lb_n vrefn p2 p2_b vdd 0 tg wn=8u
+
+* comparator 1's input: spice/comp.spice's tail, input pair and drain precharge. Its drains fall
+* to ground in every evaluation as the latch's do, so v1 sees the same kick.
+xct ctl pc 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xci1 cd1 v1p ctl 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xci2 cd2 v1n ctl 0 sg13_lv_nmos w=8u l=0.5u ng=2
+xcr1 cd1 pc vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcr2 cd2 pc vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* Measure: 29 clk falling edges in each run (bench/post_pole.py skips the first 12 and fits the
+* next 17), 5.9 us. The pins' phases go to phases.txt for the script's check.
+.control
+save v(clk) v(v1p) v(v1n) v(y1) v(xi1.xa) v(xi1.xb)
+tran 0.2n 5.9u 0 4n
+let v1d = v(v1p) - v(v1n)
+let xcm = (v(xi1.xa) + v(xi1.xb))/2
+set wr_singlescale
+set wr_vecnames
+wrdata pole.txt v(clk) v1d xcm v(y1)
+wrdata phases.txt v(clk) v(p1a) v(p1a_b) v(p1b) v(p1b_b) v(p1d) v(p1d_b) v(p2) v(p2_b) v(p2d) v(p2d_b) v(pc)
+.endc
+.end

@@ -277,6 +277,56 @@ reset, the two releases and settling.
 
 The script exits with 1 and prints no beta when x's common mode is more than 20 mV from vrefn.
 
+### int1_pole on int1 alone (bench/int1_pole_alone.sp, bench/int1_pole_alone.py)
+
+signoff/int1.toml judges the pole error on the drawn int1 by itself, so its int1_pole bench holds
+no other cell of the library. Everything that clkgen, bias and comp give int1 in the modulator
+comes from the bench:
+
+| int1 pin | driven by |
+|---|---|
+| p1a ... p2d_b (ten lines) | one PULSE source a line through a two-inverter driver (1.5/3 um into 6/12 um, clkgen's last stages) |
+| y1, y1_b | the y1 pattern of int1_pole.sp through drv and drvn (board.inc) |
+| ib_ota1, ib_cbuf | 10 uA sunk out of each pin, ramped with vdd over tpwr |
+| vinp, vinn | vcm through 100 ohm, short_in low |
+| rst | rst_s through drv, released in cycle 8 (run A) or 9 (run B) |
+
+v1 is loaded by int2's sampling network as in int1_pole.sp and by comparator 1's input stage
+(tail, input pair and drain precharge of spice/comp.spice, written in the deck). The tail is
+driven by pc from its own source and driver. The board's references and clock come from
+board.inc and clock.inc, and its unused ibias pin is tied to vdd. The two runs, their segments and
+post_pole.py are those of int1_pole.
+
+Every line's rising and falling edge is placed at the time that clkgen gives it, measured from
+clk rising at vdd/2. The times come from `signoff sim signoff/mash11.toml clkgen_phases --corner C
+--samples 0` at commit fecfc21 (tt, ss_cold, ff_hot) and are kept as a table in
+int1_pole_alone.py. The script reads the corner from $SIGNOFF_CORNER, writes
+header_phases.spice into the run folder (signoff's header and the corner's .param lines), and runs
+bench/segmented.py with that header. The drivers' delay is taken out by one lead a corner (0.243,
+0.300 and 0.210 ns), the mean over every line on this bench's own pins. The edges at the pins have
+10-90% times of 0.04-0.24 ns, against clkgen's 0.07-0.17 ns in its own bench, because the lines
+carry their real loads here.
+
+After both runs the script checks every edge at the pins against the table over cycles 2-27 and
+prints the largest distance as phase_err_ns. It exits with 1 when that is over 0.1 ns. p2_b
+(the largest load) and pc (the smallest) are the farthest from the mean lead.
+
+You run it at one corner with `signoff sim signoff/int1.toml int1_pole --corner tt` after
+`make layout`. In the run that closed int1.toml (`signoff run signoff/int1.toml` on the working
+tree of this bench, parent commit fecfc21, SIGNOFF PASS) it read:
+
+| corner | beta_signed | a1_eff | xcm_err_mv | phase_err_ns | loop bench beta_signed, a1_eff (CI run of c593289) |
+|---|---|---|---|---|---|
+| tt | -7.36e-5 | 0.50049 | 0.90 | 0.058 | -6.96e-5, 0.5005 |
+| ss_cold | +1.72e-4 | 0.50104 | 5.56 | 0.086 | +1.69e-4, 0.5011 |
+| ff_hot | -2.54e-4 | 0.49969 | 13.46 | 0.040 | -2.17e-4, 0.4997 |
+
+Each corner took about 3 minutes (16 segments, 2.9-3.1 s a cycle, no retries). beta at ff_hot is
+3.7e-5 larger than on the loop with the transistor clkgen. This is below the bench's resolution
+at tt (about 5e-5) and has not been traced to a part. The bench differs from the loop in the bias
+currents (exactly 10 uA here, within 1.94% in the bias block), the comparator (input stage only)
+and the phases' loads.
+
 ### int1_settle (bench/int1_settle.sp, bench/post_settle.py)
 
 int1_settle measures the first integrator's settling after the largest feedback step (architecture

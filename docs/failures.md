@@ -543,3 +543,13 @@ bench's runs at every corner) hold late_edges at 0. Not mended: the tt +0.25 FS 
 the row is listed in signoff/pending with its count. The remedy that the design review names, a
 0.1 ns maximum step over phi1, costs about four times a cycle by its estimate and has not been
 timed on a 40-cycle copy yet.
+
+## int1_pole on int1 alone: every phase 0.2-0.3 ns early at the pins
+Runs: bench/int1_pole_alone.sp's first two segments (run A only) at tt, ss_cold and ff_hot,
+2026-12-25, with the sources placed at the table's times and no lead. Every edge at int1's pins
+came 0.20-0.29 ns (tt), 0.11-0.24 ns (ss_cold) and 0.25-0.31 ns (ff_hot) before clkgen's. Cause:
+the table counts from clk's vdd/2 crossing, 0.5 ns after tck0, where the sources started, and the
+drivers then added 0.21-0.30 ns. Widths and gaps were already right to 0.09 ns. Fix: the sources
+count from tck50 = tck0 + 0.5 ns less one driver lead a corner (the mean over the lines, rising
+and falling within 2 ps), and the script refuses a run whose edges are more than 0.1 ns off the
+table. The signoff run that followed read 0.058 ns (tt), 0.086 ns (ss_cold) and 0.040 ns (ff_hot) at most.
