@@ -540,9 +540,17 @@ y1 = 1 against v1 at 152 mV. post_mod_dc.py now prints late_edges, the d1 and d2
 20 ns after clk rises (the pins' stated timing), and y1_wrong_out and y2_wrong_out, the wrong
 decisions beyond 10 mV. The rows latch_late (mod_dc's sweep) and latch_late_model (the model
 bench's runs at every corner) hold late_edges at 0. Not mended: the tt +0.25 FS run reads 1, and
-the row is listed in signoff/pending with its count. The remedy that the design review names, a
-0.1 ns maximum step over phi1, costs about four times a cycle by its estimate and has not been
-timed on a 40-cycle copy yet.
+the row is listed in signoff/pending with its count.
+Remedy, timed (2026-12-25): a breakpoint grid over the first 40 ns of every phi1 (a PWL source
+with a corner every 0.1, 0.25 or 0.5 ns), which bounds the step there. Rerun from the saved state
+of the flipped run's segment 37 (29.24 us on), the plain segment flipped again (d1 34.07 ns after
+clk rose) and each of the three grids did not (d1 at 5.0-5.1 ns in all three cycles). On a 40-cycle
+copy of mod_dc at tt, +0.25 FS, three runs side by side from power-up: 7.12 s a cycle plain, 8.84
+with the 0.5 ns grid (1.24 times), 10.69 with 0.25 ns (1.50 times), and 18.34 with 0.1 ns (2.6
+times, run beside the plain one at 6.95). Not adopted yet: the 0.5 ns grid is the candidate, but
+one cured case does not show that it rules the flip out, it adds about a quarter to CI's whole
+runs (ci_time is already over its budget), and it changes every whole run's numerics, so it
+wants a CI run of its own.
 
 ## int1_pole on int1 alone: every phase 0.2-0.3 ns early at the pins
 Runs: bench/int1_pole_alone.sp's first two segments (run A only) at tt, ss_cold and ff_hot,

@@ -34,14 +34,14 @@ by the run that made them.
 | R22 the work does not fit its written order | int1.limits.toml copied from the lock; the model, the logic, its bench and the flow were built beside the corners work; the drawing started once the corners' sizes held, and its extraction sent two circuit changes back (cbuf's chopper buffers, docs/failures.md) | handled |
 | R23 noise budget broke in cbuf and OTA1's phi2 | bench/noise.py by device at 85 C: OTA1's boosters and their loads gave 7 of phi2's 10.8 uV at ff_hot and cbuf's sampled white noise 10.5 uV; OTA1's boosters at twice the current (same density) and cbuf's output resistors at 20 squares, which with Cs1 narrow the band of cbuf's noise that Cs1 samples (docs/failures.md, fourth and fifth noise attempts; the level-shifted booster was tried and not kept) | handled: noise on the drawn int1 in the CI run of commit c593289: 10.82 uV at tt, 9.90 at ss_cold, 12.53 at ff_hot (row 14); the crossings 9.90-12.40 uV (docs/crossings.md) |
 | R24 the model-moving fault is not in CI | a short stage-2 bench feeding a short model bench is not built | open (signoff/pending, fault_model_circuit) |
-| R25 the drawn block's own row cannot pass | int1.toml's bench still holds bias, clkgen and comp as schematics | open (signoff/pending, int1:spec:pole_error) |
+| R25 the drawn block's own row cannot pass | int1.toml's int1_pole runs bench/int1_pole_alone.py: int1 alone, extracted, its phases and y1 from sources through drivers at clkgen's measured edges at each corner (checked at the pins to 0.1 ns), ibias from sources, v1 loaded by int2's sampling network and a comparator's input stage written in the deck, the same two-run method in segments (docs/design.md) | handled: signoff run signoff/int1.toml ends SIGNOFF PASS (design run 2026-12-25: beta -7.36e-5 at tt, +1.72e-4 at ss_cold, -2.54e-4 at ff_hot) |
 | R26 a1_eff 3.5% high at ss_cold | int1_pole at ss_cold on the schematic with the input short at 8u, at 40u, and with the input through the input path (docs/failures.md, "a1_eff 3.5% high at ss_cold came from the bench's input short"): 0.5235, 0.4998, 0.4999; int1_pole now drives the input through the input path | handled: a1_eff in the CI run of commit c593289: 0.5005 at tt, 0.5011 at ss_cold, 0.4997 at ff_hot; the model's stretch gap at each corner in docs/datasheet.md |
-| R27 a held decision flips inside one long step | post_mod_dc prints late_edges, the d1 and d2 edges more than 20 ns after clk rises, in every whole run; rows latch_late (mod_dc's sweep) and latch_late_model (the model bench's runs at every corner) hold it at 0 (docs/failures.md, "The latch flip, counted by its signature") | open: 1 at tt +0.25 FS in the model bench's run (signoff/pending, mash11:spec:latch_late_model); no remedy timed yet |
+| R27 a held decision flips inside one long step | post_mod_dc prints late_edges, the d1 and d2 edges more than 20 ns after clk rises, in every whole run; rows latch_late (mod_dc's sweep) and latch_late_model (the model bench's runs at every corner) hold it at 0 (docs/failures.md, "The latch flip, counted by its signature") | open: 1 at tt +0.25 FS in the model bench's run (signoff/pending, mash11:spec:latch_late_model); a 0.5 ns step bound over phi1's first 40 ns timed at 1.24 times a cycle and cured the recorded flip from its saved state, not adopted yet (docs/failures.md) |
 | R28 CI time set by device evaluations and duplicated runs | the stand-in's duplicate runs left CI; the kit's pole runs at three corners and the fault run on the kit's pole row | ci_time still open (docs/runs.md) |
 | R29 stopped kit runs can be carried through from checkpoints | bench/segmented.py (tests/test_segmented.py: a latch and an RC of the kit's devices segmented against continuous; a stopped try retried; all steps stopped, one join back; every try stopped fails the run; a garbled or missing state fails); mod_dc, int1_pole and the model bench run through it; the lock's density, power and stage-2 figures come from the model bench | handled: every whole run of the CI run went through (docs/runs.md) |
 | R30 the noise aim leaves too little SNDR with the kit's beta | the noise design of R23 (ff_hot 12.53 uV on the drawn int1, design run 2026-12-24) and beta at ff_hot from -3.82e-4 to about -2.2e-4 (cbuf's output RC adds beta0·rho, docs/datasheet.md) | handled: the model bench's SNDR in the CI run of commit c593289: 82.79 dB at tt, 83.74 at ss_cold, 82.14 at ff_hot with the kit's beta (-2.17e-4 there; row 80, aim 81.5) |
 | R31 the model-moving fault makes its bench refuse instead of moving the model | the written patch tests/faults/int1_dac_switch_on_vcm.patch is not in CI; the short int2 bench and short model bench that a stage-2 slip would need are not built | open (signoff/pending, fault_model_circuit) |
-| R32 the latch-flip check cannot pass and its cheap remedy misses the flip | the flip counted by its signature (late_edges, above), y_wrong judged beyond a 10 mV band (y1_wrong_out, y2_wrong_out); tests/test_measure.py (edge_delays: a known answer from clk's rising edge, not its falling one; an edge before the clock and a garbled record refused) and tests/test_model_bench.py (the late edges of the two runs add) | handled for the count; the remedy's timing on a 40-cycle copy not run |
+| R32 the latch-flip check cannot pass and its cheap remedy misses the flip | the flip counted by its signature (late_edges, above), y_wrong judged beyond a 10 mV band (y1_wrong_out, y2_wrong_out); tests/test_measure.py (edge_delays: a known answer from clk's rising edge, not its falling one; an edge before the clock and a garbled record refused) and tests/test_model_bench.py (the late edges of the two runs add) | handled for the count; the remedy timed on a 40-cycle copy (docs/failures.md), not adopted yet |
 | R33 the stage-2 rows keep six duplicate whole runs | s2_pole and s2_gain take model.s2_pole_err and model.s2_gain_err; mod_dc runs main_tt's four points | handled |
 | R34 one segment that fails every try turns CI red | four-cycle segments, four maximum steps, one join back; segments, retries, tries_max and step_backs printed by every whole-run bench | handled: the CI run's counts in docs/runs.md |
 | R35 end counts do not validate the joins; instance order fixes the mismatch draw | bench/check_joins.py judges each join from one saved state (docs/runs.md: pole bench within 0.01 mV; whole modulator 0.0005-0.08 mV, below a trtol change's own spread at every join); the end figures of a segmented ff_hot -0.5 FS run against a continuous one (docs/runs.md); segment decks change only source lines and add .ic lines (bench/segmented.py), and the mismatch sample whose unsegmented run stopped read its beta through segments | handled |
