@@ -20,19 +20,25 @@ D[n] = y1[n-1] + y2[n] - y2[n-1] (values -3, -1, 1, 3) and the decimation filter
 
 ## Results
 
-signoff's spec table of signoff/mash11.toml from the CI run of commit c593289 (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-24, 75.5 minutes on 8 cores; corners tt, ss_cold =
-ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C; int1 as drawn and extracted, the other blocks
-schematics). Every whole-circuit run went through on the kit's models as loaded, in checkpointed
-segments (docs/runs.md). mash11 ended **SIGNOFF PASS** (32 of 32 spec items met, both its planted
-faults caught; the stretch row's SQNR gap, 0.64-2.6 dB against 1, is printed and does not gate).
-int1 (signoff/int1.toml) ended **SIGNOFF OPEN**: DRC 0, LVS match, 48,900 um^2, the layout fault
-caught, and its pole error on the extracted int1 met at every corner (tt 6.96e-5, ss_cold
-1.69e-4, ff_hot 2.17e-4) but open as the bench's other blocks are not drawn. What is open or not
-built yet stands in `signoff/pending`, with its reason: the verdict judges the configured rows and
-faults, and the specification's parts not built yet (its fourth planted fault among them) are
-listed there, not judged. "Met on the schematic" marks rows whose
-benches hold blocks that are not drawn yet.
+signoff's spec table of signoff/mash11.toml from the CI run of commit fa32900 (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-25, 72.3 minutes and 517 core-minutes by `time` on 8
+cores; corners tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C; int1 as drawn and
+extracted, the other blocks schematics). Every whole-circuit run went through on the kit's models
+as loaded, in checkpointed segments (docs/runs.md).
+
+- int1 (signoff/int1.toml) ended **SIGNOFF PASS**: DRC 0, LVS match, 48,900 um^2, the layout
+  fault caught, and its pole error on the extracted int1 alone, with its phases from sources at
+  clkgen's measured edges, met at every corner (tt 7.36e-5, ss_cold 1.72e-4, ff_hot 2.54e-4).
+- mash11 ended **SIGNOFF OPEN**: 33 of 34 spec items met, both its planted faults caught. The one
+  open row, latch_late_model, counts one comparator latch that flipped inside a long simulator
+  step in the model bench's tt +0.25 FS run (d1 changed 34.07 ns after clk rose); it is not the
+  circuit, and its remedy is timed but not adopted (docs/failures.md). The stretch row's SQNR gap,
+  0.64-2.6 dB against 1, is printed and does not gate.
+
+What is open or not built yet stands in `signoff/pending`, with its reason. The verdicts judge the
+configured rows and faults; the specification's parts not built yet (its fourth planted fault among
+them) are listed there, not judged. "Met on the schematic" marks rows whose benches hold blocks
+that are not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,6 +73,8 @@ benches hold blocks that are not drawn yet.
 | smallest non-overlap gap between phases (design review R2) | at least 1 | 1.54 | ns | ff_hot | 1.54 | 2.0692 | met on the schematic |
 | stage-2 pole error fitted from the whole modulator's v2, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.005 | 0.00087 |  | ss_cold | 0.00068 | 0.00087 | met on the schematic |
 | stage-2 input and DAC gains fitted from the whole modulator, largest relative error, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.02 | 0.00262 |  | ss_cold | 0.0012 | 0.00262 | met on the schematic |
+| d1 and d2 edges later than 20 ns after clk rises in mod_dc's runs (a latch flipped inside one simulator step) | at most 0 | 0 | edges | tt xin=-0.75 | 0 | 0 | met on the schematic |
+| d1 and d2 edges later than 20 ns after clk rises in the model bench's +0.25 and -0.5 runs (a latch flipped inside one simulator step) | at most 0 | 1 | edges | tt | 0 | 1 | missed on the schematic |
 | OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count) | at most 390 | 153.25 | uV | ff_hot temp=85 | 46.202 | 153.25 | met on the schematic |
 | cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 4.0902e-07 | mV | tt, sigma of 30 samples | 4.0902e-07 | 4.0902e-07 | met |
 

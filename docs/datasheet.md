@@ -82,6 +82,22 @@ an analog net, a supply spine between them; ports labelled on Metal4 in the top 
 the Ci1p bus) caught by LVS. What the drawing cost and how it was mended (clock couplings, the
 CMFB spines' order, the strips' order, cbuf's chopper enables) is in docs/failures.md.
 
+int1 on its own (signoff/int1.toml, CI run of commit fa32900) ends **SIGNOFF PASS**: DRC, LVS,
+extraction, the area goal, the layout fault, and the pole error on the extracted int1 alone, its
+phases and y1 from sources through drivers at clkgen's measured edges (within 0.09 ns at the
+pins), ibias from sources, and v1 loaded by int2's sampling network and a comparator's input stage
+written in the deck (bench/int1_pole_alone.py, docs/design.md).
+
+| corner | beta (signed, row 5e-4) | a1_eff | phase error at the pins, ns |
+|---|---|---|---|
+| tt | -7.36e-5 | 0.5005 | 0.058 |
+| ss_cold | +1.72e-4 | 0.5010 | 0.086 |
+| ff_hot | -2.54e-4 | 0.4997 | 0.040 |
+
+On the loop with the transistor clkgen, bias and comparator (signoff/mash11.toml's int1_pole) the
+same corners read -6.96e-5, +1.69e-4 and -2.17e-4: within 4e-6 at tt and ss_cold, and 3.7e-5
+apart at ff_hot, below the bench's resolution of about 5e-5; the cause of that part was not traced.
+
 ## The real-number model (model/mash11_model.sv)
 
 A SystemVerilog model of both stages as the architecture's equations (stage 1 with its signed pole

@@ -34,7 +34,7 @@ by the run that made them.
 | R22 the work does not fit its written order | int1.limits.toml copied from the lock; the model, the logic, its bench and the flow were built beside the corners work; the drawing started once the corners' sizes held, and its extraction sent two circuit changes back (cbuf's chopper buffers, docs/failures.md) | handled |
 | R23 noise budget broke in cbuf and OTA1's phi2 | bench/noise.py by device at 85 C: OTA1's boosters and their loads gave 7 of phi2's 10.8 uV at ff_hot and cbuf's sampled white noise 10.5 uV; OTA1's boosters at twice the current (same density) and cbuf's output resistors at 20 squares, which with Cs1 narrow the band of cbuf's noise that Cs1 samples (docs/failures.md, fourth and fifth noise attempts; the level-shifted booster was tried and not kept) | handled: noise on the drawn int1 in the CI run of commit c593289: 10.82 uV at tt, 9.90 at ss_cold, 12.53 at ff_hot (row 14); the crossings 9.90-12.40 uV (docs/crossings.md) |
 | R24 the model-moving fault is not in CI | a short stage-2 bench feeding a short model bench is not built | open (signoff/pending, fault_model_circuit) |
-| R25 the drawn block's own row cannot pass | int1.toml's int1_pole runs bench/int1_pole_alone.py: int1 alone, extracted, its phases and y1 from sources through drivers at clkgen's measured edges at each corner (checked at the pins to 0.1 ns), ibias from sources, v1 loaded by int2's sampling network and a comparator's input stage written in the deck, the same two-run method in segments (docs/design.md) | handled: signoff run signoff/int1.toml ends SIGNOFF PASS (design run 2026-12-25: beta -7.36e-5 at tt, +1.72e-4 at ss_cold, -2.54e-4 at ff_hot) |
+| R25 the drawn block's own row cannot pass | int1.toml's int1_pole runs bench/int1_pole_alone.py: int1 alone, extracted, its phases and y1 from sources through drivers at clkgen's measured edges at each corner (checked at the pins to 0.1 ns), ibias from sources, v1 loaded by int2's sampling network and a comparator's input stage written in the deck, the same two-run method in segments (docs/design.md) | handled: signoff/int1.toml ends SIGNOFF PASS in the CI run of commit fa32900 (beta -7.36e-5 at tt, +1.72e-4 at ss_cold, -2.54e-4 at ff_hot) |
 | R26 a1_eff 3.5% high at ss_cold | int1_pole at ss_cold on the schematic with the input short at 8u, at 40u, and with the input through the input path (docs/failures.md, "a1_eff 3.5% high at ss_cold came from the bench's input short"): 0.5235, 0.4998, 0.4999; int1_pole now drives the input through the input path | handled: a1_eff in the CI run of commit c593289: 0.5005 at tt, 0.5011 at ss_cold, 0.4997 at ff_hot; the model's stretch gap at each corner in docs/datasheet.md |
 | R27 a held decision flips inside one long step | post_mod_dc prints late_edges, the d1 and d2 edges more than 20 ns after clk rises, in every whole run; rows latch_late (mod_dc's sweep) and latch_late_model (the model bench's runs at every corner) hold it at 0 (docs/failures.md, "The latch flip, counted by its signature") | open: 1 at tt +0.25 FS in the model bench's run (signoff/pending, mash11:spec:latch_late_model); a 0.5 ns step bound over phi1's first 40 ns timed at 1.24 times a cycle and cured the recorded flip from its saved state, not adopted yet (docs/failures.md) |
 | R28 CI time set by device evaluations and duplicated runs | the stand-in's duplicate runs left CI; the kit's pole runs at three corners and the fault run on the kit's pole row | ci_time still open (docs/runs.md) |

@@ -51,6 +51,12 @@ and v2 by up to 0.25 and 0.76 mV (copies of mod_dc cut to 3.3 us, 2026-12-24).
 
 ## CI's long runs
 
+The CI run of commit fa32900 (the same design, with int1.toml's pole bench on int1 alone and the
+latch-flip count added): 72.3 minutes of wall time and 517 core-minutes of user time by `time`;
+signoff/int1.toml's spec check took 198 s (int1 alone, 187-194 s of CPU a corner, no retry) and
+signoff/mash11.toml's 3817 s and its fault check 280 s. Its whole runs repeat those of c593289
+below to the figure (the same counts, betas and late edges).
+
 The CI run of commit c593289 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
 started 2026-12-24 at 23:29 and ended at 00:45, nothing else on the machine but a few edits):
 75.5 minutes of wall time. It was not run under `time`, so its core-minutes are not measured; the
