@@ -32,9 +32,11 @@ xm2p oap ap vss vss sg13_lv_nmos w=7.5u l=0.5u ng=3
 xm2n oan an vss vss sg13_lv_nmos w=7.5u l=0.5u ng=3
 xmsp oap ib vdd vdd sg13_lv_pmos w=40u l=1u ng=10
 xmsn oan ib vdd vdd sg13_lv_pmos w=40u l=1u ng=10
-* --- Miller compensation: Cc ~ 1.45 pF (31x31 um MIM); Rz ~ 6.3 kohm (24 sq rppd) > 1/gm2 puts a
+* --- Miller compensation: Cc ~ 1.45 pF (31x31 um MIM); Rz ~ 4.2 kohm (16 sq rppd) > 1/gm2 puts a
 * left-half-plane zero below the crossover, the phase lead the p1b loop (output pole gm2/Cs1)
-* needs. With gm2 doubled, Rz 7.3 kohm left the idle loop 44 deg at ss_cold and 5.7 kohm the CM
+* needs. Rz was 24 sq (~6.3 kohm) until an edit of the output resistors shortened it by mistake
+* (docs/failures.md); every figure since, the CI runs of c593289 and fa32900 among them, is at
+* 16 sq (cbuf_loop, CI run of fa32900: pm 99.0/95.5/88.6 deg, CM pm 85.1/96.1/74.9 deg at tt/ss_cold/ff_hot). With gm2 doubled, Rz 7.3 kohm left the idle loop 44 deg at ss_cold and 5.7 kohm the CM
 * p1b loop 52 deg at ff_hot; Cc up from 1 pF lowers the bandwidth over which p1b samples cbuf's
 * noise (ff_hot: 11.2 -> 10.6 uV) at the cost of rho at ss_cold (1.5 -> 2.2%, cbuf_loop)
 xccp oap czp cap_cmim w=31u l=31u

@@ -561,3 +561,14 @@ drivers then added 0.21-0.30 ns. Widths and gaps were already right to 0.09 ns. 
 count from tck50 = tck0 + 0.5 ns less one driver lead a corner (the mean over the lines, rising
 and falling within 2 ps), and the script refuses a run whose edges are more than 0.1 ns off the
 table. The signoff run that followed read 0.058 ns (tt), 0.086 ns (ss_cold) and 0.040 ns (ff_hot) at most.
+
+## cbuf's nulling resistors shortened by a slip
+Found by reading the change against commit 105d7ae (2026-12-25): the edit that tried cbuf's output
+resistors at 12 um and back (a `sed` of `l=12u` to `l=8u` over the whole file) also turned the
+Miller nulling resistors xrzp and xrzn from 24 to 16 squares (~6.3 to ~4.2 kohm). Every figure
+since was taken at 16 squares, the noise runs, int1's drawing and the CI runs of commits c593289
+and fa32900 among them, and every row held: cbuf_loop in the CI run of fa32900 read pm 99.0, 95.5 and 88.6 deg and CM pm
+85.1, 96.1 and 74.9 deg at tt, ss_cold and ff_hot (rows 60 and 55). Not changed back: the design as
+measured stands and its comment now says 16 squares; going back to 24 squares, or keeping 16 by
+choice, wants its own CI run. Fix for the slip itself: edit a device by its name, not by a value
+that two devices share.
