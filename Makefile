@@ -14,6 +14,8 @@
 #   make logic      the production-test logic's bench around the model (Icarus)
 #   make logic-spread  the good-part spread behind mash_test's windows (200 seeded dies a corner)
 #   make flow       the stock OpenROAD flow on rtl/mash_test.sv (violations, setup and hold slack)
+#   make stimulus   the generated bench sources: bench/clock.inc (make_clock.py) and
+#                   bench/int2_stimulus.inc (make_int2_stimulus.py)
 #   make plots RUN="..."   the datasheet's DC transfer and v1/v2 plots (docs/img/) from the run
 #                   folders of the last `signoff run` (build/signoff/mash11/spec); RUN names that run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,7 +24,7 @@ PYTHON ?= python3
 # a Python with the klayout module (this machine's python3 and $PYTHON_EXE have it)
 PYTHON_EXE ?= python3
 
-.PHONY: all mod mod-gateoff test unit signoff layout plots bench model model-sweep logic logic-spread flow clean
+.PHONY: all mod mod-gateoff test unit signoff layout plots bench model model-sweep logic logic-spread flow stimulus clean
 all: mod
 
 mod: layout
@@ -63,6 +65,9 @@ logic-spread:
 
 flow:
 	signoff sim signoff/mash11.toml flow --corner tt
+
+stimulus:
+	cd bench && $(PYTHON) make_clock.py > clock.inc && $(PYTHON) make_int2_stimulus.py > int2_stimulus.inc
 
 plots:
 	$(PYTHON) bench/plot_runs.py build/signoff/mash11/spec --corner ss_cold --out docs/img --run "$(RUN)"

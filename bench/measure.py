@@ -203,6 +203,15 @@ def fit_stage2(v2, v1, y1, y2, vref):
     return float(coef[0]), float(coef[1]), float(coef[2]), float(coef[3]), residual
 
 
+def stage2_figures(v2, v1, y1, y2, vref):
+    """fit_stage2's coefficients as the benches print them: s2_p, s2_gb, s2_g1, s2_g2,
+    s2_fit_rms_mv, s2_pole_err = |1 - p| and s2_gain_err, the largest relative error of gb (ideal
+    1), g1 and g2 (ideal 0.5)."""
+    p, gb, g1, g2, res = fit_stage2(v2, v1, y1, y2, vref)
+    return {"s2_p": p, "s2_gb": gb, "s2_g1": g1, "s2_g2": g2, "s2_fit_rms_mv": res * 1e3,
+            "s2_pole_err": abs(1 - p), "s2_gain_err": max(abs(gb - 1), abs(g1 - 0.5) / 0.5, abs(g2 - 0.5) / 0.5)}
+
+
 def wrong_decisions(v, y):
     """Decisions that disagree with the sign of the comparator's input: v (volts, differential)
     sampled in the cycle whose decision is y (+1: v above zero). Returns the magnitudes |v| of

@@ -28,6 +28,7 @@ NEEDS = {
     "pole": ("beta", "beta_signed", "a1_eff", "xcm_err_mv") + SEGMENTS,
     "mod": ("ones1", "ones1_err", "power_mw", "s2_p", "s2_gb", "s2_g1", "s2_g2", "s2_pole_err",
             "s2_gain_err", "late_edges", "sec_per_cycle") + SEGMENTS,
+    "int2": ("s2_p", "s2_gb", "s2_g1", "s2_g2", "s2_pole_err", "s2_gain_err", "phase_err_ns") + SEGMENTS,
     "noise": ("vn_uv",),
     "cbuf_offset": ("vos_cbuf_mv",),
     "comp_offset": ("vos_mv",),
@@ -40,6 +41,10 @@ PRINTED = ("sndr_db", "agree_p25", "agree_m50", "sqnr_gap_db", "noise_temp_c", "
            "segments", "retries", "tries_max", "cpu_s",
            "s2_p", "s2_gb", "s2_g1", "s2_g2", "vos_cbuf_mv", "vos_comp_mv",
            "ones1_p25_model", "ones1_m50_model", "sqnr_db", "sqnr_ideal_db")
+# the short bench's: the model's figures and the block figures that fed it
+PRINTED_SHORT = ("sndr_db", "sqnr_db", "sqnr_ideal_db", "sqnr_gap_db", "noise_temp_c", "vn_uv", "beta",
+                 "beta_signed", "a1_eff", "s2_p", "s2_gb", "s2_g1", "s2_g2", "s2_pole_err", "s2_gain_err",
+                 "vos_cbuf_mv", "vos_comp_mv", "segments", "retries", "tries_max", "cpu_s")
 
 
 class BenchError(Exception):
@@ -112,6 +117,29 @@ def combine(pole, mods, noise, cbuf, comp):
               "s2-g1": out["s2_g1"], "s2-g2": out["s2_g2"], "vos-in": -vos_cbuf_mv / 1e3,
               "vos-c1": vos_comp_mv / 1e3, "vos-c2": vos_comp_mv / 1e3, "vn-uv": noise["vn_uv"], "seed": 1,
               "ones1-p25-tran": out["ones1_p25_tran"], "ones1-m50-tran": out["ones1_m50_tran"]}
+    return out, params
+
+
+def combine_short(pole, int2, noise, cbuf, comp):
+    """The short bench's figures and the model's parameters: int1 from its pole bench on int1
+    alone, stage 2 from int2_fit (int2 alone, its update fitted over 20 cycles), the noise and
+    the offsets as combine() takes them; no transistor counts to agree with."""
+    pole = need(pole, NEEDS["pole"], "int1_pole on int1 alone")
+    int2 = need(int2, NEEDS["int2"], "int2_fit")
+    noise = need(noise, NEEDS["noise"], "the noise estimate")
+    vos_cbuf_mv = need(cbuf, NEEDS["cbuf_offset"], "cbuf_offset")["vos_cbuf_mv"]
+    vos_comp_mv = need(comp, NEEDS["comp_offset"], "comp_offset")["vos_mv"]
+    out = {"noise_temp_c": NOISE_TEMP_C, "vn_uv": noise["vn_uv"], "vos_cbuf_mv": vos_cbuf_mv,
+           "vos_comp_mv": vos_comp_mv}
+    out.update({k: v for k, v in pole.items() if k not in SEGMENTS})
+    out.update({k: v for k, v in int2.items() if k not in SEGMENTS})
+    for name in ("segments", "retries", "cpu_s"):
+        out[name] = pole[name] + int2[name]
+    out["tries_max"] = max(pole["tries_max"], int2["tries_max"])
+    # the same signs and units as combine()'s
+    params = {"beta1": pole["beta_signed"], "a1-eff": pole["a1_eff"], "s2-p": int2["s2_p"], "s2-gb": int2["s2_gb"],
+              "s2-g1": int2["s2_g1"], "s2-g2": int2["s2_g2"], "vos-in": -vos_cbuf_mv / 1e3,
+              "vos-c1": vos_comp_mv / 1e3, "vos-c2": vos_comp_mv / 1e3, "vn-uv": noise["vn_uv"], "seed": 1}
     return out, params
 
 
@@ -214,9 +242,14 @@ def main(argv, env):
                                                  "design review R18, R20).")
     parser.add_argument("--gateoff", action="store_true", help="transistor decks on the gate-current-off stand-in")
     parser.add_argument("--jobs", type=int, default=1, help="runs side by side (default 1, as signoff counts)")
+    parser.add_argument("--short", action="store_true",
+                        help="the short bench: int1_pole on int1 alone and int2_fit in place of the whole runs "
+                             "(design review R24)")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         raise BenchError("--jobs must be at least 1")
+    if args.short and args.gateoff:
+        raise BenchError("--short runs on the kit's models only: --gateoff is for the whole runs")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
         if not env.get(name):
             raise BenchError(f"{name} is not set")
@@ -268,6 +301,13 @@ def main(argv, env):
         "comp_offset": lambda: run.deck(os.path.join(folder, "comp_offset"), bench("comp_offset.sp"), None,
                                         header, netlist, {"vdd": vdd}, f"comp_offset on {models}"),
     }
+    # the short bench's block runs, each through bench/alone.py (phases from sources)
+    alone = lambda name, deck, post, *runs: run.script(  # noqa: E731
+        os.path.join(folder, name), [sys.executable, bench("alone.py"), bench(deck), bench(post)] + list(runs),
+        dict(env, SIGNOFF_DIR=os.path.join(folder, name)), f"{deck} through alone.py")
+    steps["pole_alone"] = lambda: alone("pole_alone", "int1_pole_alone.sp", "post_pole.py",
+                                        "--run", "a:release=8", "--run", "b:release=9")
+    steps["int2"] = lambda: alone("int2", "int2_fit.sp", "post_int2_fit.py")
     os.makedirs(os.path.join(folder, "noise"), exist_ok=True)
     gateoff.write_spiceinit(os.path.join(folder, "noise"), env["PDK_ROOT"], ROOT)
     # one at a time: the short runs first, so that a failing corner fails early; side by side:
@@ -275,6 +315,10 @@ def main(argv, env):
     order = ["cbuf_offset", "comp_offset", "noise", "pole", "mod_p25", "mod_m50"]
     if args.jobs > 1:
         order = ["mod_p25", "mod_m50", "pole", "noise", "cbuf_offset", "comp_offset"]
+    if args.short:
+        order = ["cbuf_offset", "comp_offset", "noise", "int2", "pole_alone"]
+        if args.jobs > 1:
+            order = ["pole_alone", "int2", "noise", "cbuf_offset", "comp_offset"]
     results = {}
 
     def timed(name):
@@ -298,17 +342,25 @@ def main(argv, env):
             results[name] = future.result()
 
     # the model with the measured figures
-    out, params = combine(results["pole"], {"p25": results["mod_p25"], "m50": results["mod_m50"]},
-                          results["noise"], results["cbuf_offset"], results["comp_offset"])
+    if args.short:
+        out, params = combine_short(results["pole_alone"], results["int2"], results["noise"],
+                                    results["cbuf_offset"], results["comp_offset"])
+    else:
+        out, params = combine(results["pole"], {"p25": results["mod_p25"], "m50": results["mod_m50"]},
+                              results["noise"], results["cbuf_offset"], results["comp_offset"])
     model_dir = os.path.join(folder, "model")
     began = time.monotonic()
     model = run.script(model_dir, model_command(params, model_dir, args.jobs), dict(env), "model/run_model.py")
     print(f"model_bench: model done in {time.monotonic() - began:.0f} s", file=sys.stderr)
-    model = need(model, NEEDS["model"], "model/run_model.py")
-    out.update({k: model[k] for k in ("sndr_db", "agree_p25", "agree_m50", "sqnr_gap_db", "sqnr_db", "sqnr_ideal_db")})
-    out["ones1_p25_model"], out["ones1_m50_model"] = model["ones1_p25"], model["ones1_m50"]
+    # the short bench gives run_model no transistor counts, so it prints no agreement
+    wanted = [n for n in NEEDS["model"] if not (args.short and n.startswith("agree_"))]
+    model = need(model, wanted, "model/run_model.py")
+    out.update({k: model[k] for k in ("sndr_db", "sqnr_gap_db", "sqnr_db", "sqnr_ideal_db")})
+    if not args.short:
+        out.update({k: model[k] for k in ("agree_p25", "agree_m50")})
+        out["ones1_p25_model"], out["ones1_m50_model"] = model["ones1_p25"], model["ones1_m50"]
 
-    for name in PRINTED:
+    for name in PRINTED_SHORT if args.short else PRINTED:
         value = out[name]
         counts = ("ones1_p", "ones1_m", "agree_", "segments", "retries", "tries_max")
         print(f"{name} = {int(value)}" if name.startswith(counts) else f"{name} = {value:.6g}")

@@ -56,14 +56,8 @@ def main():
     v1 = measure.sample(t, data["v1d"], times)
     v2 = measure.sample(t, data["v2d"], times)
     y1, y2 = 2 * d1 - 1, 2 * d2 - 1
-    p, gb, g1, g2, res = measure.fit_stage2(v2, v1[:-1], y1[:-1], y2[:-1], VREF)
-    print(f"s2_p = {p:.5f}")
-    print(f"s2_gb = {gb:.5f}")
-    print(f"s2_g1 = {g1:.5f}")
-    print(f"s2_g2 = {g2:.5f}")
-    print(f"s2_fit_rms_mv = {res * 1e3:.4f}")
-    print(f"s2_pole_err = {abs(1 - p):.5f}")
-    print(f"s2_gain_err = {max(abs(gb - 1) / 1, abs(g1 - 0.5) / 0.5, abs(g2 - 0.5) / 0.5):.5f}")
+    for name, value in measure.stage2_figures(v2, v1[:-1], y1[:-1], y2[:-1], VREF).items():
+        print(f"{name} = {value:.4f}" if name == "s2_fit_rms_mv" else f"{name} = {value:.5f}")
     # decisions against the sign of the comparator's input, v sampled as the fit samples it (the
     # integrators hold it through phi1, when the comparators decide): a wrong decision at a v of
     # millivolts acts as a comparator error, which the loop shapes; beyond the band it does not

@@ -203,6 +203,21 @@ def test_fit_stage2_refuses_stuck_and_short():
         measure.fit_stage2(v2, v1, y1 * 0.5, y2, 0.5)
 
 
+def test_stage2_figures_errors_and_worst_gain_in_both_orders():
+    found = measure.stage2_figures(*stage2_record(p=0.99, gb=0.75), 0.5)
+    assert found["s2_p"] == pytest.approx(0.99, abs=1e-9) and found["s2_pole_err"] == pytest.approx(0.01, abs=1e-9)
+    assert found["s2_gb"] == pytest.approx(0.75, abs=1e-9) and found["s2_gain_err"] == pytest.approx(0.25, abs=1e-9)
+    assert found["s2_fit_rms_mv"] < 1e-9
+    # a DAC gain 0.1 off weighs 0.2 against its 0.5, more than gb's 0.05, in either DAC
+    found = measure.stage2_figures(*stage2_record(gb=0.95, g1=0.4), 0.5)
+    assert found["s2_gain_err"] == pytest.approx(0.2, abs=1e-9)
+    found = measure.stage2_figures(*stage2_record(gb=0.95, g2=0.6), 0.5)
+    assert found["s2_gain_err"] == pytest.approx(0.2, abs=1e-9)
+    # and gb's error when it is the larger
+    found = measure.stage2_figures(*stage2_record(gb=0.7, g2=0.55), 0.5)
+    assert found["s2_gain_err"] == pytest.approx(0.3, abs=1e-9)
+
+
 def test_spice_number():
     assert measure.spice_number("12.86u") == pytest.approx(12.86e-6)
     assert measure.spice_number("1meg") == pytest.approx(1e6)

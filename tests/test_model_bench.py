@@ -217,3 +217,47 @@ def test_main_refuses_missing_inputs(tmp_path):
     env["SIGNOFF_HEADER"] = env["SIGNOFF_NETLIST"] = os.path.join(CASES, "header_no_temp.spice")
     with pytest.raises(BenchError, match="temp"):
         model_bench.main([], env)
+
+
+# --- the short bench: int1 alone and int2 alone feed the model ---------------------------------
+
+def short_runs():
+    return (figs("pole_out.txt"), figs("int2_out.txt"), figs("noise_out.txt"), figs("cbuf_offset_out.txt"),
+            figs("comp_offset_out.txt"))
+
+
+def test_short_bench_takes_stage_2_from_int2_and_int1_from_the_pole():
+    out, params = model_bench.combine_short(*short_runs())
+    assert params["s2-gb"] == 0.74916 and params["s2-p"] == 0.99936
+    assert params["s2-g1"] == 0.49943 and params["s2-g2"] == 0.49951
+    assert params["beta1"] == -1.554e-5 and params["a1-eff"] == 0.49712
+    assert params["vos-in"] == pytest.approx(-3e-5, rel=1e-9)
+    assert params["vos-c1"] == params["vos-c2"] == pytest.approx(-2.5e-4, rel=1e-9)
+    # no transistor count to agree with
+    assert not any(name.startswith("ones1") for name in params)
+    # both runs' segments: 16 + 8, retries 0 + 1, the most tries of either
+    assert (out["segments"], out["retries"], out["tries_max"]) == (24, 1, 2)
+    assert out["cpu_s"] == pytest.approx(334.2)
+    assert out["s2_gain_err"] == 0.25084
+
+
+def test_short_bench_tries_max_whichever_run_holds_it():
+    pole, int2, noise, cbuf, comp = short_runs()
+    pole["tries_max"], int2["tries_max"] = 3, 1
+    out, _ = model_bench.combine_short(pole, int2, noise, cbuf, comp)
+    assert out["tries_max"] == 3
+
+
+@pytest.mark.parametrize("run, name", [(1, "s2_gb"), (1, "phase_err_ns"), (0, "beta_signed"), (2, "vn_uv")])
+def test_short_bench_missing_figure_fails(run, name):
+    inputs = list(short_runs())
+    del inputs[run][name]
+    with pytest.raises(BenchError, match=name):
+        model_bench.combine_short(*inputs)
+
+
+def test_short_bench_refuses_the_stand_in(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": os.path.join(CASES, "header_tt.spice"),
+           "SIGNOFF_NETLIST": os.path.join(CASES, "header_tt.spice"), "SIGNOFF_VDD": "1.2", "PDK_ROOT": "/nokit"}
+    with pytest.raises(BenchError, match="--short"):
+        model_bench.main(["--short", "--gateoff"], env)

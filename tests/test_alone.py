@@ -1,4 +1,4 @@
-"""int1 pole bench on phases from sources"""
+"""Block benches on phases from sources"""
 import os
 import sys
 
@@ -7,7 +7,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "bench"))
-import int1_pole_alone  # noqa: E402
+import alone  # noqa: E402
 import make_clock  # noqa: E402
 
 VDD = 1.2
@@ -39,14 +39,14 @@ def write_phases(path, edges, shift=None):
 
 
 def test_param_lines_hold_every_edge_and_the_lead():
-    text = "\n".join(int1_pole_alone.param_lines("ss_cold"))
-    for name in int1_pole_alone.EDGES["ss_cold"]:
+    text = "\n".join(alone.param_lines("ss_cold"))
+    for name in alone.EDGES["ss_cold"]:
         assert f"{name}_r=" in text and f"{name}_f=" in text
     assert ".param lead=0.300n" in text
 
 
 def test_table_keeps_the_gaps():
-    for corner, edges in int1_pole_alone.EDGES.items():
+    for corner, edges in alone.EDGES.items():
         assert edges["p1a"][0] - edges["p2d"][1] >= 1, corner
         assert edges["p1b"][0] - edges["p1a"][1] >= 1, corner
         assert edges["p2"][0] - edges["p1d"][1] >= 1, corner
@@ -55,5 +55,23 @@ def test_table_keeps_the_gaps():
 @pytest.mark.parametrize("shift, expected", [(None, 0.0), (("p2_b", 0.3e-9), 0.3)])
 def test_phase_error(tmp_path, shift, expected):
     path = tmp_path / "phases.txt"
-    write_phases(path, int1_pole_alone.EDGES["tt"], shift)
-    assert int1_pole_alone.phase_error(str(path), "tt", VDD) == pytest.approx(expected, abs=0.01)
+    write_phases(path, alone.EDGES["tt"], shift)
+    assert alone.phase_error(str(path), "tt", VDD) == pytest.approx(expected, abs=0.01)
+
+
+def test_phase_error_judges_the_lines_the_record_holds(tmp_path):
+    # int2_fit records the lines int2 takes and pc, not p1b
+    edges = {name: value for name, value in alone.EDGES["ff_hot"].items() if not name.startswith("p1b")}
+    path = tmp_path / "phases.txt"
+    write_phases(path, edges, ("pc", -0.2e-9))
+    assert alone.phase_error(str(path), "ff_hot", VDD) == pytest.approx(0.2, abs=0.01)
+
+
+def test_phase_error_refuses_a_line_not_in_the_table_and_a_record_without_lines(tmp_path):
+    path = tmp_path / "phases.txt"
+    write_phases(path, {"p1a": alone.EDGES["tt"]["p1a"], "p3": (10.0, 50.0)})
+    with pytest.raises(alone.measure.MeasureError, match="p3"):
+        alone.phase_error(str(path), "tt", VDD)
+    write_phases(path, {})
+    with pytest.raises(alone.measure.MeasureError, match="none"):
+        alone.phase_error(str(path), "tt", VDD)

@@ -1,4 +1,5 @@
-"""int1 pole bench on phases from sources"""
+"""Block benches on phases from sources"""
+import argparse
 import os
 import subprocess
 import sys
@@ -9,11 +10,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import measure  # noqa: E402
 
-DECK = os.path.join(HERE, "int1_pole_alone.sp")
-POST = os.path.join(HERE, "post_pole.py")
-
 # Each line's (rising, falling) edge at the pin in ns from clk rising, both at vdd/2: clkgen
-# loaded as in the modulator, read off the meas lines of
+# loaded as in the modulator (int1 and int2 together), read off the meas lines of
 # `signoff sim signoff/mash11.toml clkgen_phases --corner C --samples 0` at commit fecfc21
 EDGES = {
     "tt": {"p1a": (4.313, 34.505), "p1a_b": (34.528, 4.324), "p1b": (36.082, 98.354),
@@ -47,11 +45,17 @@ def param_lines(corner):
 
 
 def phase_error(path, corner, vdd):
-    """The largest distance in ns of a pin's edge from the table, over cycles FIRST..LAST."""
+    """The largest distance in ns of a pin's edge from the table, over cycles FIRST..LAST, for
+    every line that the record holds. Refuses a record that holds none, or a line not in the table."""
     data = measure.read_wrdata(path)
+    lines = [name[2:-1] for name in data if name.startswith("v(") and name != "v(clk)"]
+    unknown = [name for name in lines if name not in EDGES[corner]]
+    if unknown or not lines:
+        raise measure.MeasureError(f"{path}: phase lines {unknown or 'none'} not in the table")
     starts = measure.edges(data["time"], data["v(clk)"], vdd / 2, rising=True)[FIRST:LAST]
     worst = 0.0
-    for name, (rise, fall) in EDGES[corner].items():
+    for name in lines:
+        rise, fall = EDGES[corner][name]
         for rising, offset in ((True, rise), (False, fall)):
             found = measure.edges(data["time"], data[f"v({name})"], vdd / 2, rising=rising)
             for start in starts:
@@ -61,12 +65,21 @@ def phase_error(path, corner, vdd):
     return worst
 
 
-def main():
+def main(argv):
+    parser = argparse.ArgumentParser(description="a block's deck on phases from sources at clkgen's measured edges, "
+                                                 "in segments (bench/segmented.py), then its post script; checks "
+                                                 "the phases.txt of every run against the table")
+    parser.add_argument("deck")
+    parser.add_argument("post")
+    parser.add_argument("--run", action="append", default=[], metavar="LABEL:NAME=VALUE",
+                        help="a run of its own with these parameters (repeat for more)")
+    args = parser.parse_args(argv)
     corner = os.environ["SIGNOFF_CORNER"]
     folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    name = os.path.splitext(os.path.basename(args.deck))[0]
     if corner not in EDGES:
-        print(f"int1_pole_alone: no phase edges for corner {corner}", file=sys.stderr)
+        print(f"{name}: no phase edges for corner {corner}", file=sys.stderr)
         return 1
 
     # write the corner's header: signoff's own and the phase edges
@@ -75,28 +88,31 @@ def main():
     with open(header, "w") as out:
         out.write(f".include {os.path.abspath(os.environ['SIGNOFF_HEADER'])}\n")
         out.write("\n".join(param_lines(corner)) + "\n")
-    print(f"int1_pole_alone: {corner} phase edges in {header}", file=sys.stderr, flush=True)
+    print(f"{name}: {corner} phase edges in {header}", file=sys.stderr, flush=True)
 
-    # run both releases in segments, then post_pole
+    # run the deck in segments, then its post script
     env = dict(os.environ, SIGNOFF_HEADER=header)
-    command = [sys.executable, os.path.join(HERE, "segmented.py"), DECK, POST,
-               "--run", "a:release=8", "--run", "b:release=9"]
+    command = [sys.executable, os.path.join(HERE, "segmented.py"), args.deck, args.post]
+    for run in args.run:
+        command += ["--run", run]
     code = subprocess.call(command, env=env)
     if code != 0:
         return code
 
-    # check the pins against the table in both runs
-    worst = max(phase_error(os.path.join(folder, f"phases_{run}.txt"), corner, vdd) for run in "ab")
+    # check the pins against the table in every run
+    labels = [run.split(":")[0] for run in args.run]
+    records = [f"phases_{label}.txt" for label in labels] or ["phases.txt"]
+    worst = max(phase_error(os.path.join(folder, record), corner, vdd) for record in records)
     print(f"phase_err_ns = {worst:.4f}")
     if worst > TOLERANCE_NS:
-        print(f"int1_pole_alone: a phase edge is {worst:.3f} ns off clkgen's at {corner}", file=sys.stderr)
+        print(f"{name}: a phase edge is {worst:.3f} ns off clkgen's at {corner}", file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except measure.MeasureError as error:
-        print(f"int1_pole_alone: {error}", file=sys.stderr)
+        print(f"alone: {error}", file=sys.stderr)
         sys.exit(1)

@@ -86,7 +86,7 @@ int1 on its own (signoff/int1.toml, CI run of commit fa32900) ends **SIGNOFF PAS
 extraction, the area goal, the layout fault, and the pole error on the extracted int1 alone, its
 phases and y1 from sources through drivers at clkgen's measured edges (within 0.09 ns at the
 pins), ibias from sources, and v1 loaded by int2's sampling network and a comparator's input stage
-written in the deck (bench/int1_pole_alone.py, docs/design.md).
+written in the deck (bench/int1_pole_alone.sp through bench/alone.py, docs/design.md).
 
 | corner | beta (signed, row 5e-4) | a1_eff | phase error at the pins, ns |
 |---|---|---|---|

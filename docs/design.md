@@ -277,7 +277,7 @@ reset, the two releases and settling.
 
 The script exits with 1 and prints no beta when x's common mode is more than 20 mV from vrefn.
 
-### int1_pole on int1 alone (bench/int1_pole_alone.sp, bench/int1_pole_alone.py)
+### int1_pole on int1 alone (bench/int1_pole_alone.sp, bench/alone.py, bench/phases.inc)
 
 signoff/int1.toml judges the pole error on the drawn int1 by itself, so its int1_pole bench holds
 no other cell of the library. Everything that clkgen, bias and comp give int1 in the modulator
@@ -300,15 +300,21 @@ post_pole.py are those of int1_pole.
 Every line's rising and falling edge is placed at the time that clkgen gives it, measured from
 clk rising at vdd/2. The times come from `signoff sim signoff/mash11.toml clkgen_phases --corner C
 --samples 0` at commit fecfc21 (tt, ss_cold, ff_hot) and are kept as a table in
-int1_pole_alone.py. The script reads the corner from $SIGNOFF_CORNER, writes
+bench/alone.py. The sources and drivers are in bench/phases.inc, which int2_fit includes too. The
+script takes the deck, its post script and its runs as arguments:
+
+    python3 bench/alone.py bench/int1_pole_alone.sp bench/post_pole.py --run a:release=8 --run b:release=9
+
+It reads the corner from $SIGNOFF_CORNER, writes
 header_phases.spice into the run folder (signoff's header and the corner's .param lines), and runs
 bench/segmented.py with that header. The drivers' delay is taken out by one lead a corner (0.243,
 0.300 and 0.210 ns), the mean over every line on this bench's own pins. The edges at the pins have
 10-90% times of 0.04-0.24 ns, against clkgen's 0.07-0.17 ns in its own bench, because the lines
 carry their real loads here.
 
-After both runs the script checks every edge at the pins against the table over cycles 2-27 and
-prints the largest distance as phase_err_ns. It exits with 1 when that is over 0.1 ns. p2_b
+After the runs the script checks every edge at the pins that the deck records (phases.txt of each
+run) against the table over cycles 2-27 and prints the largest distance as phase_err_ns. A line
+that the table does not hold, or a record with no line, is refused. It exits with 1 when that is over 0.1 ns. p2_b
 (the largest load) and pc (the smallest) are the farthest from the mean lead.
 
 You run it at one corner with `signoff sim signoff/int1.toml int1_pole --corner tt` after
@@ -326,6 +332,47 @@ Each corner took about 3 minutes (16 segments, 2.9-3.1 s a cycle, no retries). b
 at tt (about 5e-5) and has not been traced to a part. The bench differs from the loop in the bias
 currents (exactly 10 uA here, within 1.94% in the bias block), the comparator (input stage only)
 and the phases' loads.
+
+### int2_fit (bench/int2_fit.sp, bench/post_int2_fit.py, bench/make_int2_stimulus.py)
+
+int2_fit is the stage-2 counterpart of the pole bench: int2 alone (its schematic), its update
+fitted as mod_dc's post script fits it on the whole modulator,
+
+    v2[n+1] = p*v2[n] + gb*v1[n] - g1*VREF*y1[n] - g2*VREF*y2[n] + c
+
+(ideal p = 1, gb = Cb/Ci2 = 1, g1 = g2 = Cc/Ci2 = 0.5, VREF = 0.5 V), over 20 cycles from rst's
+release in cycle 8, 30 cycles in all (6.1 us). Its phases come from bench/phases.inc at clkgen's
+edges, through bench/alone.py as for int1 alone:
+
+    python3 bench/alone.py bench/int2_fit.sp bench/post_int2_fit.py
+
+| int2 pin | driven by |
+|---|---|
+| p1a ... p2d_b (eight lines) | bench/phases.inc, checked at the pins against clkgen's table |
+| v1p, v1n | PWL sources behind 100 ohm around vcm: held in phi1, moved 20-40 ns after clk falls (int1 integrates in phi2) |
+| y1, y2 and complements | PWL sources through drv and drvn, changing 10 ns into phi1 (the latches decide 4.4-7.8 ns after clk rises) |
+| ib_ota2 | 10 uA sunk out of the pin, ramped with vdd |
+| rst | rst_s through drv, released 2 ns into phi1 of cycle 8 |
+
+v2 is loaded by comparator 2's input stage, written in the deck as int1_pole_alone.sp writes
+comparator 1's. The loop is open: y2 does not follow v2 in the circuit but a table.
+bench/make_int2_stimulus.py draws v1 (within +-0.25 V differential, as stage 1's output spans)
+and y1 with a fixed seed, and sets y2 to the sign of the ideal stage's v2. It takes the first seed
+(182) for which the ideal stage and stages with gb = 0.75 and 0.5 or with g1, g2 = 0.45/0.55 keep
+v2 within +-0.45 V, both decisions change, and the fit's columns are well conditioned (condition
+number under 20). It writes bench/int2_stimulus.inc (`make stimulus`; tests/test_int2_fit.py
+checks that the committed file is the generator's output).
+
+post_int2_fit.py samples v1, v2, y1 and y2 at the 21 clk falling edges after rst's release, fits
+the update with measure.fit_stage2 and prints s2_p, s2_gb, s2_g1, s2_g2, s2_fit_rms_mv,
+s2_pole_err, s2_gain_err (measure.stage2_figures, as post_mod_dc prints them) and v2_max_mv.
+
+It has no bench of its own in signoff/mash11.toml: it runs inside the short model bench (below),
+which is what the rows judge. At tt on the design run of 2026-12-25 (`signoff sim` with a bench
+entry of its own, not committed) it read p 0.99936, gb 0.99879, g1 0.49942, g2 0.49943, fit
+residual 5 uV, in 34 s of CPU (8 segments, no retry); the whole-modulator fits of the CI run of
+fa32900 read gains within 0.15% of ideal as well. With the planted fault (one Cb unit's top plate
+on vcm) it read gb 0.74916 and the rest unchanged.
 
 ### int1_settle (bench/int1_settle.sp, bench/post_settle.py)
 
@@ -621,6 +668,25 @@ The bench prints one "name = value" a line, in this order:
 It prints nothing and exits non-zero when a simulation fails (a segment that stops at every maximum
 step, or any other ngspice error), when a post script fails, or when a figure that it needs is
 missing.
+
+### The short bench (--short, bench model_short)
+
+    python3 bench/model_bench.py --short [--jobs N]
+
+runs, in place of the whole runs, int1_pole on int1 alone (bench/int1_pole_alone.sp through
+bench/alone.py, as signoff/int1.toml runs it) and int2_fit, with the same noise and offsets, and
+runs the model on them (design review R24, R31). The model's S2_* come from int2_fit's one fit;
+BETA1 and A1_EFF from the pole bench on int1 alone; the rest as in the table above. There are no
+transistor counts, so run_model prints no agreement. It prints sndr_db, sqnr_db, sqnr_ideal_db,
+sqnr_gap_db, noise_temp_c, vn_uv, beta, beta_signed, a1_eff, s2_p, s2_gb, s2_g1, s2_g2,
+s2_pole_err, s2_gain_err, vos_cbuf_mv, vos_comp_mv and the two segmented runs' segments, retries,
+tries_max and cpu_s together. --gateoff is refused with --short.
+
+signoff/mash11.toml runs it as the bench model_short (cells int1 and int2, --jobs 2) under its own
+row sndr_short (at least 80 dB, the specification's SNDR limit). The planted fault
+int2_cb_unit_on_vcm (tests/faults/int2_cb_unit_on_vcm.patch) puts one of stage 2's four Cb units'
+top plate on vcm, which int2_fit reads as gb near 0.75. Its figures at each corner are in
+docs/runs.md.
 
 ## Measurement code (bench/measure.py)
 
