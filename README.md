@@ -20,8 +20,8 @@ D[n] = y1[n-1] + y2[n] - y2[n-1] (values -3, -1, 1, 3) and the decimation filter
 
 ## Results
 
-signoff's spec table of signoff/mash11.toml from the CI run of commit fa32900 (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-25, 72.3 minutes and 517 core-minutes by `time` on 8
+signoff's spec table of signoff/mash11.toml from the CI run of commit 93d60dc (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-25, 80.0 minutes and 552 core-minutes by `time` on 8
 cores; corners tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C; int1 as drawn and
 extracted, the other blocks schematics). Every whole-circuit run went through on the kit's models
 as loaded, in checkpointed segments (docs/runs.md).
@@ -29,16 +29,18 @@ as loaded, in checkpointed segments (docs/runs.md).
 - int1 (signoff/int1.toml) ended **SIGNOFF PASS**: DRC 0, LVS match, 48,900 um^2, the layout
   fault caught, and its pole error on the extracted int1 alone, with its phases from sources at
   clkgen's measured edges, met at every corner (tt 7.36e-5, ss_cold 1.72e-4, ff_hot 2.54e-4).
-- mash11 ended **SIGNOFF OPEN**: 33 of 34 spec items met, both its planted faults caught. The one
-  open row, latch_late_model, counts one comparator latch that flipped inside a long simulator
-  step in the model bench's tt +0.25 FS run (d1 changed 34.07 ns after clk rose); it is not the
-  circuit, and its remedy is timed but not adopted (docs/failures.md). The stretch row's SQNR gap,
-  0.64-2.6 dB against 1, is printed and does not gate.
+- mash11 ended **SIGNOFF OPEN**: 34 of 35 spec items met, its three planted faults caught: cbuf's
+  outputs crossed (pole error), the test logic's window off by one (logic bench), and one of
+  stage 2's Cb units on vcm, which moves the model's SNDR on the short benches (int1 and int2
+  alone) from 81.9-84.2 dB to 66.1-76.3 dB at the three corners. The one open row,
+  latch_late_model, counts one comparator latch that flipped inside a long simulator step in the
+  model bench's tt +0.25 FS run (d1 changed 34.07 ns after clk rose); it is not the circuit, and
+  its remedy is timed but not adopted (docs/failures.md). The stretch row's SQNR gap, 0.64-2.6 dB
+  against 1, is printed and does not gate.
 
 What is open or not built yet stands in `signoff/pending`, with its reason. The verdicts judge the
-configured rows and faults; the specification's parts not built yet (its fourth planted fault among
-them) are listed there, not judged. "Met on the schematic" marks rows whose benches hold blocks
-that are not drawn yet.
+configured rows and faults; the specification's parts not built yet are listed there, not
+judged. "Met on the schematic" marks rows whose benches hold blocks that are not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -75,6 +77,7 @@ that are not drawn yet.
 | stage-2 input and DAC gains fitted from the whole modulator, largest relative error, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.02 | 0.00262 |  | ss_cold | 0.0012 | 0.00262 | met on the schematic |
 | d1 and d2 edges later than 20 ns after clk rises in mod_dc's runs (a latch flipped inside one simulator step) | at most 0 | 0 | edges | tt xin=-0.75 | 0 | 0 | met on the schematic |
 | d1 and d2 edges later than 20 ns after clk rises in the model bench's +0.25 and -0.5 runs (a latch flipped inside one simulator step) | at most 0 | 1 | edges | tt | 0 | 1 | missed on the schematic |
+| model SNDR at -6 dBFS, 5 kHz, with the estimated noise, fed by the short benches (int1 and int2 alone) in place of the whole runs | at least 80 | 81.92 | dB | ff_hot | 81.92 | 84.21 | met on the schematic |
 | OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count) | at most 390 | 153.25 | uV | ff_hot temp=85 | 46.202 | 153.25 | met on the schematic |
 | cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 4.0902e-07 | mV | tt, sigma of 30 samples | 4.0902e-07 | 4.0902e-07 | met |
 
@@ -167,11 +170,11 @@ error and the end figures against a continuous run are in docs/runs.md.
 | folder | what |
 |---|---|
 | spice/ | one block a file: hand-written subcircuits with the reasons for their sizes |
-| bench/ | ngspice decks, one a bench, the command benches (segmented.py, model_bench.py, noise.py), the measurement scripts they run (`measure.py`), check_joins.py, gateoff.py (diagnosis) and plot_runs.py |
+| bench/ | ngspice decks, one a bench, the command benches (segmented.py, model_bench.py, noise.py, alone.py: a block alone on phases from sources), the measurement scripts they run (`measure.py`), the generated sources with their generators (clock.inc, int2_stimulus.inc: `make stimulus`), check_joins.py, gateoff.py (diagnosis) and plot_runs.py |
 | layout/ | int1.py (the drawing, klayout.db) and merge_fingers.py (int1's extraction with each transistor's fingers merged) |
 | signoff/ | the configurations (`mash11.toml`, `int1.toml`), the lock's copies (`mash11.limits.toml`, `int1.limits.toml`), `pending` |
 | model/ | the real-number model, its Icarus top, the spectrum measurement, run_model.py and the level sweep |
 | rtl/, tb/ | the production-test logic and its Icarus benches (tb/spread.py: the windows' good-part spread) |
 | flow/ | config.mk, constraints and the script (run_flow.py) for the stock OpenROAD flow |
-| tests/ | unit tests of the measurement code, the model and its bench, the logic bench's and the flow's report reading, the segmented runs and their join check, the stand-in, the layout script and the finger merge (`cases/`: own inputs), planted faults (`faults/`) |
+| tests/ | unit tests of the measurement code, the model and its bench (the short one too), int2_fit's stimulus and post script, the logic bench's and the flow's report reading, the segmented runs and their join check, the stand-in, the layout script and the finger merge (`cases/`: own inputs), planted faults (`faults/`) |
 | docs/ | datasheet, design notes on every block, bench and script (`design.md`: method, use, printed figures, timing), design-review table, failures met, long runs in CI (`runs.md`), crossings (`crossings.md`), img/ (the datasheet's plots) |

@@ -82,7 +82,7 @@ an analog net, a supply spine between them; ports labelled on Metal4 in the top 
 the Ci1p bus) caught by LVS. What the drawing cost and how it was mended (clock couplings, the
 CMFB spines' order, the strips' order, cbuf's chopper enables) is in docs/failures.md.
 
-int1 on its own (signoff/int1.toml, CI run of commit fa32900) ends **SIGNOFF PASS**: DRC, LVS,
+int1 on its own (signoff/int1.toml, CI runs of commits fa32900 and 93d60dc) ends **SIGNOFF PASS**: DRC, LVS,
 extraction, the area goal, the layout fault, and the pole error on the extracted int1 alone, its
 phases and y1 from sources through drivers at clkgen's measured edges (within 0.09 ns at the
 pins), ibias from sources, and v1 loaded by int2's sampling network and a comparator's input stage

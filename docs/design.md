@@ -370,8 +370,9 @@ s2_pole_err, s2_gain_err (measure.stage2_figures, as post_mod_dc prints them) an
 It has no bench of its own in signoff/mash11.toml: it runs inside the short model bench (below),
 which is what the rows judge. At tt on the design run of 2026-12-25 (`signoff sim` with a bench
 entry of its own, not committed) it read p 0.99936, gb 0.99879, g1 0.49942, g2 0.49943, fit
-residual 5 uV, in 34 s of CPU (8 segments, no retry); the whole-modulator fits of the CI run of
-fa32900 read gains within 0.15% of ideal as well. With the planted fault (one Cb unit's top plate
+residual 5 uV, in 34 s of CPU (8 segments, no retry): a largest gain error of 0.12%, against
+0.12-0.26% (s2_gain_err, the worse of the two runs at each corner) in the whole-modulator fits of
+the CI run of 93d60dc. With the planted fault (one Cb unit's top plate
 on vcm) it read gb 0.74916 and the rest unchanged.
 
 ### int1_settle (bench/int1_settle.sp, bench/post_settle.py)

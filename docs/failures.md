@@ -569,6 +569,8 @@ Miller nulling resistors xrzp and xrzn from 24 to 16 squares (~6.3 to ~4.2 kohm)
 since was taken at 16 squares, the noise runs, int1's drawing and the CI runs of commits c593289
 and fa32900 among them, and every row held: cbuf_loop in the CI run of fa32900 read pm 99.0, 95.5 and 88.6 deg and CM pm
 85.1, 96.1 and 74.9 deg at tt, ss_cold and ff_hot (rows 60 and 55). Not changed back: the design as
-measured stands and its comment now says 16 squares; going back to 24 squares, or keeping 16 by
-choice, wants its own CI run. Fix for the slip itself: edit a device by its name, not by a value
-that two devices share.
+measured stands and its comment now says 16 squares. Kept at 16 squares by choice (2026-12-25):
+the CI run of commit 93d60dc, the third at 16 squares, read the same margins (pm 88.6 deg and CM
+pm 74.9 deg at ff_hot, the worst corner), and a larger Rz leaves less CM margin at ff_hot (5.7
+kohm read 52 deg in the cbuf design runs, spice/cbuf.spice); 24 squares were not run again. Fix
+for the slip itself: edit a device by its name, not by a value that two devices share.

@@ -28,19 +28,19 @@ by the run that made them.
 | R16 the operating point leaves both DAC gates half on | bench/board.inc ramps vdd, the references and ibias from 0 over 200 ns (tpwr); mod_dc, int1_pole and int1_settle start from power-up with rst high and their inputs ramped with vdd, the clock from 250 ns; the references sit behind 1 ohm (the 100 nF charged too slowly from 0, docs/failures.md) | handled for those benches; int1_settle and int1_pole run at ss_cold now |
 | R17 tolerances move figures | docs/failures.md, "Tolerances and speed" and "CI time": reltol 1e-3 changed decisions and trtol 25 moved v2's samples 1.3 mV, so trap, reltol 1e-4, trtol 7 kept; chgtol 1e-13 chosen after its ten-times-tighter runs (chgtol 1e-14): mod_dc_gateoff at tt, +0.25 FS, ones1 160 both, stage-2 pole error 0.087% against 0.095%; int1_pole_gateoff at tt beta -1.81e-5 against -1.55e-5; chgtol 1e-12 refused (stage-2 gain error 8.2%, beta -6.0e-5); int1_pole fitted over 16 cycles against 32 on the same runs (tt -1.554e-5 and -1.559e-5, ss_cold 1.52e-4 and 1.26e-4, ff_hot -2.000e-4 and -1.999e-4); reltol 1e-5 (ten times tighter) on the pole bench and mod_dc at tt moved no row's figure beyond its resolution; the time step moved comp_offset's decisions (the latch's unstable pole: blocks of wrong decisions at a 0.5 and 0.2 ns maximum step, the same pattern at 0.1 and 0.05 ns), so that deck runs at 0.1 ns and its earlier figures were not measurements (docs/failures.md); in mod_dc ngspice steps 20-40 ps through the decisions, and post_mod_dc prints y1_wrong, y2_wrong; one held decision in 266 of a tt run flipped within a 0.62 ns step (docs/failures.md), not mended | open: the step that rules out that flip is not found |
 | R18 the model's noise at the corner's temperature | bench/model_bench.py runs bench/noise.py at the corner's process and supply with the header's .temp set to 85 C and prints noise_temp_c with vn_uv; tests/test_model_bench.py: the 85 C rewrite, and a header with no .temp line, two, or temp= in an option line refused | handled: the CI run's model_gateoff prints noise_temp_c = 85 at every corner (README) |
-| R19 planted faults aimed where they can't be caught | cbuf_outputs_crossed aimed at pole_error (its drawing remade from the patched schematic, build = make layout, since int1 is simulated as drawn); window_off_by_one caught by logic_tb's directed stream at that bound; the layout fault int1_cs1_strip_on_ci1 caught by int1.toml's LVS; the model-moving circuit fault int2_cb_unit_on_vcm caught by the short model bench's SNDR row (R24, R31) | four faults in CI |
+| R19 planted faults aimed where they can't be caught | cbuf_outputs_crossed aimed at pole_error (its drawing remade from the patched schematic, build = make layout, since int1 is simulated as drawn); window_off_by_one caught by logic_tb's directed stream at that bound; the layout fault int1_cs1_strip_on_ci1 caught by int1.toml's LVS; the model-moving circuit fault int2_cb_unit_on_vcm caught by the short model bench's SNDR row (R24, R31) | handled: the four faults caught in the CI run of commit 93d60dc |
 | R20 the model bench with no path if transistor runs need the stand-in | the model bench's pole and mod_dc runs go through bench/segmented.py on the kit's models, so no stand-in is needed | handled: the model bench's rows at every corner in the README's table |
 | R21 CI's time with stand-ins and faults | docs/runs.md: every long run in CI with its measured seconds; no stand-in runs in CI; int1_pole fits 16 cycles (5.9 us a run); chgtol 1e-13; the cbuf fault reruns the pole bench only | the budget of 240 core-minutes is not met: the CI run's total in docs/runs.md, listed as ci_time in signoff/pending |
 | R22 the work does not fit its written order | int1.limits.toml copied from the lock; the model, the logic, its bench and the flow were built beside the corners work; the drawing started once the corners' sizes held, and its extraction sent two circuit changes back (cbuf's chopper buffers, docs/failures.md) | handled |
 | R23 noise budget broke in cbuf and OTA1's phi2 | bench/noise.py by device at 85 C: OTA1's boosters and their loads gave 7 of phi2's 10.8 uV at ff_hot and cbuf's sampled white noise 10.5 uV; OTA1's boosters at twice the current (same density) and cbuf's output resistors at 20 squares, which with Cs1 narrow the band of cbuf's noise that Cs1 samples (docs/failures.md, fourth and fifth noise attempts; the level-shifted booster was tried and not kept) | handled: noise on the drawn int1 in the CI run of commit c593289: 10.82 uV at tt, 9.90 at ss_cold, 12.53 at ff_hot (row 14); the crossings 9.90-12.40 uV (docs/crossings.md) |
-| R24 the model-moving fault is not in CI | the short bench model_short (bench/model_bench.py --short): int1_pole on int1 alone (bench/int1_pole_alone.sp through bench/alone.py) and int2_fit (int2 alone, its phases, v1, y1 and y2 from sources, stage 2's update fitted over 20 cycles: bench/int2_fit.sp, bench/post_int2_fit.py) feed the model with the noise and the offsets; row sndr_short (at least 80 dB); tests/test_int2_fit.py (the committed stimulus is its generator's; the post script reads unequal known gains back in both orders; a missing record and one without y2 refused), tests/test_model_bench.py (the short bench takes stage 2 from int2_fit and int1 from the pole bench; a missing figure of either fails) | handled: in the design run of 2026-12-25 model_short read 82.98 dB at tt, 84.21 at ss_cold, 81.92 at ff_hot, about 4 CPU minutes a corner (docs/runs.md) |
-| R25 the drawn block's own row cannot pass | int1.toml's int1_pole runs bench/int1_pole_alone.sp through bench/alone.py: int1 alone, extracted, its phases and y1 from sources through drivers at clkgen's measured edges at each corner (checked at the pins to 0.1 ns), ibias from sources, v1 loaded by int2's sampling network and a comparator's input stage written in the deck, the same two-run method in segments (docs/design.md) | handled: signoff/int1.toml ends SIGNOFF PASS in the CI run of commit fa32900 (beta -7.36e-5 at tt, +1.72e-4 at ss_cold, -2.54e-4 at ff_hot) |
+| R24 the model-moving fault is not in CI | the short bench model_short (bench/model_bench.py --short): int1_pole on int1 alone (bench/int1_pole_alone.sp through bench/alone.py) and int2_fit (int2 alone, its phases, v1, y1 and y2 from sources, stage 2's update fitted over 20 cycles: bench/int2_fit.sp, bench/post_int2_fit.py) feed the model with the noise and the offsets; row sndr_short (at least 80 dB); tests/test_int2_fit.py (the committed stimulus is its generator's; the post script reads unequal known gains back in both orders; a missing record and one without y2 refused), tests/test_model_bench.py (the short bench takes stage 2 from int2_fit and int1 from the pole bench; a missing figure of either fails) | handled: in the CI run of commit 93d60dc model_short read 82.98 dB at tt, 84.21 at ss_cold, 81.92 at ff_hot (row sndr_short met), about 4 CPU minutes a corner (docs/runs.md) |
+| R25 the drawn block's own row cannot pass | int1.toml's int1_pole runs bench/int1_pole_alone.sp through bench/alone.py: int1 alone, extracted, its phases and y1 from sources through drivers at clkgen's measured edges at each corner (checked at the pins to 0.1 ns), ibias from sources, v1 loaded by int2's sampling network and a comparator's input stage written in the deck, the same two-run method in segments (docs/design.md) | handled: signoff/int1.toml ends SIGNOFF PASS in the CI runs of commits fa32900 and 93d60dc (beta -7.36e-5 at tt, +1.72e-4 at ss_cold, -2.54e-4 at ff_hot) |
 | R26 a1_eff 3.5% high at ss_cold | int1_pole at ss_cold on the schematic with the input short at 8u, at 40u, and with the input through the input path (docs/failures.md, "a1_eff 3.5% high at ss_cold came from the bench's input short"): 0.5235, 0.4998, 0.4999; int1_pole now drives the input through the input path | handled: a1_eff in the CI run of commit c593289: 0.5005 at tt, 0.5011 at ss_cold, 0.4997 at ff_hot; the model's stretch gap at each corner in docs/datasheet.md |
-| R27 a held decision flips inside one long step | post_mod_dc prints late_edges, the d1 and d2 edges more than 20 ns after clk rises, in every whole run; rows latch_late (mod_dc's sweep) and latch_late_model (the model bench's runs at every corner) hold it at 0 (docs/failures.md, "The latch flip, counted by its signature") | open: 1 at tt +0.25 FS in the model bench's run (signoff/pending, mash11:spec:latch_late_model); a 0.5 ns step bound over phi1's first 40 ns timed at 1.24 times a cycle and cured the recorded flip from its saved state, not adopted yet (docs/failures.md) |
+| R27 a held decision flips inside one long step | post_mod_dc prints late_edges, the d1 and d2 edges more than 20 ns after clk rises, in every whole run; rows latch_late (mod_dc's sweep) and latch_late_model (the model bench's runs at every corner) hold it at 0 (docs/failures.md, "The latch flip, counted by its signature") | open: 1 at tt +0.25 FS in the model bench's run, the same in the CI runs of c593289, fa32900 and 93d60dc, 0 in every other whole run (signoff/pending, mash11:spec:latch_late_model); a 0.5 ns step bound over phi1's first 40 ns timed at 1.24 times a cycle and cured the recorded flip from its saved state, not adopted yet (docs/failures.md) |
 | R28 CI time set by device evaluations and duplicated runs | the stand-in's duplicate runs left CI; the kit's pole runs at three corners and the fault run on the kit's pole row | ci_time still open (docs/runs.md) |
 | R29 stopped kit runs can be carried through from checkpoints | bench/segmented.py (tests/test_segmented.py: a latch and an RC of the kit's devices segmented against continuous; a stopped try retried; all steps stopped, one join back; every try stopped fails the run; a garbled or missing state fails); mod_dc, int1_pole and the model bench run through it; the lock's density, power and stage-2 figures come from the model bench | handled: every whole run of the CI run went through (docs/runs.md) |
 | R30 the noise aim leaves too little SNDR with the kit's beta | the noise design of R23 (ff_hot 12.53 uV on the drawn int1, design run 2026-12-24) and beta at ff_hot from -3.82e-4 to about -2.2e-4 (cbuf's output RC adds beta0·rho, docs/datasheet.md) | handled: the model bench's SNDR in the CI run of commit c593289: 82.79 dB at tt, 83.74 at ss_cold, 82.14 at ff_hot with the kit's beta (-2.17e-4 there; row 80, aim 81.5) |
-| R31 the model-moving fault makes its bench refuse instead of moving the model | tests/faults/int2_cb_unit_on_vcm.patch: one of stage 2's four Cb units with its top plate on vcm; [[fault]] int2_cb_unit_on_vcm fails spec:sndr_short; int2_fit reads gb 0.749 in place of 0.999 and the model runs on it; the written patch int1_dac_switch_on_vcm, which made post_pole refuse, is removed | handled: `signoff run signoff/mash11.toml --only faults` on the working tree (2026-12-25) failed sndr_short at all three corners, the faulted SNDR printed: 67.47 dB at tt, 76.32 at ss_cold, 66.07 at ff_hot |
+| R31 the model-moving fault makes its bench refuse instead of moving the model | tests/faults/int2_cb_unit_on_vcm.patch: one of stage 2's four Cb units with its top plate on vcm; [[fault]] int2_cb_unit_on_vcm fails spec:sndr_short; int2_fit reads gb 0.749 in place of 0.999 and the model runs on it; the written patch int1_dac_switch_on_vcm, which made post_pole refuse, is removed | handled: in the CI run of commit 93d60dc the fault failed sndr_short at all three corners, the faulted SNDR printed: 67.47 dB at tt, 76.32 at ss_cold, 66.07 at ff_hot (faults 3 of 3 in mash11.toml, the layout fault in int1.toml) |
 | R32 the latch-flip check cannot pass and its cheap remedy misses the flip | the flip counted by its signature (late_edges, above), y_wrong judged beyond a 10 mV band (y1_wrong_out, y2_wrong_out); tests/test_measure.py (edge_delays: a known answer from clk's rising edge, not its falling one; an edge before the clock and a garbled record refused) and tests/test_model_bench.py (the late edges of the two runs add) | handled for the count; the remedy timed on a 40-cycle copy (docs/failures.md), not adopted yet |
 | R33 the stage-2 rows keep six duplicate whole runs | s2_pole and s2_gain take model.s2_pole_err and model.s2_gain_err; mod_dc runs main_tt's four points | handled |
 | R34 one segment that fails every try turns CI red | four-cycle segments, four maximum steps, one join back; segments, retries, tries_max and step_backs printed by every whole-run bench | handled: the CI run's counts in docs/runs.md |

@@ -49,7 +49,40 @@ The counts are equal, the power within 0.004% and the stage-2 fit within 0.002% 
 0.5% and 2%. At tt, a trtol change alone (6.5 or 8 against 7) moved a 17-cycle continuous run's v1
 and v2 by up to 0.25 and 0.76 mV (copies of mod_dc cut to 3.3 us, 2026-12-24).
 
+## The short model bench and the model-moving fault
+
+The bench model_short (bench/model_bench.py --short, docs/design.md) runs int1_pole on int1 alone
+(2 x 30 cycles, 16 segments) and int2_fit (int2 alone, 30 cycles, 8 segments) in segments, the
+noise, the two offset decks and the model, two at a time. Design runs of 2026-12-25 (`signoff sim
+signoff/mash11.toml model_short --corner C --samples 0`, one at a time at tt, ss_cold and ff_hot
+side by side; the faulted ones inside `signoff run signoff/mash11.toml --only faults`, stopped
+once they had ended):
+
+| corner | sndr_db | s2_gb | beta_signed | faulted sndr_db | faulted s2_gb | segmented CPU, s (clean, faulted) |
+|---|---|---|---|---|---|---|
+| tt | 82.98 | 0.99879 | -7.36e-5 | 67.47 | 0.74916 | 185, 194 |
+| ss_cold | 84.21 | 0.99690 | +1.72e-4 | 76.32 | 0.74851 | 195, 211 |
+| ff_hot | 81.92 | 0.99868 | -2.54e-4 | 66.07 | 0.74912 | 194, 191 |
+
+At tt the whole bench took 162 s of wall time and 249 s of user time; int2_fit alone is 34 s of
+CPU (1.1 s a cycle, against 3 s for int1 alone and 7.5-8.3 s for the whole modulator). A corner
+costs about 4 core-minutes, so the bench and its fault at three corners add about 25 core-minutes
+to CI, against about 220 for the model bench's whole runs. In the CI run of commit 93d60dc every
+figure of the table above came again to the digit, with 249-253 s of segmented CPU a corner clean
+and 205-217 s faulted, on a loaded machine. The fault moves the model's SNDR by
+8-16 dB below the clean one and 3.7-13.9 dB below the 80 dB row. At ss_cold it falls least with the
+same gb; which of stage 1's figures there (beta +1.72e-4, a1_eff 0.501) leaves less of the leak in
+band was not traced.
+
 ## CI's long runs
+
+The CI run of commit 93d60dc (the short model bench and its fault added; `bash .ci/run` on a clean
+clone with an empty HOME, 8 cores, 2026-12-25 04:38-05:58): 80.0 minutes of wall time and 552
+core-minutes of user time by `time`. signoff/int1.toml's spec check took 162 s, signoff/mash11.toml's
+4031 s and its fault check 566 s (cbuf_outputs_crossed 558 s, int2_cb_unit_on_vcm 362 s, side by
+side). Against fa32900, 35 core-minutes and 7.7 minutes more: the short model bench at three
+corners and its fault at three. Every whole run repeats those of fa32900 to the figure (the model
+bench's segmented CPU 4287-4870 s a corner).
 
 The CI run of commit fa32900 (the same design, with int1.toml's pole bench on int1 alone and the
 latch-flip count added): 72.3 minutes of wall time and 517 core-minutes of user time by `time`;
