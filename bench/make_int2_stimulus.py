@@ -35,7 +35,7 @@ def draw(seed):
     y1 = rng.choice([-1, 1], UPDATES)
     v2, y2 = stage2(v1, y1, *GAINS[0])
     for gains in GAINS:
-        path, decisions = stage2(v1, y1, *gains)
+        path, _ = stage2(v1, y1, *gains)
         if np.max(np.abs(path)) > V2_MAX:
             return None
     if len(set(y1)) < 2 or len(set(y2)) < 2:
@@ -47,6 +47,7 @@ def draw(seed):
 
 
 def pwl(name, plus, points):
+    """A PWL voltage source from plus to ground, six points a line."""
     words = [f"{t:.10e} {v}" for t, v in points]
     lines = [f"{name} {plus} 0 pwl(" + words[0]]
     lines += ["+ " + " ".join(words[i:i + 6]) for i in range(1, len(words), 6)]
@@ -54,19 +55,20 @@ def pwl(name, plus, points):
 
 
 def main():
+    # take the first seed whose sequence keeps every stage in range
     seed = next(s for s in range(1, 1000) if draw(s) is not None)
     v1, y1, y2 = draw(seed)
     release = START + RELEASE * TCLK
 
-    # v1 a side around vcm: held at vcm through reset's first cycles, then v1[n] from phi2 before
-    # cycle n of the fit
+    # hold each side of v1 at vcm through reset, then move it to v1[n] in the phi2 before cycle n
+    # of the fit
     sides = {"p": [(0.0, "0"), (200e-9, "{vcm_v}")], "n": [(0.0, "0"), (200e-9, "{vcm_v}")]}
     for n, value in enumerate(v1):
         t = release + (n - 1) * TCLK + TCLK / 2 + V1_AT
         for side, sign in (("p", 1), ("n", -1)):
             before = sides[side][-1][1]
             sides[side] += [(t, before), (t + V1_RAMP, f"{{vcm_v{sign * value / 2:+.5f}}}")]
-    # y1 and y2 high (+1) through power-up and reset, then the table's, 10 ns into phi1
+    # hold y1 and y2 high (+1) through power-up and reset, then set the table's, 10 ns into phi1
     ys = {}
     for name, bits in (("y1", y1), ("y2", y2)):
         points, level = [(0.0, "0"), (200e-9, "{vdd}")], "{vdd}"

@@ -15,7 +15,7 @@ def main():
     data = measure.read_wrdata(os.path.join(folder, "int2_fit.txt"))
     t, clk = data["time"], data["v(clk)"]
 
-    # v1, v2 and the decisions at the clk falling edges from rst's release, as post_mod_dc reads them
+    # sample v1, v2 and the decisions at the clk falling edges from rst's release, as post_mod_dc does
     released = measure.release(t, data["v(rst)"], clk, VDD)
     y1, times = measure.bits_on_edges(t, clk, data["v(y1)"], VDD, released, UPDATES + 1)
     y2, _ = measure.bits_on_edges(t, clk, data["v(y2)"], VDD, released, UPDATES + 1)
