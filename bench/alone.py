@@ -9,6 +9,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import measure  # noqa: E402
+import segmented  # noqa: E402
 
 # Each line's (rising, falling) edge at the pin in ns from clk rising, both at vdd/2: clkgen
 # loaded as in the modulator (int1 and int2 together), read off the meas lines of
@@ -100,8 +101,7 @@ def main(argv):
         return code
 
     # check the pins against the table in every run
-    labels = [run.split(":")[0] for run in args.run]
-    records = [f"phases_{label}.txt" for label in labels] or ["phases.txt"]
+    records = [f"phases_{label}.txt" for label, _ in segmented.parse_runs(args.run)] or ["phases.txt"]
     worst = max(phase_error(os.path.join(folder, record), corner, vdd) for record in records)
     print(f"phase_err_ns = {worst:.4f}")
     if worst > TOLERANCE_NS:
@@ -113,6 +113,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except measure.MeasureError as error:
+    except (measure.MeasureError, segmented.SegmentError) as error:
         print(f"alone: {error}", file=sys.stderr)
         sys.exit(1)

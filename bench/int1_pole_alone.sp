@@ -51,13 +51,9 @@ xla_n lb_n vrefn p1a p1a_b vdd 0 tg wn=8u
 xlx_p lb_p vrefn p2 p2_b vdd 0 tg wn=8u
 xlx_n lb_n vrefn p2 p2_b vdd 0 tg wn=8u
 
-* comparator 1's input: spice/comp.spice's tail, input pair and drain precharge. Its drains fall
-* to ground in every evaluation as the latch's do, so v1 sees the same kick.
-xct ctl pc 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xci1 cd1 v1p ctl 0 sg13_lv_nmos w=8u l=0.5u ng=2
-xci2 cd2 v1n ctl 0 sg13_lv_nmos w=8u l=0.5u ng=2
-xcr1 cd1 pc vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcr2 cd2 pc vdd vdd sg13_lv_pmos w=1u l=0.13u
+* comparator 1's input stage (bench/comp_input.inc)
+.include comp_input.inc
+xc1 v1p v1n pc vdd 0 comp_input
 
 * Measure: 29 clk falling edges in each run (bench/post_pole.py skips the first 12 and fits the
 * next 17), 5.9 us. The pins' phases go to phases.txt for the script's check.

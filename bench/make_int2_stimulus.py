@@ -85,6 +85,7 @@ def main():
     print("* n  v1 (V, differential)  y1  y2")
     for n in range(UPDATES):
         print(f"* {n:2d} {v1[n]:+.4f} {y1[n]:+d} {y2[n]:+d}")
+    print(f".param release={RELEASE} updates={UPDATES}")
     for line in pwl("Vv1p", "v1p_s", sides["p"]) + pwl("Vv1n", "v1n_s", sides["n"]):
         print(line)
     for name in ("y1", "y2"):

@@ -212,6 +212,12 @@ def stage2_figures(v2, v1, y1, y2, vref):
             "s2_pole_err": abs(1 - p), "s2_gain_err": max(abs(gb - 1), abs(g1 - 0.5) / 0.5, abs(g2 - 0.5) / 0.5)}
 
 
+def stage2_lines(v2, v1, y1, y2, vref):
+    """stage2_figures as the benches print them, one "name = value" a line."""
+    return [f"{name} = {value:.4f}" if name == "s2_fit_rms_mv" else f"{name} = {value:.5f}"
+            for name, value in stage2_figures(v2, v1, y1, y2, vref).items()]
+
+
 def wrong_decisions(v, y):
     """Decisions that disagree with the sign of the comparator's input: v (volts, differential)
     sampled in the cycle whose decision is y (+1: v above zero). Returns the magnitudes |v| of

@@ -3,11 +3,10 @@ import os
 import sys
 
 import measure
+# the stimulus's updates and reference, as bench/int2_stimulus.inc was generated with them
+from make_int2_stimulus import UPDATES, VREF
 
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-VREF = 0.5
-# the stimulus's 20 updates (bench/int2_stimulus.inc): 21 samples from rst's release
-UPDATES = 20
 
 
 def main():
@@ -24,8 +23,7 @@ def main():
     y1, y2 = 2 * y1 - 1, 2 * y2 - 1
 
     # fit v2[n+1] from v2[n], v1[n], y1[n] and y2[n]
-    for name, value in measure.stage2_figures(v2, v1[:-1], y1[:-1], y2[:-1], VREF).items():
-        print(f"{name} = {value:.4f}" if name == "s2_fit_rms_mv" else f"{name} = {value:.5f}")
+    print("\n".join(measure.stage2_lines(v2, v1[:-1], y1[:-1], y2[:-1], VREF)))
     print(f"v2_max_mv = {max(abs(v2)) * 1e3:.1f}")
     return 0
 

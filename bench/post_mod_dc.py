@@ -56,8 +56,7 @@ def main():
     v1 = measure.sample(t, data["v1d"], times)
     v2 = measure.sample(t, data["v2d"], times)
     y1, y2 = 2 * d1 - 1, 2 * d2 - 1
-    for name, value in measure.stage2_figures(v2, v1[:-1], y1[:-1], y2[:-1], VREF).items():
-        print(f"{name} = {value:.4f}" if name == "s2_fit_rms_mv" else f"{name} = {value:.5f}")
+    print("\n".join(measure.stage2_lines(v2, v1[:-1], y1[:-1], y2[:-1], VREF)))
     # decisions against the sign of the comparator's input, v sampled as the fit samples it (the
     # integrators hold it through phi1, when the comparators decide): a wrong decision at a v of
     # millivolts acts as a comparator error, which the loop shapes; beyond the band it does not

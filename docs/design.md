@@ -292,7 +292,8 @@ comes from the bench:
 | rst | rst_s through drv, released in cycle 8 (run A) or 9 (run B) |
 
 v1 is loaded by int2's sampling network as in int1_pole.sp and by comparator 1's input stage
-(tail, input pair and drain precharge of spice/comp.spice, written in the deck). The tail is
+(tail, input pair and drain precharge of spice/comp.spice, the subcircuit comp_input of
+bench/comp_input.inc, which int2_fit loads v2 with too). The tail is
 driven by pc from its own source and driver. The board's references and clock come from
 board.inc and clock.inc, and its unused ibias pin is tied to vdd. The two runs, their segments and
 post_pole.py are those of int1_pole.
@@ -354,18 +355,20 @@ edges, through bench/alone.py as for int1 alone:
 | ib_ota2 | 10 uA sunk out of the pin, ramped with vdd |
 | rst | rst_s through drv, released 2 ns into phi1 of cycle 8 |
 
-v2 is loaded by comparator 2's input stage, written in the deck as int1_pole_alone.sp writes
-comparator 1's. The loop is open: y2 does not follow v2 in the circuit but a table.
+v2 is loaded by comparator 2's input stage (comp_input, bench/comp_input.inc, as int1_pole_alone.sp
+loads v1). The loop is open: y2 does not follow v2 in the circuit but a table.
 bench/make_int2_stimulus.py draws v1 (within +-0.25 V differential, as stage 1's output spans)
 and y1 with a fixed seed, and sets y2 to the sign of the ideal stage's v2. It takes the first seed
 (182) for which the ideal stage and stages with gb = 0.75 and 0.5 or with g1, g2 = 0.45/0.55 keep
 v2 within +-0.45 V, both decisions change, and the fit's columns are well conditioned (condition
 number under 20). It writes bench/int2_stimulus.inc (`make stimulus`; tests/test_int2_fit.py
-checks that the committed file is the generator's output).
+checks that the committed file is the generator's output), with the cycle counts as .param release
+and updates, from which the deck sets rst's release and the run's end; post_int2_fit.py takes
+UPDATES and VREF from the generator itself.
 
 post_int2_fit.py samples v1, v2, y1 and y2 at the 21 clk falling edges after rst's release, fits
 the update with measure.fit_stage2 and prints s2_p, s2_gb, s2_g1, s2_g2, s2_fit_rms_mv,
-s2_pole_err, s2_gain_err (measure.stage2_figures, as post_mod_dc prints them) and v2_max_mv.
+s2_pole_err, s2_gain_err (measure.stage2_lines, which post_mod_dc prints too) and v2_max_mv.
 
 It has no bench of its own in signoff/mash11.toml: it runs inside the short model bench (below),
 which is what the rows judge. At tt on the design run of 2026-12-25 (`signoff sim` with a bench
