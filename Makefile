@@ -14,8 +14,9 @@
 #   make logic      the production-test logic's bench around the model (Icarus)
 #   make logic-spread  the good-part spread behind mash_test's windows (200 seeded dies a corner)
 #   make flow       the stock OpenROAD flow on rtl/mash_test.sv (violations, setup and hold slack)
-#   make stimulus   the generated bench sources: bench/clock.inc (make_clock.py) and
-#                   bench/int2_stimulus.inc (make_int2_stimulus.py)
+#   make stimulus   the generated bench sources: bench/clock.inc (make_clock.py),
+#                   bench/int2_stimulus.inc (make_int2_stimulus.py) and bench/y1_pattern.inc
+#                   (make_pattern.py)
 #   make plots RUN="..."   the datasheet's DC transfer and v1/v2 plots (docs/img/) from the run
 #                   folders of the last `signoff run` (build/signoff/mash11/spec); RUN names that run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -67,7 +68,8 @@ flow:
 	signoff sim signoff/mash11.toml flow --corner tt
 
 stimulus:
-	cd bench && $(PYTHON) make_clock.py > clock.inc && $(PYTHON) make_int2_stimulus.py > int2_stimulus.inc
+	cd bench && $(PYTHON) make_clock.py > clock.inc && $(PYTHON) make_int2_stimulus.py > int2_stimulus.inc && \
+		$(PYTHON) make_pattern.py > y1_pattern.inc
 
 plots:
 	$(PYTHON) bench/plot_runs.py build/signoff/mash11/spec --corner ss_cold --out docs/img --run "$(RUN)"

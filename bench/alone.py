@@ -27,17 +27,41 @@ EDGES = {
                "p1b_b": (98.165, 33.666), "p1d": (3.649, 99.394), "p1d_b": (99.387, 3.667),
                "p2": (101.211, 0.469), "p2_b": (0.490, 101.221), "p2d": (102.787, 1.824),
                "p2d_b": (1.819, 102.797), "pc": (3.687, 99.373)},
+    # the slow crossings, from the same bench's t_ and s_ lines with --at vdd=1.32 and --at temp=85
+    # (0.01 ns resolution) at commit f2868c0
+    "ss_cold vdd=1.32": {"p1a": (5.180, 43.660), "p1a_b": (43.690, 5.220), "p1b": (45.620, 98.370),
+                         "p1b_b": (98.390, 45.640), "p1d": (5.320, 100.450), "p1d_b": (100.400, 5.340),
+                         "p2": (103.090, 0.660), "p2_b": (0.680, 103.080), "p2d": (105.300, 2.700),
+                         "p2d_b": (2.670, 105.280), "pc": (5.370, 100.380)},
+    "ss_cold temp=85": {"p1a": (5.300, 36.630), "p1a_b": (36.660, 5.330), "p1b": (38.360, 98.760),
+                        "p1b_b": (98.790, 38.390), "p1d": (5.470, 100.360), "p1d_b": (100.340, 5.500),
+                        "p2": (103.000, 1.030), "p2_b": (1.060, 103.010), "p2d": (105.000, 2.750),
+                        "p2d_b": (2.730, 105.000), "pc": (5.570, 100.350)},
 }
+# Each corner's own supply and temperature: a run away from them (signoff's at) is a crossing,
+# named as the table names it
+CORNERS = {"tt": (1.2, 27.0), "ss_cold": (1.08, -40.0), "ff_hot": (1.32, 85.0)}
 
 # The drivers' lead in ns, from the start of a source edge to the pin's vdd/2 crossing: the mean
 # over every line and both edges on this bench's own pins (rising and falling agreed within 2 ps)
-LEADS = {"tt": 0.243, "ss_cold": 0.300, "ff_hot": 0.210}
+LEADS = {"tt": 0.243, "ss_cold": 0.300, "ff_hot": 0.210, "ss_cold vdd=1.32": 0.240, "ss_cold temp=85": 0.330}
 
 # Largest distance of a pin's edge from the table before the run is refused. The lines carry
 # different loads here (p2_b the most, pc the least), so each sits up to 0.09 ns off the mean lead.
 TOLERANCE_NS = 0.1
 # Cycles of the check, after the first two (the supply and the drivers settle)
 FIRST, LAST = 2, 28
+
+
+def condition(corner, vdd, temp):
+    """The table's name for a corner run at this supply and temperature: the corner's own name at
+    its own, else the corner with what differs ('ss_cold vdd=1.32')."""
+    if corner not in CORNERS:
+        return corner
+    own_vdd, own_temp = CORNERS[corner]
+    moved = [f"vdd={vdd:g}"] if abs(vdd - own_vdd) > 1e-9 else []
+    moved += [f"temp={temp:g}"] if abs(temp - own_temp) > 1e-9 else []
+    return " ".join([corner] + moved)
 
 
 def param_lines(corner):
@@ -75,12 +99,12 @@ def main(argv):
     parser.add_argument("--run", action="append", default=[], metavar="LABEL:NAME=VALUE",
                         help="a run of its own with these parameters (repeat for more)")
     args = parser.parse_args(argv)
-    corner = os.environ["SIGNOFF_CORNER"]
     folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = condition(os.environ["SIGNOFF_CORNER"], vdd, float(os.environ["SIGNOFF_TEMP"]))
     name = os.path.splitext(os.path.basename(args.deck))[0]
     if corner not in EDGES:
-        print(f"{name}: no phase edges for corner {corner}", file=sys.stderr)
+        print(f"{name}: no phase edges for {corner}", file=sys.stderr)
         return 1
 
     # write the corner's header: signoff's own and the phase edges

@@ -50,7 +50,7 @@ alter vd dc = 0
 tran 0.2n 1000n
 let vod = v(outp) - v(outn)
 * the end of phi1 (2 ns before p2 rises) in three consecutive periods: states 1, 0, 1 after the
-* reset (state 0) and the toggles at 297.7 ns and 493 ns
+* reset (state 0) and the toggles at p2's falling edges, 394 ns and 589 ns
 meas tran vs1 find vod at=491n
 meas tran vs0 find vod at=686.3n
 meas tran vs1b find vod at=881.6n

@@ -41,13 +41,16 @@ xi2 vdd 0 v1p v1n vrefp vrefn vcm ib_ota2 p1a p1a_b p1d p1d_b p2 p2_b p2d p2d_b
 xc1 vdd 0 c1p c1n pc yc yc_b comp
 
 * --- the nodes held at their operating voltages: x at vrefn, the outputs at vcm, each cmc at its
-* reference vbref (where the CMFB half carries its nominal current), the comparator's inputs 10 mV
-* apart about vcm so that its latch has one state
+* reference (OTA1's vrep, OTA2's vbref: where the CMFB half carries its share), OTA1's booster
+* gates where its level shift holds them, the comparator's inputs 10 mV apart about vcm so
+* that its latch has one state
 Vx1a xi1.xa 0 0.30
 Vx1b xi1.xb 0 0.30
 Vo1p v1p 0 0.55
 Vo1n v1n 0 0.55
-Vcmc1 xi1.xota.cmc xi1.xota.vbref 0
+Vcmc1 xi1.xota.cmc xi1.xota.vrep 0
+Ebg1n xi1.xota.bgn xi1.xota.fn vol='v(xi1.xota.q) - v(xi1.xota.fref)'
+Ebg1p xi1.xota.bgp xi1.xota.fp vol='v(xi1.xota.q) - v(xi1.xota.fref)'
 Vx2a xi2.xa 0 0.30
 Vx2b xi2.xb 0 0.30
 Vo2p v2p 0 0.55

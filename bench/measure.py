@@ -106,17 +106,32 @@ def ones_error(ones, count, xin):
     return abs(ones - count / 2 * (1 + xin))
 
 
-def pole_error(diff):
+def pole_error(diff, period=1):
     """Signed pole error beta from a sequence d[n] = d0*(1 - beta)^n (the difference of two runs
-    that differ only in their start state), by a least-squares line through log|d[n]|."""
+    that differ only in their start state), by a least-squares line through log|d[n]|. With a
+    period P > 1, each phase n mod P of a repeating input pattern gets its own offset of log|d|,
+    and beta is the decay per cycle averaged over the pattern."""
     d = np.asarray(diff, float)
-    if len(d) < 8:
-        raise MeasureError("pole_error: fewer than 8 cycles")
+    if period < 1 or int(period) != period:
+        raise MeasureError(f"pole_error: period {period} is not a whole number of cycles")
+    if len(d) < max(8, 3 * period):
+        raise MeasureError(f"pole_error: {len(d)} cycles, fewer than 8 or three periods")
     if not (np.all(d > 0) or np.all(d < 0)):
         raise MeasureError("pole_error: the difference changes sign; it is not a decay")
     n = np.arange(len(d))
-    slope = np.polyfit(n, np.log(np.abs(d)), 1)[0]
+    columns = [n] + [(n % period == k).astype(float) for k in range(period)]
+    slope = np.linalg.lstsq(np.column_stack(columns), np.log(np.abs(d)), rcond=None)[0][0]
     return 1 - math.exp(slope)
+
+
+def pattern_period(y):
+    """The shortest period P of a decision sequence (y[n + P] = y[n] over the record); refuses a
+    record that holds fewer than three periods."""
+    y = np.asarray(y)
+    for period in range(1, len(y) // 3 + 1):
+        if np.array_equal(y[period:], y[:-period]):
+            return period
+    raise MeasureError(f"pattern_period: no period of at most {len(y) // 3} in {len(y)} decisions")
 
 
 def step_gain(v, y, vref):

@@ -46,8 +46,14 @@ Ccmp2 v1n 0 20f
 * floating nodes: operating point through 1 TH inductors
 Lxa xi1.xa vrefn 1e12
 Lxb xi1.xb vrefn 1e12
-Eserv srv 0 vol='v({vbref}) + 20*((v(v1p)+v(v1n))/2 - 0.55)'
+Eserv srv 0 vol='v({vrep}) + 20*((v(v1p)+v(v1n))/2 - 0.55)'
 Lcmc {cmc} srv 1e12
+* OTA1's booster gates where its level shift holds them (fold node + q - fref), through the
+* level shift's switched capacitor as the resistor it stands for over a period: T/Cs, about 2 Mohm
+Esbn sbn 0 vol='v({fn}) + v({q}) - v({fref})'
+Esbp sbp 0 vol='v({fp}) + v({q}) - v({fref})'
+Rbgn {bgn} sbn 2meg noisy=0
+Rbgp {bgp} sbp 2meg noisy=0
 * probes (load nothing): the voltage across Cs1 (phi1) and across Ci1 (phi2), each differential
 Eprobe1 probe1 0 vol='v(xi1.tp) - v(xi1.bp) - v(xi1.tn) + v(xi1.bn)'
 Eprobe2 probe2 0 vol='v(v1p) - v(xi1.xa) - v(v1n) + v(xi1.xb)'
@@ -77,8 +83,9 @@ def phase_sources(levels):
 
 
 def int1_form(text):
-    """How the netlist holds int1: ({int1-level instance: 'cbuf', 'ota1' or 'other'}, OTA1's CMFB
-    control node, OTA1's vbref node), as seen from the bench's instance xi1. On the schematic
+    """How the netlist holds int1: ({int1-level instance: 'cbuf', 'ota1' or 'other'}, {OTA1's node:
+    its name} for the nodes that the bench holds: cmc, vrep, bgn, bgp, fn, fp, q, fref), as seen
+    from the bench's instance xi1. On the schematic
     cbuf and OTA1 are the instances xbuf and xota and their nodes are hierarchical (xi1.xota.cmc);
     on an extraction (flat, x1/n written x1_n) every device is an instance of int1 itself, and a
     device belongs to cbuf or OTA1 by its nets (xbuf_* or xota_*)."""
@@ -95,11 +102,12 @@ def int1_form(text):
             blocks[name] = "ota1"
         else:
             blocks[name] = "other"
-        flat = flat or any(n in ("xota_cmc", "xota_vbref") for n in nets)
+        flat = flat or any(n in ("xota_cmc", "xota_vrep") for n in nets)
     if "cbuf" not in blocks.values() or "ota1" not in blocks.values():
         raise measure.MeasureError("int1 shows no cbuf or no OTA1 (instances xbuf, xota or nets xbuf_*, xota_*)")
     sep = "_" if flat else "."
-    return blocks, f"xi1.xota{sep}cmc", f"xi1.xota{sep}vbref"
+    held = ("cmc", "vrep", "bgn", "bgp", "fn", "fp", "q", "fref")
+    return blocks, {name: f"xi1.xota{sep}{name}" for name in held}
 
 
 def block_of(device, blocks):
@@ -112,12 +120,12 @@ def block_of(device, blocks):
     return blocks[parts[1]]
 
 
-def run(folder, phase, header, netlist, cmc, vbref):
+def run(folder, phase, header, netlist, nodes):
     stem = f"noise_{phase}"
     deck = os.path.join(folder, stem + ".sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(phase=phase, header=header, netlist=netlist, phases=phase_sources(PHASES[phase]),
-                                 out=OUTPUT[phase], stem=stem, cmc=cmc, vbref=vbref))
+                                 out=OUTPUT[phase], stem=stem, **nodes))
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, stem + ".log"), "w") as handle:
@@ -139,11 +147,11 @@ def main():
     cs = measure.mim_capacitance(text, "int1", "bp", "tp")
     ci = measure.mim_capacitance(text, "int1", "xa", "v1p")
     a1 = cs / ci
-    blocks, cmc, vbref = int1_form(text)
+    blocks, nodes = int1_form(text)
 
     # one .noise run a phase, its switches held
-    f1, sources1 = run(folder, "phi1", header, netlist, cmc, vbref)
-    f2, sources2 = run(folder, "phi2", header, netlist, cmc, vbref)
+    f1, sources1 = run(folder, "phi1", header, netlist, nodes)
+    f2, sources2 = run(folder, "phi2", header, netlist, nodes)
 
     # Fold phi1 by what the circuit does to each device. cbuf's devices are chopped at fs/2; OTA1's
     # count only above fs/2, as the compensation's correlated double sampling cancels their slow

@@ -29,8 +29,15 @@ Voff off 0 0
 * a comparator input 20 fF. Pins: xp/xn amp side and yp/yn network side of the differential
 * break, cg amp side and cf CMFB side of the CM break.
 .subckt net_hold vdd xp xn yp yn op on cg cf vcm vrn ib hi lo
-xa  vdd 0 xp xn op on cg vbr ib ota1_amp
-xc  vdd 0 op on cf vbr vcm hi lo lo hi ota1_cmfb
+xa  vdd 0 xp xn op on cg vbr vrep vrn ib bgn bgp fn fp q fref ota1_amp
+xc  vdd 0 op on cf vrep vcm hi lo lo hi ota1_cmfb
+xl  0 bgn bgp fn fp q fref hi lo ota1_shift
+* the booster gates where the clocked level shift holds them, through the resistor that its
+* switched capacitor stands for over a period (T/Cs, about 2 Mohm)
+Ebn sbn 0 vol='v(fn) + v(q) - v(fref)'
+Ebp sbp 0 vol='v(fp) + v(q) - v(fref)'
+Rbn sbn bgn 2meg
+Rbp sbp bgp 2meg
 * Ci1: 8 pF = 32 units of 250 fF, one device here
 xcip op yn cap_cmim w=72.95u l=72.95u
 xcin on yp cap_cmim w=72.95u l=72.95u
@@ -53,8 +60,13 @@ xcmn on 0 cparasitic c=20f
 * virtual-ground switch, its top plate through the reference switch to vrefp/vrefn (AC ground);
 * Ci1 = 8 pF; outputs: comparator 20 fF and the CMFB (inside the OTA).
 .subckt net_int vdd xp xn yp yn op on cg cf vcm vrn vrp ib hi lo
-xa  vdd 0 xp xn op on cg vbr ib ota1_amp
-xc  vdd 0 op on cf vbr vcm lo hi hi lo ota1_cmfb
+xa  vdd 0 xp xn op on cg vbr vrep vrn ib bgn bgp fn fp q fref ota1_amp
+xc  vdd 0 op on cf vrep vcm lo hi hi lo ota1_cmfb
+xl  0 bgn bgp fn fp q fref lo hi ota1_shift
+Ebn sbn 0 vol='v(fn) + v(q) - v(fref)'
+Ebp sbp 0 vol='v(fp) + v(q) - v(fref)'
+Rbn sbn bgn 2meg
+Rbp sbp bgp 2meg
 xcip op yn cap_cmim w=72.95u l=72.95u
 xcin on yp cap_cmim w=72.95u l=72.95u
 xpp yp 0 cparasitic c=0.3p
@@ -118,6 +130,8 @@ Ic4  0 cg4 dc 0 ac 0
 
 * operating-point hints (the floating CMFB and regulated-cascode nodes converge from these)
 .nodeset v(op1)=0.55 v(on1)=0.55 v(cg1)=0.45 v(op2)=0.55 v(on2)=0.55 v(cg2)=0.45 v(op3)=0.55 v(on3)=0.55 v(cg3)=0.45 v(op4)=0.55 v(on4)=0.55 v(cg4)=0.45
+.nodeset v(xh1.fn)=0.2 v(xh1.fp)=0.2 v(xh1.bgn)=0.3 v(xh1.bgp)=0.3 v(xh2.fn)=0.2 v(xh2.fp)=0.2 v(xh2.bgn)=0.3 v(xh2.bgp)=0.3
+.nodeset v(xi3.fn)=0.2 v(xi3.fp)=0.2 v(xi3.bgn)=0.3 v(xi3.bgp)=0.3 v(xi4.fn)=0.2 v(xi4.fp)=0.2 v(xi4.bgn)=0.3 v(xi4.bgp)=0.3
 
 * --- Measure
 .save v(xp1) v(xn1) v(yp1) v(yn1) v(op1) v(on1) i(vdp1) i(vdn1)

@@ -44,7 +44,7 @@ Rin inns inn 50
 * --- DUT and load
 * OTA1: input nodes ~0.3 pF; outputs: int2's Cb (0.5 pF, top switch in p1, bottom at vrefn) and
 * a comparator input (20 fF)
-x1 vdd1 0 inp inn o1p o1n vcm ib1 p1 p1b p2 p2b ota1
+x1 vdd1 0 inp inn o1p o1n vcm vrn ib1 p1 p1b p2 p2b ota1
 xp1p inp 0 cparasitic c=0.3p
 xp1n inn 0 cparasitic c=0.3p
 xs1p o1p cb1p p1 p1b vdd 0 tg wn=2u
@@ -57,8 +57,9 @@ xk1n o1n 0 cparasitic c=20f
 x2 vdd2 0 inp inn o2p o2n vcm ib2 p1 p1b p2 p2b ota2
 xk2p o2p 0 cparasitic c=20f
 xk2n o2n 0 cparasitic c=20f
-* operating-point hint for the CMFB control nodes (caps only); the clocked SC loop sets them in tset
-.nodeset v(x1.cmc)=0.41 v(x2.cmc)=0.41
+* operating-point hint for the CMFB control nodes and OTA1's booster gates (caps only); the clocked
+* SC loops set them in tset
+.nodeset v(x1.cmc)=0.41 v(x2.cmc)=0.41 v(x1.bgn)=0.3 v(x1.bgp)=0.3
 
 * --- Measure
 .save v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) i(vdd1) i(vdd2) v(vdd1)

@@ -10,17 +10,29 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 VREFN, VREF, SKIP, CYCLES = 0.30, 0.5, 12, 16
 
 
-def sampled(path):
+def sampled(path, cycles=CYCLES):
     data = measure.read_wrdata(path)
     times = measure.edges(data["time"], data["v(clk)"], VDD / 2, rising=False)
-    times = times[SKIP:SKIP + CYCLES + 1]
-    if len(times) < CYCLES + 1:
-        raise measure.MeasureError(f"{path}: {len(times)} cycles, {CYCLES + 1} wanted")
+    times = times[SKIP:SKIP + cycles + 1]
+    if len(times) < cycles + 1:
+        raise measure.MeasureError(f"{path}: {len(times)} cycles, {cycles + 1} wanted")
     # v1 at each clk falling edge (end of phi1, v1 held)
     v1 = measure.sample(data["time"], data["v1d"], times)
     xcm = measure.sample(data["time"], data["xcm"], times)
     y = np.where(measure.sample(data["time"], data["v(y1)"], times) > VDD / 2, 1, -1)
     return v1, xcm, y
+
+
+def x_common_mode(x):
+    """Prints x's common mode and its distance from vrefn; False where it is more than 20 mV off,
+    since a beta measured on a starved OTA means nothing (design review R1)."""
+    xcm = float(np.mean(x))
+    print(f"x_cm_v = {xcm:.5f}")
+    print(f"xcm_err_mv = {abs(xcm - VREFN) * 1e3:.3f}")
+    if abs(xcm - VREFN) > 0.020:
+        print(f"post_pole: x common mode {xcm:.4f} V is not vrefn ± 20 mV; no beta", file=sys.stderr)
+        return False
+    return True
 
 
 def main():
@@ -33,14 +45,7 @@ def main():
     # beta from the runs' difference (one DAC step) as d0*(1 - beta)^n; a1_eff from the DAC steps
     beta = measure.pole_error(va - vb)
     a1 = (measure.step_gain(va, ya[:-1], VREF) + measure.step_gain(vb, yb[:-1], VREF)) / 2
-    xcm = float(np.mean(np.concatenate([xa, xb])))
-
-    # A beta measured on a starved OTA means nothing (design review R1): refuse one with x's
-    # common mode more than 20 mV from vrefn.
-    print(f"x_cm_v = {xcm:.5f}")
-    print(f"xcm_err_mv = {abs(xcm - VREFN) * 1e3:.3f}")
-    if abs(xcm - VREFN) > 0.020:
-        print(f"post_pole: x common mode {xcm:.4f} V is not vrefn ± 20 mV; no beta", file=sys.stderr)
+    if not x_common_mode(np.concatenate([xa, xb])):
         return 1
     print(f"beta = {abs(beta):.4e}")
     print(f"beta_signed = {beta:.4e}")

@@ -14,7 +14,7 @@ L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "pSD": (1
      "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "V4": (66, 0),
      "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "NWell": (31, 0), "M4pin": (50, 2), "M4txt": (50, 25)}
 DUMMY = 2.0                               # the dummies' width (um), see cap_array
-TRACK, SPINE, WMAX, GAP = 0.41, 0.41, 150.0, 0.0   # track and spine pitch, row width, gap between pairs
+TRACK, SPINE, WMAX, GAP = 0.41, 0.41, 152.0, 0.0   # track and spine pitch, row width, gap between pairs
 # Cs1/Ci1 array: 12 strips of 8 units (the plus net of each strip, left to right), in a ring of
 # narrow dummy MIMs tied to vss (cap_array says why narrow). Each capacitor's strips sit
 # mirror-symmetric about the middle (Ci1p strips 0 3 8 11, Ci1n 2 5 6 9, Cs1p 1 10, Cs1n 4 7: mean
@@ -30,6 +30,12 @@ CAP_ROWS = ["xa", "bp", "xb", "xa", "bn", "xb", "xb", "bn", "xa", "xb", "bp", "x
 # nets kept off neighbouring tracks: OTA1's inputs and outputs (their coupling adds to Ci1 on one
 # side only), and the plates of Cs1
 APART = [{x, v} for x in ("xa", "xb") for v in ("v1p", "v1n")] + [{b, t} for b in ("bp", "bn") for t in ("tp", "tn")]
+# and OTA1's inputs away from the fold nodes and their levels
+APART += [{x, n} for x in ("xa", "xb") for n in ("xota.fn", "xota.fp", "xota.q", "xota.fref")]
+# OTA1's booster gates: nothing but capacitors hold them, and they set the fold nodes, so no net
+# but a supply or their own side's level-shift plates runs beside them, on a track or a spine
+# (drawn beside the other side's fold node, bgp took 64 fF from fn)
+QUIET = {"xota.bgn": {"xota.fn", "xota.xlvs.un"}, "xota.bgp": {"xota.fp", "xota.xlvs.up"}}
 # clock and logic nets: int1's phases and their select logic, cbuf's chopper (xck.*) and its
 # enables (e0, e1). They never run on a track or spine beside an analog net (apart() below): a
 # supply spine or track, or 1 um, stands between.
@@ -44,15 +50,19 @@ def kind(n):
 
 
 def apart(n, m):
-    """Nets that may not run on neighbouring tracks or spines: those of APART, an analog net and a
-    clock or logic net, any two of the chopper's enables, and an enable and a supply (its load)."""
-    return ({n, m} in APART or {kind(n), kind(m)} == {"a", "c"}
+    """Nets that may not run on neighbouring tracks or spines: those of APART, a QUIET net and any
+    net but a supply or its own partners, an analog net and a clock or logic net, any two of the
+    chopper's enables, and an enable and a supply (its load)."""
+    quiet = any(q in QUIET and o not in SUPPLIES and o not in QUIET[q] for q, o in ((n, m), (m, n)))
+    return (quiet or {n, m} in APART or {kind(n), kind(m)} == {"a", "c"}
             or (n in SPREAD and (m in SPREAD or m in SUPPLIES) and n != m) or (m in SPREAD and n in SUPPLIES))
 
 
 # the two sides of the differential paths: their spines stand on one side of the rows, so that
 # their tracks run alike
-SIDES = [("xa", "xb"), ("v1p", "v1n"), ("tp", "tn"), ("bp", "bn"), ("bp_c", "bn_c"), ("vinp", "vinn")]
+SIDES = [("xa", "xb"), ("v1p", "v1n"), ("tp", "tn"), ("bp", "bn"), ("bp_c", "bn_c"), ("vinp", "vinn"),
+         ("xota.fn", "xota.fp"), ("xota.bgn", "xota.bgp"), ("xota.xlvs.un", "xota.xlvs.up"),
+         ("xota.xlvs.ln", "xota.xlvs.lp")]
 # spines in this order next to the rows, each sequence mirror-symmetric in p and n, so both nets
 # of a pair have alike neighbours: OTA1's outputs round its CMFB (sp-smp and sn-smn lie across the
 # CMFB's own Cs, cmc between the two sides), the Cs1 top plates outside them; OTA1's inputs side
@@ -378,6 +388,12 @@ def rows_of(devs):
             out.insert(0, split["p"][j].pop())
         split["p"][j] += later
         split["p"][j + 1] = out + [v for v in split["p"][j + 1] if not sw(v)]
+    # cbuf's output resistors end the NMOS row before the chopper's when it has room: the chopper
+    # makes its own row the widest, and that row sets the cell's width
+    res = [v for v in split["n"][j] if v["model"] == "rppd"] if 0 < j < len(split["n"]) else []
+    if res and sum(map(width, split["n"][j - 1] + res)) <= WMAX:
+        split["n"][j] = [v for v in split["n"][j] if v not in res]
+        split["n"][j - 1] += res
     for i in range(max(len(split["n"]), len(split["p"]))):  # NMOS and PMOS rows of the same blocks
         rows += [(k, split[k][i]) for k in ("n", "p") if i < len(split[k])]  # face one channel
     return [r for r in rows if r[1]]
@@ -459,6 +475,11 @@ def draw(cell, ntracks=None):
         nets = [n for n in glob if side[n] == left]    # supply's, then clock and logic outside it
         first = [n for n in SPINE_ORDER[left] if n in nets]
         col, k = {n: j for j, n in enumerate(first)}, len(first)
+        for n in [n for n in QUIET if n in nets]:      # an empty column either side
+            col[n] = k + 1
+            k += 2
+        k += 1 if any(n in QUIET for n in nets) else 0
+        first += [n for n in QUIET if n in nets]
         for group in ("a", "s", "c"):
             c, m = pack([n for n in nets if kind(n) == group and n not in first + SPREAD])
             col |= {n: k + j for n, j in c.items()}

@@ -78,26 +78,26 @@ xpa m a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpb y b m vdd sg13_lv_pmos w=2u l=0.13u
 .ends cbuf_nor
 
-* cbuf_chop: the chopper's clock. A toggle flip-flop (master transparent while p2 is low, slave
-* while p2 is high, so q toggles at each rising edge of p2, the start of phi2); rst high forces
+* cbuf_chop: the chopper's clock. A toggle flip-flop (master transparent while its clock ck is
+* low, slave while ck is high, so q toggles at each rising edge of ck); rst high forces
 * q = 0 (the slave's output gate is a NOR). Two NORs then make the break-before-make enables e0
 * (state 0: straight) and e1 (state 1: crossed), each with its complement: the input chopper must
 * never short xa to xb, even for a moment.
-.subckt cbuf_chop vdd vss p2 p2_b rst e0 e0_b e1 e1_b
-* master: d = s (= not q after the NOR) while p2 is low; held by a feedback inverter while p2
+.subckt cbuf_chop vdd vss ck ck_b rst e0 e0_b e1 e1_b
+* master: d = s (= not q after the NOR) while ck is low; held by a feedback inverter while ck
 * is high.
 * Its forward gate is a NOR with rst too (rst high: mb = 0), like the slave's: with either latch
 * built of a NOR and an inverter, the DC operating point finds a state instead of the latch's
 * metastable middle when the phases are held (the noise bench)
-xtm1 s m p2_b p2 vdd vss tg wn=0.5u
+xtm1 s m ck_b ck vdd vss tg wn=0.5u
 xim m rst mb vdd vss cbuf_nor
 xihm mb mh vdd vss cbuf_inv
-xtm2 mh m p2 p2_b vdd vss tg wn=0.5u
-* slave: s = mb while p2 is high, held while p2 is low; q = nor(s, rst)
-xts1 mb s p2 p2_b vdd vss tg wn=0.5u
+xtm2 mh m ck ck_b vdd vss tg wn=0.5u
+* slave: s = mb while ck is high, held while ck is low; q = nor(s, rst)
+xts1 mb s ck ck_b vdd vss tg wn=0.5u
 xnq s rst q vdd vss cbuf_nor
 xihs q sh vdd vss cbuf_inv
-xts2 sh s p2_b p2 vdd vss tg wn=0.5u
+xts2 sh s ck_b ck vdd vss tg wn=0.5u
 * non-overlap without feedback: qd = q four inverters (~0.3 ns) late, qdb its complement;
 * e0 = nor(q, qd) (straight, state 0), e1 = nor(qb, qdb) (crossed, state 1): each enable falls with
 * q's edge and rises only after qd has followed, so the two never overlap. The gap must outlast
@@ -124,7 +124,11 @@ xb1b e1_b e1 vdd vss cbuf_inv wn=1u wp=2u
 * outputs (oap, oan) and the feedback nodes (fbp, fbn: pair B and CM-sense gates) so that
 * bench/cbuf_loop.sp can break the loop between them; cbuf ties fbp to oap and fbn to oan.
 .subckt cbuf_core vdd vss inp inn outp outn oap oan fbp fbn vrefn ib p2 p2_b rst
-xck vdd vss p2 p2_b rst e0 e0_b e1 e1_b cbuf_chop
+* The chopper swaps at the end of phi2 (p2 falling), where x has settled and the OTA holds: swapped
+* at phi2's start, in the bottom plates' charge step, the drawn int1 read a pole error of -1.75e-3
+* at ss, 1.08 V, 85 C, where the chopper's logic with its wiring switched 2-4 ns into that step
+* (docs/failures.md). cbuf is next used in p1b, about 30 ns later.
+xck vdd vss p2_b p2 rst e0 e0_b e1 e1_b cbuf_chop
 * --- input chopper: state 0 ga = inp, gb = inn; state 1 crossed. wn = 4u: ~0.5 kohm at 0.30 V
 * (NMOS strong), whose 3 nV/rtHz stays below pair A's 6 nV/rtHz; ~20 fF of junctions on each X
 xci1 inp ga e0 e0_b vdd vss tg wn=4u

@@ -4,7 +4,7 @@
 + p2 p2_b p2d p2d_b y1 y1_b rst short_in v1p v1n
 
 * --- OTA1 with its SC CMFB (clocked by the top-plate phases, which never overlap)
-xota vdd vss xb xa v1p v1n vcm ib_ota1 p1d p1d_b p2d p2d_b ota1
+xota vdd vss xb xa v1p v1n vcm vrefn ib_ota1 p1d p1d_b p2d p2d_b ota1
 * --- cbuf: B = vrefn ± g*(xa - xb)/2, copied onto the bottom plates in p1b
 xbuf vdd vss xa xb bp_c bn_c vrefn ib_cbuf p2 p2_b rst cbuf
 

@@ -45,6 +45,18 @@ def test_param_lines_hold_every_edge_and_the_lead():
     assert ".param lead=0.300n" in text
 
 
+@pytest.mark.parametrize("corner, vdd, temp, name", [
+    ("ss_cold", 1.08, -40, "ss_cold"), ("ss_cold", 1.32, -40, "ss_cold vdd=1.32"),
+    ("ss_cold", 1.08, 85, "ss_cold temp=85"), ("ff_hot", 1.32, 85, "ff_hot"),
+    ("tt", 1.08, 85, "tt vdd=1.08 temp=85")])
+def test_condition_names_the_crossing(corner, vdd, temp, name):
+    assert alone.condition(corner, vdd, temp) == name
+
+
+def test_every_condition_has_its_lead():
+    assert set(alone.LEADS) == set(alone.EDGES)
+
+
 def test_table_keeps_the_gaps():
     for corner, edges in alone.EDGES.items():
         assert edges["p1a"][0] - edges["p2d"][1] >= 1, corner

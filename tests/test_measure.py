@@ -88,6 +88,37 @@ def test_pole_error_known_decay_both_signs(beta):
         assert measure.pole_error(diff) == pytest.approx(beta, abs=1e-9)
 
 
+@pytest.mark.parametrize("period", [4, 8])
+@pytest.mark.parametrize("beta", [1.6e-3, -2.7e-3, 5e-5])
+def test_pole_error_with_a_period_removes_the_pattern_ripple(period, beta):
+    # a decay with a ripple that repeats with the pattern: the per-phase offsets take the ripple
+    # out, while the plain line through log|d| is pulled off by more than a tenth
+    n = np.arange(33)
+    ripple = 1 + 0.01 * np.sin(2 * np.pi * np.arange(period) / period + 0.3)[n % period]
+    for d0 in (0.375, -0.125):
+        diff = d0 * (1 - beta) ** n * ripple
+        assert measure.pole_error(diff, period) == pytest.approx(beta, abs=1e-9)
+    assert abs(measure.pole_error(0.375 * (1 - 5e-5) ** n * ripple) - 5e-5) > 5e-6
+
+
+def test_pole_error_with_a_period_refuses_short_and_garbled_input():
+    n = np.arange(20)
+    with pytest.raises(MeasureError):
+        measure.pole_error(0.3 * 0.999 ** n, 8)
+    with pytest.raises(MeasureError):
+        measure.pole_error(0.3 * 0.999 ** np.arange(40), 2.5)
+    with pytest.raises(MeasureError):
+        measure.pole_error(np.where(np.arange(40) % 4 == 1, -0.1, 0.1), 4)
+
+
+def test_pattern_period():
+    assert measure.pattern_period([1, -1, -1, -1] * 8) == 4
+    assert measure.pattern_period([1, -1, 1, 1, -1, 1, -1, 1] * 4) == 8
+    assert measure.pattern_period([1, -1] * 10) == 2
+    with pytest.raises(MeasureError):
+        measure.pattern_period([1, -1, 1, 1, -1, 1, -1, 1] * 2)
+
+
 def test_pole_error_refuses_sign_change_and_short_record():
     with pytest.raises(MeasureError):
         measure.pole_error([0.1, -0.1] * 10)

@@ -1,0 +1,75 @@
+int1_pole_dc: first-integrator pole error of int1 alone at a DC input, over the range stage 1 uses
+
+* Include: the board (powered up from 0 over tpwr) and the clock
+.param tclk=195.3125n tpwr=200n xin=-0.5
+.include board.inc
+.include clock.inc
+* rst lets go 2 ns into phi1 of cycle `release` (8 in run A, 9 in run B)
+.param release=8 trel={tck0+release*tclk+2n}
+
+* Tie the board's ibias to vdd. Nothing takes its 10 uA here, and its 10 Mohm shunt would hold the
+* node 100 V above vdd.
+Vibias ibias vdd 0
+
+* ib_ota1 and ib_cbuf: 10 uA sunk out of each pin, as the bias block does, ramped with vdd
+Iota1 ib_ota1 0 pwl(0 0 {tpwr} 10u)
+Icbuf ib_cbuf 0 pwl(0 0 {tpwr} 10u)
+
+* input at vcm +- xin/4 from the driver's 100 ohm, ramped with vdd; short_in low
+Vinp vinp_s 0 pwl(0 0 {tpwr} {vcm_v+xin*0.25})
+Rinp vinp_s vinp 100
+Vinn vinn_s 0 pwl(0 0 {tpwr} {vcm_v-xin*0.25})
+Rinn vinn_s vinn 100
+Vtest tst_s 0 0
+xdsh tst_s short_in vdd 0 drv
+Vrst rst_s 0 pwl(0 0 {tpwr} {vdd} {trel} {vdd} {trel+1n} 0)
+xdrst rst_s rst vdd 0 drv
+
+* y1: stage 1's decisions at xin from s1 = 0 at cycle 8 (bench/y1_pattern.inc), so that run A's
+* v1 covers the range that the loop itself gives at this input, and run B's sits one step away
+.include y1_pattern.inc
+xdy y_s y1 vdd 0 drv
+xdyb y_s y1_b vdd 0 drvn
+
+* phases from sources through drivers, at the corner's edges (bench/alone.py writes them)
+.include phases.inc
+
+* DUT: int1, extracted
+xi1 vdd 0 vinp vinn vrefp vrefn vcm ib_ota1 ib_cbuf p1a p1a_b p1b p1b_b p1d p1d_b
++ p2 p2_b p2d p2d_b y1 y1_b rst short_in v1p v1n int1
+
+* Load: int2's sampling network (Cb = 2 units a side, top switch on p1d, top to vcm on p2d,
+* bottom to vrefn on p1a and to int2's x, held near 0.30 V, on p2), as in spice/int2.spice
+.include ../spice/tg.spice
+xlt_p v1p lt_p p1d p1d_b vdd 0 tg wn=8u
+xlt_n v1n lt_n p1d p1d_b vdd 0 tg wn=8u
+xlv_p vcm lt_p p2d p2d_b vdd 0 tg wn=4u
+xlv_n vcm lt_n p2d p2d_b vdd 0 tg wn=4u
+xlc_p1 lb_p lt_p cap_cmim w=12.86u l=12.86u
+xlc_p2 lb_p lt_p cap_cmim w=12.86u l=12.86u
+xlc_n1 lb_n lt_n cap_cmim w=12.86u l=12.86u
+xlc_n2 lb_n lt_n cap_cmim w=12.86u l=12.86u
+xla_p lb_p vrefn p1a p1a_b vdd 0 tg wn=8u
+xla_n lb_n vrefn p1a p1a_b vdd 0 tg wn=8u
+xlx_p lb_p vrefn p2 p2_b vdd 0 tg wn=8u
+xlx_n lb_n vrefn p2 p2_b vdd 0 tg wn=8u
+
+* comparator 1's input stage (bench/comp_input.inc)
+.include comp_input.inc
+xc1 v1p v1n pc vdd 0 comp_input
+
+* Measure: 45 clk falling edges in each run (bench/post_pole.py skips the first 12 and fits the
+* next 33, four periods of the +0.25 pattern), 9.0 us. The pins' phases go to phases.txt for the
+* script's check.
+.control
+save v(clk) v(v1p) v(v1n) v(y1) v(xi1.xa) v(xi1.xb)
+tran 0.2n 9.0u 0 4n
+let v1d = v(v1p) - v(v1n)
+let xcm = (v(xi1.xa) + v(xi1.xb))/2
+let v1cm = (v(v1p) + v(v1n))/2
+set wr_singlescale
+set wr_vecnames
+wrdata pole.txt v(clk) v1d xcm v(y1) v1cm
+wrdata phases.txt v(clk) v(p1a) v(p1a_b) v(p1b) v(p1b_b) v(p1d) v(p1d_b) v(p2) v(p2_b) v(p2d) v(p2d_b) v(pc)
+.endc
+.end

@@ -72,3 +72,22 @@ first run above): met, with 5% margin.
 
 The noise row, missed before at ff, 1.08 V (16.30 uV) and ff with wcs passives (14.89 uV), is met
 at all five; no block misses at the crossings now.
+
+Rerun after OTA1's boosters got their level shift and the CMFB its replica (docs/failures.md, "OTA1
+lost its gain over the lower part of v1's range at the slow corners"): noise and int1_settle on
+the drawn int1, ota1_loop on its schematic, `signoff sim build/crossings.toml noise ota1_loop
+int1_settle --corner x_ss_hv_cold,x_ss_lv_hot,x_ff_lv_hot,x_ss_pass_bcs,x_ff_pass_wcs --samples 0`
+(2026-12-25, build/crossings.toml remade from that day's configuration, 18 core-minutes). The
+pole error at the two slow crossings is a row of signoff/int1.toml now (pole_error_dc_slow_1v32,
+pole_error_dc_slow_85c).
+
+| figure (row, limit) | x_ss_hv_cold | x_ss_lv_hot | x_ff_lv_hot | x_ss_pass_bcs | x_ff_pass_wcs |
+|---|---|---|---|---|---|
+| noise at 85 C, uV (≤ 14) | 10.37 | 10.32 | 11.81 | 11.86 | 10.28 |
+| ota1_pm, deg (≥ 60) | 95.9 | 87.6 | 93.2 | 78.4 | 91.5 |
+| ota1_cmfb_pm, deg (≥ 55) | 98.9 | 100.5 | 96.4 | 93.7 | 94.7 |
+| OTA1's A0 in the hold network, dB | 68.0 | 60.2 | 61.5 | 63.4 | 64.8 |
+| settling, ns (≤ 80) | 62.58 | 76.46 | 61.48 | 58.70 | 68.65 |
+
+Settling is still slowest at ss, 1.08 V, 85 C (76.46 ns, 4.4% margin); every row holds at the five.
+

@@ -20,7 +20,7 @@ D[n] = y1[n-1] + y2[n] - y2[n-1] is digital and outside.
 cbuf, a chopped differential-difference follower, copies OTA1's held virtual ground onto Cs1's
 bottom plates in p1b (the last 60 ns of the sample phase), so the charge Cs1*Vx that a plain
 integrator loses each cycle comes back (reference thesis, ch. III). cbuf swaps its inputs and
-outputs every sample (at p2 rising), which moves its own offset and 1/f noise to fs/2, out of band.
+outputs every sample (at p2 falling), which moves its own offset and 1/f noise to fs/2, out of band.
 
 ## Blocks and their budgets
 

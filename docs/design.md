@@ -51,13 +51,14 @@ vrefn. It is used in p1b only.
 | outp, outn | to the p1b switches |
 | vrefn | the output common mode |
 | ib | 10 uA sunk |
-| p2, p2_b | int1's phi2 phase; the chopper toggles on the rising edge of p2 |
+| p2, p2_b | int1's phi2 phase; the chopper toggles on the falling edge of p2 |
 | rst | high sets the chopper to state 0; the noise and loop benches hold it high for a known DC state |
 
 cbuf is chopped because its output in p1b is sampled onto Cs1 and reaches the modulator's input
 1:1. Its offset and 1/f noise would otherwise land in band untouched. In the first cut, about
 46 uV of the 55 uV input noise was cbuf's flicker noise. The amplifier's input and output are
-therefore swapped every clock period, at the start of phi2, where cbuf's output is not used. The
+therefore swapped every clock period, at the end of phi2, where x has settled and cbuf's output is
+not used until p1b. The
 sign of the copied X is kept (two swaps), while the sign of the amplifier's own error alternates
 from one sample to the next. Its offset and 1/f noise reach the input as a tone at fs/2 (a mV at
 most, far out of band). Its white noise is not doubled, as an auto-zero would double it, and no
@@ -97,9 +98,34 @@ CMFB. Its polarity is v(outp) - v(outn) = +A·(v(inp) - v(inn)). The input commo
 | phase margin | at least 60 deg in phi1 hold (f = 0.96, about 1.1 pF) and in phi2 integrate |
 | CMFB phase margin | at least 55 deg |
 
-The currents at tt are 160 uA in the tail, 160 uA in each folding sink, 80 uA in each output
-branch, 10 uA in the ib diode, 2 x 10 uA in the internal bias branches and 2 x 10 uA in the
-boosters. The total is about 360 uA, or 0.42 mW (ota_offset bench).
+It is three subcircuits, so that bench/ota1_loop.sp can break its loops with the same parts:
+
+- ota1_amp: the amplifier. Each NMOS cascode is regulated by a one-transistor booster near weak
+  inversion, which multiplies the NMOS side's output resistance.
+- ota1_cmfb: the Castello SC CMFB. In steady state cmc - vrep = (outp + outn)/2 - vcm, where
+  vrep comes from a quarter-scale replica of one side of the amplifier whose output drives its own
+  controlled sink: the cmc at which a branch balances.
+- ota1_shift: the boosters' SC level shift, built like the CMFB. A 200 fF capacitor joins each
+  fold node to its booster's gate, and a 100 fF capacitor, charged to q - fref in p2 and put
+  across it in p1, holds the gate at fold node + q - fref. q is a diode at the boosters' density,
+  and fref = vrefn - (Vgs at four times that density - Vgs at that density).
+
+The fold nodes therefore settle near fref, 0.20-0.24 V at every corner and crossing, whatever the
+boosters' own Vgs. A booster gated by its fold node directly held it at its Vgs (0.33 V at
+ss_cold, 0.14 V at ff_hot), and the outputs ran out of room below about 0.33 V at ss_cold: OTA1's
+gain fell from 1,200 at ±0.25 V differential to 100 at ±0.40 V there, and the pole error with it
+(docs/failures.md). The switched plates see nearly the same voltage in both phases (q against the
+booster gate, fref against the fold node), so they pump little charge into the booster gates
+through the drawing's parasitics.
+
+The replica's fold node is held at fref by an NMOS cascode at fref's own bias, so vrep is a static
+level. With vbref as the CMFB's reference the output common mode sat 14-27 mV below vcm in the
+first cut, because the mirrors' Vds differ from their diodes', and a replica whose cascode sat on
+the boosters' outputs carried their phase-to-phase swings into the CM loop (docs/failures.md).
+
+The currents at tt are 160 uA in the tail, about 150 uA in each folding sink, 80 uA in each output
+branch, 10 uA in the ib diode, 2 x 10 uA in the internal bias branches, 2 x 10 uA in the boosters,
+3 x 5 uA for q and fref and 2 x 20 uA in the replica.
 
 ## OTA2 (spice/ota2.spice)
 
@@ -334,6 +360,39 @@ at tt (about 5e-5) and has not been traced to a part. The bench differs from the
 currents (exactly 10 uA here, within 1.94% in the bias block), the comparator (input stage only)
 and the phases' loads.
 
+### int1_pole_dc (bench/int1_pole_dc.sp, bench/post_pole_dc.py, bench/make_pattern.py)
+
+int1_pole_dc measures the pole error over the range of v1 that stage 1 uses at a DC input. It is
+int1_pole on int1 alone (the same sources, drivers, load, two runs and segments, through
+bench/alone.py) with two changes. The input sits at vcm ± xin/4 from the driver's 100 ohm, and
+y1 follows stage 1's own decisions at that input: cycle k gives y1 = +1 where
+floor(k·dens) - floor((k - 1)·dens) = 1, with dens = (1 + xin)/2, which is the loop's pattern from
+s1 = 0 at cycle 8, where run A leaves reset. Run A's v1 therefore follows the loop's own
+trajectory, and run B's lies one DAC step above it. At -0.5 FS the pattern has period 4 and the
+runs cover -0.38..0 V and 0..+0.37 V; at +0.25 FS it has period 8 and they cover -0.2..+0.27 V and
+0..+0.46 V. bench/make_pattern.py writes the source (bench/y1_pattern.inc, 60 cycles, then held;
+`make stimulus`).
+
+post_pole_dc.py samples v1 at 33 clk falling edges after the first 12 (four periods of the +0.25
+pattern) and fits log|d[n]| of the runs' difference with one slope and one offset for each phase of
+the pattern (measure.pole_error with the pattern's period, found by measure.pattern_period). The
+per-phase offsets take out the part of the difference that repeats with the pattern, and the slope
+is the decay per cycle averaged over it.
+
+| printed | meaning |
+|---|---|
+| beta, beta_signed | abs(beta) and the fitted beta with its sign |
+| period | the y1 pattern's period |
+| x_cm_v, xcm_err_mv | x's common mode and its distance from vrefn (refused beyond 20 mV, as int1_pole) |
+| v1_cm_v, v1_cm_err_mv | OTA1's output common mode at the fitted edges, and its distance from vcm |
+| v1_a_min_v ... v1_b_max_v | the range of v1 in each run |
+
+signoff/int1.toml runs it at xin = +0.25 and -0.5 at the three corners (row pole_error_dc) and at
+ss_cold with vdd = 1.32 V and with 85 C (rows pole_error_dc_slow_1v32, pole_error_dc_slow_85c),
+and holds the output common mode within 10 mV of vcm (row v1_cm). bench/alone.py keeps clkgen's
+edges for those two crossings beside the corners' (read from clkgen_phases with `--at`), and names
+a run away from its corner's own supply and temperature by what differs ("ss_cold temp=85").
+
 ### int2_fit (bench/int2_fit.sp, bench/post_int2_fit.py, bench/make_int2_stimulus.py)
 
 int2_fit is the stage-2 counterpart of the pole bench: int2 alone (its schematic), its update
@@ -461,7 +520,7 @@ log-magnitude), and the lowest counts.
 cbuf_offset measures the input offset of the chopped cbuf, signed, in each chopper state and as it
 reaches the input. The inputs are shorted at the X common mode (0.30 V), and each output carries
 its idle load (the open p1b switch's junctions and wire, about 40 fF). cbuf swaps its amplifier's
-input and output at each rising edge of p2, so its own offset comes out with alternating sign:
+input and output at each falling edge of p2, so its own offset comes out with alternating sign:
 outp - outn = g·(inp - inn) + (-1)^n·vos. What reaches the modulator's input in band is the mean of
 two consecutive samples, and the alternating part is a tone at fs/2.
 
@@ -936,8 +995,9 @@ By default it draws int1 into build/int1.gds and docs/img/int1_layout.png. `make
 then the extraction and the finger merge below.
 
 The floor plan is, from bottom to top, the Cs1/Ci1 unit array, a row of the other MIMs (OTA1's
-CMFB, cbuf's Miller and output caps), and then NMOS and PMOS rows of int1's switches and logic,
-OTA1 and cbuf, in that order. Each row sits in its own guard ring (ptap in pSD around NMOS, ntap
+level shift and CMFB, cbuf's Miller and output caps), and then NMOS and PMOS rows of int1's
+switches and logic, OTA1 and cbuf, in that order. cbuf's output resistors end the NMOS row before
+the chopper's, which the chopper's logic otherwise makes the widest row and the cell's width. Each row sits in its own guard ring (ptap in pSD around NMOS, ntap
 in the row's NWell around PMOS).
 
 The wiring grid (um) is as follows. Rows come in pairs facing one channel of Metal3 tracks, 0.41
@@ -952,11 +1012,10 @@ other kind holds no net over the same x. On each side the analog spines stand ne
 then the side's supply spine (vss left, vdd right), then the clock and logic spines. The pairs'
 spines and OTA1's CMFB nodes stand in a fixed mirror-symmetric order (SPINE_ORDER). cbuf's chopper
 logic and the switches its enables drive face one channel (rows_of), so none of their nets needs a
-spine.
+spine. OTA1's booster gates (QUIET) have nothing beside them but a supply or their own side's
+level-shift plate: no neighbouring track over the same x, and an empty spine column either side.
 
-`signoff run signoff/int1.toml --only drc,lvs,pex,goals,faults` gave int1.area_um2 = 48,900 um^2
-(187.5 x 260.9 um, the run of 2026-12-24 after cbuf's output resistors grew to 10 um). The unit
-array with its dummies and buses is 183 x 123 um of it.
+The drawing's area is in the README's table of results (int1.area_um2, goal 50,000 um^2).
 
 ## Finger merge (layout/merge_fingers.py)
 

@@ -62,7 +62,9 @@ open-loop ramp lags by ~0.5 mV: the up and down crossings are averaged.
 Read from a scratch sweep of the amplifier's open-loop gain against differential output: at
 ss_cold the gain is >= 57.9 dB at ±0.3 V differential but 41.5 dB at ±0.4 V and 29.6 dB at ±0.5 V.
 Cause: the fold node is set by the booster's Vgs (0.33 V at ss_cold), and the output stack runs
-out of headroom at 1.08 V. Not fixed yet: int1_settle and mod_dc at ss_cold show what it costs.
+out of headroom at 1.08 V. Mended for OTA1 by its boosters' level shift (below, "OTA1 lost its
+gain over the lower part of v1's range at the slow corners"); OTA2's fold node is level-shifted
+already.
 
 ## clkgen stuck high; operating point failed
 Run: clkgen_phases at tt, first cut. Cause: input and output ports swapped in helper-inverter
@@ -574,3 +576,56 @@ the CI run of commit 93d60dc, the third at 16 squares, read the same margins (pm
 pm 74.9 deg at ff_hot, the worst corner), and a larger Rz leaves less CM margin at ff_hot (5.7
 kohm read 52 deg in the cbuf design runs, spice/cbuf.spice); 24 squares were not run again. Fix
 for the slip itself: edit a device by its name, not by a value that two devices share.
+
+## OTA1 lost its gain over the lower part of v1's range at the slow corners
+Found at ss_cold by a whole-modulator run with y1 in stage 1's own DC patterns: the pole error
+1.6e-3 at -0.5 FS, against the row's 5e-4. Shown by the bench int1_pole_dc (int1 alone, extracted,
+y1 in the +0.25 and -0.5 FS patterns with that input applied, so that v1 covers the range that
+stage 1 uses there), `signoff sim signoff/int1.toml int1_pole_dc` on the drawing of commit
+f2868c0: beta 9.37e-4 (-0.5 FS) and 1.24e-3 (+0.25 FS) at ss_cold, 7.2e-5 and 8.1e-5 at tt.
+int1_pole had missed it because its alternating y1 keeps v1 within ±0.25 V differential.
+
+Cause, from DC sweeps of ota1_amp with an ideal CMFB (design runs of 2026-12-25, not kept as a
+bench): each booster held its fold node at its own Vgs, 0.33 V at ss_cold, and the output's low
+side lost the NMOS cascode's headroom below about 0.37 V. The gain at ss_cold was 1,459 at zero,
+876 at ±0.25 V and 49 at ±0.375 V differential. The output CM sat 14-27 mV below vcm as well,
+where the Castello CMFB put it (cmc - vbref), which moved the low side closer still.
+
+Attempts, each measured:
+1. A switched-capacitor level shift between each fold node and its booster's gate (ota1_shift),
+   the fold nodes at vrefn less a Vgs difference (0.18-0.21 V), a quarter-scale replica of a
+   branch as the CMFB's reference with its cascode on the boosters' outputs, PMOS cascodes at
+   80u and their bias diode at 2u. On the schematic int1_pole_dc read 2.5e-5 to 1.3e-4 at tt,
+   ss_cold, ff_hot and both slow crossings. Drawn, the fold nodes sat 70-100 mV low and the CM
+   loop swung at fs/2 at ff_hot, and int1_pole read -6.9e-4 at ss_cold: the level shift's
+   switched plates moved 0.1 V each phase and pumped charge into the booster gates through the
+   drawing's couplings (bgp took 64 fF from fn beside it), and the replica carried the boosters'
+   swings into the CMFB's reference. Removing the couplings of the shift's nets in a copy of the
+   extraction brought the fold nodes back (0.18 V) and stopped the swing.
+2. The level shift's references moved to the levels its plates see in the other phase (q at the
+   boosters' density, fref = vrefn less a Vgs difference), so the plates hardly move; the booster
+   gates drawn with no signal net beside them (layout/int1.py, QUIET); the replica dropped and the
+   sinks' fixed half made 14u. Drawn: int1_pole 2.3e-5, 1.05e-4, -1.88e-4 at tt, ss_cold, ff_hot,
+   int1_pole_dc within 1.9e-4 at the corners and ss, 1.32 V, -40 C, but -1.75e-3 at ss, 1.08 V,
+   85 C, and the output CM from -14 mV (ss_cold) to +12 mV (ss, 1.08 V, 85 C).
+3. The ss, 1.08 V, 85 C case traced in copies of the extraction with groups of coupling
+   capacitors removed (int1_pole_dc at -0.5 FS, design runs of 2026-12-25): without OTA1's
+   couplings -2.08e-3, without cbuf's +9.8e-5, and of cbuf's, the chopper logic's own ones alone
+   (+9.6e-5). The chopper's enables switched 2-4 ns after p2 rose, never overlapping (0.75-1 ns
+   apart), but inside the bottom plates' charge step at phi2's start, and the couplings moved
+   that moment. Fix: cbuf's chopper toggles on p2's falling edge, where x has settled (spice/cbuf.spice);
+   on the same extraction with the chopper's clock swapped: +2.4e-4 at ss, 1.08 V, 85 C, +1.07e-4 at tt,
+   +5.4e-5 at ss_cold, +8.7e-5 at ff_hot.
+4. The output CM, -14 to +12 mV with temperature, back on a replica (quarter scale, each device with
+   its original's fingers) whose fold node is held at fref by a cascode on fref's own bias, so vrep
+   is static: within 3 mV of vcm over the corners and crossings in a DC sweep of the amplifier.
+
+`signoff run signoff/int1.toml` on the final drawing (49,450 um^2, goal 50,000) ends SIGNOFF PASS:
+int1_pole 1.13e-4, 1.55e-4, 8.4e-5 at tt, ss_cold, ff_hot; int1_pole_dc at most 1.06e-4 (tt),
+8.0e-5 (ss_cold), 8.9e-5 (ff_hot), 9.3e-5 (ss, 1.32 V, -40 C) and 3.24e-4 (ss, 1.08 V, 85 C); the
+output CM 0.541-0.551 V. The drawing first came out at 72,302 um^2 (the new capacitors in one row
+wider than the unit array, two more PMOS rows); the capacitors of the CMFB and the level shift
+drawn 27-30 um tall (TopMetal1 needs 2.4 um of width: 2.16 um failed TM1.a), every PMOS mirror's
+fingers kept within the rows' heights, and cbuf's output resistors moved to the half-empty NMOS row
+before the chopper's brought it back.
+
