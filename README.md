@@ -116,13 +116,20 @@ on it; `make plots RUN="..."` draws the datasheet's DC transfer and v1/v2 plots 
 | signal | direction | domain | description |
 |---|---|---|---|
 | vdd, vss | supply | 1.08-1.32 V | sg13_lv supply and ground |
-| vinp, vinn | input | analog | differential input, vcm ± vin/2, full scale vin = ±0.5 V |
+| vinp, vinn | input | analog | differential input, vcm ± vin/2, full scale vin = ±0.5 V; driven from at most 100 Ω a side, the source impedance of every figure here |
 | vrefp, vrefn, vcm | input | analog | references 0.80, 0.30, 0.55 V from the board (low impedance, decoupled) |
-| ibias | input | analog | 10 µA into the pin from vdd |
+| ibias | input | analog | 10 µA into the pin from vdd, the current of every figure here; 10% low already fails the settling row at ss, 1.08 V, 85 C (below) |
 | clk | input | digital | 5.12 MHz; high = sample (phi1), low = integrate (phi2) |
 | rst | input | digital | high: both integrators' differential charge cleared (8 cycles suffice) |
 | short_in | input | digital | high: the input is replaced by vcm (production test) |
 | d1, d2 | output | digital | stage-1 and stage-2 bits; change within 20 ns after clk rises, sample on clk falling |
+
+The input's source settles Cs1's top plates from the last DAC level back to vin in every phi1, and
+its resistance adds to the input path's; a larger one leaves part of that step on Cs1, which the
+digital cancellation does not expect. ibias sets every block's current. At ss, 1.08 V, 85 C the
+first integrator's settling to 0.1% (row 80 ns) reads 76.5 ns at 10 µA, 82.1 ns at 9 µA and
+88.9 ns at 8 µA (int1_settle on the drawn int1 with the board's ibias source set to each current,
+design runs of 2026-12-25).
 
 ## Key parameters
 

@@ -61,7 +61,7 @@ and each open one stands in signoff/pending.
 | V1 the short_in switches (wn = 8u) read 7.8 kohm at ss_cold, twice their comment's figure, so int1_pole's top plates still carry 1.5-1.7% of the DAC step when p1d opens, about half of the 3.5% a1_eff error at ss_cold (R26) | int1_pole at ss_cold with the short switches at 40u and with short_in low, the input through the input path: a1_eff 0.4998 and 0.4999 against 0.5235 (schematic, 2026-12-24); int1_pole drives the input through the input path; the switches' comment now gives 7.8 kohm | handled (R26) |
 | V2 cbuf's input chopper gives back charge of the wrong sign at each swap (its pair A gates hold about 150 fF), about 2-7e-5 of beta by hand | int1_pole with cbuf's chopper held still, at the three corners | open |
 | V3 OTA1's gain falls over the upper half of the swing at ss_cold (41.5 dB at ±0.4 V), and no bench reaches that swing | mod_dc at ss_cold at xin = ±0.9; a sine input on transistors | open |
-| V4 no range is stated for ibias, the clock's duty cycle or the input's source impedance, and the phases and settling depend on them | clkgen_phases and int1_settle at 8 and 12 uA and at 45/55% duty; the input path behind 1 kohm | open |
+| V4 no range is stated for ibias, the clock's duty cycle or the input's source impedance, and the phases and settling depend on them | clkgen_phases and int1_settle at 8 and 12 uA and at 45/55% duty; the input path behind 1 kohm | open in part: the README's pin table states 100 ohm and 10 uA (int1_settle at 8-10 uA, ss, 1.08 V, 85 C) |
 | V5 a stopped clock lets x's common mode drift with the gate leakage (up to about 0.4 mV/us at 85 C by hand), and no restart rule is stated | int1 with clk held for 100 us, then restarted with and without rst | open |
 | V6 cbuf's settling (rho 2.2% at ss_cold against 1%) and its power (0.277 mW against 0.15 mW) miss their budgets with no row or pending line | both budgets amended in docs/datasheet.md with the beta arithmetic: rho ≤ 0.3 at 50 ns (now 0.149, 0.287, 0.093 at tt, ss_cold, ff_hot: cbuf's output RC, R23), power 0.28 mW within the 1.0 mW row; the pole error judged by int1_pole at every corner | handled |
 | V7 the model took the stand-in's beta | answered: the model bench takes int1_pole's beta on the kit's models (R20, R29); at ff_hot that moved its SNDR below 80 dB in the CI run of commit e8eef95; after the noise design (R23, R30) the CI run of commit c593289 reads 82.14 dB there | handled |
