@@ -42,8 +42,11 @@ EDGES = {
 # named as the table names it
 CORNERS = {"tt": (1.2, 27.0), "ss_cold": (1.08, -40.0), "ff_hot": (1.32, 85.0)}
 
-# The drivers' lead in ns, from the start of a source edge to the pin's vdd/2 crossing: the mean
-# over every line and both edges on this bench's own pins (rising and falling agreed within 2 ps)
+# The drivers' lead in ns, from the start of a source edge to the pin's vdd/2 crossing: at the
+# corners the mean over every line and both edges on this bench's own pins (rising and falling
+# agreed within 2 ps). The crossings' leads were set by hand; in the CI run of commit 9d10075 the
+# pins of int1_pole_dc's runs there sat +0.003 ns (1.32 V) and -0.028 ns (85 C) from them on the
+# mean, 0.059 and 0.078 ns at most.
 LEADS = {"tt": 0.243, "ss_cold": 0.300, "ff_hot": 0.210, "ss_cold vdd=1.32": 0.240, "ss_cold temp=85": 0.330}
 
 # Largest distance of a pin's edge from the table before the run is refused. The lines carry

@@ -29,14 +29,14 @@ schematic, tt unless named); the CI run's figures, at every corner, are in the R
 
 | block | what | budget | design run figures |
 |---|---|---|---|
-| ota1 | PMOS-input folded cascode, NMOS cascodes gain-boosted (weak-inversion boosters at 10 uA each, twice the first cut's, for the fold node's noise), SC CMFB (Cc 200 fF, Cs 100 fF) | A0 ≥ 50 dB, GBW ≥ 40 MHz, 0.45 mW | ota1_loop (design runs 2026-12-24, boosters at 10 uA): A0 65.7 dB (ss_cold 62.8, ff_hot 56.4), phi2 crossover 39.6 MHz, pm 94.9° (ss_cold 78.9°, ff_hot 85.4°), CMFB pm 97.1° (94.0°, 90.9°); ota_offset: 0.423 mW |
+| ota1 | PMOS-input folded cascode, NMOS cascodes gain-boosted by weak-inversion boosters (10 uA each) whose gates follow the fold nodes through an SC level shift that holds the fold nodes near fref (0.20-0.24 V over the corners and crossings, so the outputs keep their room at the slow corners); SC CMFB (Cc 200 fF, Cs 100 fF) on the reference of a static quarter-scale replica of a branch | A0 ≥ 50 dB, GBW ≥ 40 MHz, 0.45 mW | ota1_loop (design runs 2026-12-25): A0 65.6 dB (ss_cold 63.4, ff_hot 64.8), phi2 crossover 38.3 MHz, pm 95.5° (ss_cold 79.9°, ff_hot 89.5°), CMFB pm 97.3° (93.3°, 94.2°); ota_offset: 0.481 mW (ss_cold 0.413, ff_hot 0.545); the amplifier's open-loop gain at ±0.375 V differential out, from DC sweeps with an ideal CMFB and level shift (design runs, not a committed bench): 1,470 (tt), 1,030 (ss_cold), 1,240 (ff_hot), 370-400 at 1.08 V and 85 C, against 49 at ss_cold before the level shift |
 | ota2 | OTA1's topology at 1/8 the current, its boosters level-shifted (a long NMOS through a PMOS follower) so that the fold node follows the sinks' Vdsat and the output spans 0.30-0.80 V at ss_cold | A0 ≥ 50 dB, 0.08 mW | ota2_loop (design runs 2026-12-24): A0 70.2 dB, pm 74.3°, CMFB pm 80.6° (ff_hot 74.1°, 81.3°); open-loop gain at ±0.45 V out 1630 (ss_cold), 1930 (tt), 400 (ff_hot); ota_offset: 0.069 mW |
 | cbuf | chopped DDA follower (inputs and outputs swapped every sample; the chopper's enables from 4x and 2x buffers), Miller two-stage, 20-square (~5.2 kohm) output resistors that with Cs1 narrow the band of its noise that Cs1 samples | g ≥ 0.99; rho ≤ 0.3 at 50 ns into p1b (amended from 1%, below); 0.28 mW (amended from 0.15) | cbuf_loop (design runs 2026-12-24): g 0.9976 (ss_cold 0.9975, ff_hot 0.9958), output CM 292.3 mV (292.5, 288.0), rho_50ns 0.149 (0.287, 0.093), pm 99.0° (95.5°, 88.6°), CM pm 85.1° (96.1°, 74.9°), 0.277 mW |
 | comp | NMOS-input StrongARM, inverters, NAND SR latch | sigma(Vos) ≤ 5 mV, 1 mV in 20 ns at ss_cold | comp_offset, mended deck: sigma 3.39 mV over 30 samples at tt (CI run of commit f36edaf), 1 mV decided in 0.71 ns (ss_cold 1.24, ff_hot 0.49 ns; nominal design runs 2026-12-24); the old deck's figures were artifacts of its time step (docs/failures.md) |
 | clkgen | non-overlap by feedback from the loaded lines, delays from ib-starved inverters (~15 fF each), p1a timed by 10 uA into 0.58 pF | p1a 30 ns ± 20%, p1b ≥ 50 ns, gaps ≥ 1 ns | clkgen_phases (2026-12-24, delay MIMs at 2.9 um): p1a 30.2 ns (ss_cold 33.0, ff_hot 28.5), p1b 62.3 (57.7, 64.5), gap 1.58 (2.07, 1.54) ns; 1.23 ns at ff, 1.08 V, 85 C (docs/crossings.md) |
 | bias | cascoded NMOS mirror, four 10 uA outputs | within a few % | bias_dc (2026-12-24, each pin into its block's own diode): within 1.24% (ss_cold 0.42%, ff_hot 1.94%), 12 uW |
-| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole on the kit's models (power-up start, two runs leaving reset one cycle apart, the input at vcm through the input path, 16 fitted cycles, in segments, the extracted int1, CI run of commit c593289): beta -6.96e-5 at tt (a1_eff 0.5005), +1.69e-4 at ss_cold (0.5011), -2.17e-4 at ff_hot (0.4997; x's CM 13.6 mV off vrefn); over the ten mismatch samples at tt at most 8.80e-5. At tt the bench resolves beta to about 5e-5 (docs/failures.md). int1_settle: 67.41 ns at ss_cold (58.28-67.41 over the corners) |
-| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C) on the extracted int1, CI run of commit c593289: 10.82 uV at tt, 9.90 at ss_cold, 12.53 at ff_hot (table below) |
+| int1 | Cs1 4 pF, Ci1 8 pF a side (cmim4 groups of 250 fF units), TG switches, input path wn = 40u; drawn (below) | beta ≤ 5e-4 (aim 5e-5), 0.1% in 80 ns | int1_pole on the kit's models (power-up start, two runs leaving reset one cycle apart, the input at vcm through the input path, 16 fitted cycles, in segments, the extracted int1, CI run of commit 9d10075): beta +1.11e-4 at tt (a1_eff 0.5001), +1.62e-4 at ss_cold (0.5008), +9.2e-5 at ff_hot (0.5000; x's CM 15.7 mV off vrefn); over the ten mismatch samples at tt at most 1.23e-4. At tt the bench resolves beta to about 5e-5 (docs/failures.md). int1_settle: 68.8 ns at ss_cold (59.3-68.8 over the corners) |
+| noise | .noise of int1 in phi1 and phi2, device by device | ≤ 14 uV | noise (85 C) on the extracted int1, CI run of commit 9d10075: 11.00 uV at tt, 10.32 at ss_cold, 11.76 at ff_hot (table below) |
 
 cbuf's budgets, amended (design review V6). rho, the part of the copy of X not settled when p1b
 opens, enters the pole error as beta1 ≈ beta0·(rho + 1 - g) with beta0 = a1/A1 ≤ 7.6e-4 (A1 ≥
@@ -49,20 +49,23 @@ drawing's parasitics. The pole error itself is judged by int1_pole at every corn
 is amended to what it draws, 0.28 mW, inside the 1.0 mW row at tt (the architecture's 0.84 mW
 split gave it 0.15).
 
-Noise at 85 C on the extracted int1, by part (bench/noise.py, CI run of commit c593289), in uV
+Noise at 85 C on the extracted int1, by part (bench/noise.py, CI run of commit 9d10075), in uV
 in band at the input. The phi1 parts add in power to the phi1 figure, and phi1 and phi2 add in
 power to the total.
 
 | corner | cbuf in phi1 | OTA1 copied by cbuf in phi1 | switches in phi1 | phi1 | phi2 (OTA1 and switches) | total (row 14) |
 |---|---|---|---|---|---|---|
-| tt | 6.91 | 2.42 | 1.03 | 7.39 | 7.90 | 10.82 |
-| ss_cold | 6.48 | 2.04 | 1.50 | 6.96 | 7.04 | 9.90 |
-| ff_hot | 7.31 | 3.12 | 1.03 | 8.02 | 9.63 | 12.53 |
+| tt | 6.94 | 2.57 | 1.01 | 7.47 | 8.08 | 11.00 |
+| ss_cold | 6.49 | 2.25 | 1.49 | 7.03 | 7.55 | 10.32 |
+| ff_hot | 7.35 | 2.87 | 0.87 | 7.94 | 8.67 | 11.76 |
 
 The CI run of commit e8eef95 had read 16.53 uV at ff_hot (cbuf 10.49, OTA1 via cbuf 6.65, phi2
 10.76). Two changes brought it down (docs/failures.md, fifth noise attempt): OTA1's boosters at
 twice the current, which halves the power of the fold node's noise, and cbuf's 20-square output
-resistors, which with Cs1 narrow the band of cbuf's white noise that Cs1 samples.
+resistors, which with Cs1 narrow the band of cbuf's white noise that Cs1 samples. OTA1's level
+shift then took phi2's part at ff_hot from 9.63 to 8.67 uV (the CI run of commit 93d60dc against
+that of 9d10075): its fold nodes sit at 0.22 V there instead of 0.14 V, and the sinks' conductance,
+which turns the fold nodes' noise into current, is lower.
 
 
 ## int1 as drawn (layout/int1.py)
@@ -75,14 +78,14 @@ in the order xa bp xb xa bn xb, mirrored, so that all four capacitors share one 
 strip's neighbours are p/n symmetric, inside a ring of narrow dummy MIMs; OTA1's and cbuf's input
 pairs split A B B A; a guard ring around each transistor row; every wire on fixed tracks (Metal3
 channels between rows, Metal4 spines beside them), clock and logic nets never on a track beside
-an analog net, a supply spine between them; ports labelled on Metal4 in the top cell.
-`signoff run signoff/int1.toml --only drc,lvs,pex,goals,faults` (design run 2026-12-24): DRC 0
-(the kit's KLayout deck; antennas are not checked), LVS match (Magic and Netgen), 48,900 um^2
-(budget 50,000), wiring capacitance extracted; the planted layout fault (one Cs1p strip dropped on
-the Ci1p bus) caught by LVS. What the drawing cost and how it was mended (clock couplings, the
+an analog net, a supply spine between them, OTA1's booster gates with nothing beside them but a
+supply or their own side's level-shift plate; ports labelled on Metal4 in the top cell. In the CI
+run of commit 9d10075: DRC 0 (the kit's KLayout deck; antennas are not checked), LVS match (Magic
+and Netgen), 49,450 um^2 (budget 50,000), wiring capacitance extracted; the planted layout fault
+(one Cs1p strip dropped on the Ci1p bus) caught by LVS. What the drawing cost and how it was mended (clock couplings, the
 CMFB spines' order, the strips' order, cbuf's chopper enables) is in docs/failures.md.
 
-int1 on its own (signoff/int1.toml, CI runs of commits fa32900 and 93d60dc) ends **SIGNOFF PASS**: DRC, LVS,
+int1 on its own (signoff/int1.toml, CI run of commit 9d10075) ends **SIGNOFF PASS**: DRC, LVS,
 extraction, the area goal, the layout fault, and the pole error on the extracted int1 alone, its
 phases and y1 from sources through drivers at clkgen's measured edges (within 0.09 ns at the
 pins), ibias from sources, and v1 loaded by int2's sampling network and a comparator's input stage
@@ -90,13 +93,27 @@ written in the deck (bench/int1_pole_alone.sp through bench/alone.py, docs/desig
 
 | corner | beta (signed, row 5e-4) | a1_eff | phase error at the pins, ns |
 |---|---|---|---|
-| tt | -7.36e-5 | 0.5005 | 0.058 |
-| ss_cold | +1.72e-4 | 0.5010 | 0.086 |
-| ff_hot | -2.54e-4 | 0.4997 | 0.040 |
+| tt | +1.13e-4 | 0.5001 | 0.062 |
+| ss_cold | +1.55e-4 | 0.5007 | 0.092 |
+| ff_hot | +8.4e-5 | 0.5000 | 0.043 |
 
 On the loop with the transistor clkgen, bias and comparator (signoff/mash11.toml's int1_pole) the
-same corners read -6.96e-5, +1.69e-4 and -2.17e-4: within 4e-6 at tt and ss_cold, and 3.7e-5
-apart at ff_hot, below the bench's resolution of about 5e-5; the cause of that part was not traced.
+same corners read +1.11e-4, +1.62e-4 and +9.2e-5, within 8e-6 of these.
+
+The pole error over the range of v1 that stage 1 uses (int1_pole_dc: y1 in stage 1's own pattern
+at the DC input, that input applied, docs/design.md), same run. v1 covers -0.37..+0.05 V and
++0.01..+0.43 V in the two runs at -0.5 FS, -0.19..+0.30 V and 0..+0.49 V at +0.25 FS.
+
+| condition | beta at -0.5 FS | beta at +0.25 FS | OTA1's output CM, V |
+|---|---|---|---|
+| tt | +1.06e-4 | +1.02e-4 | 0.549, 0.544 |
+| ss_cold | +5.4e-5 | +8.0e-5 | 0.542, 0.542 |
+| ff_hot | +8.9e-5 | +6.9e-5 | 0.546, 0.541 |
+| ss, 1.32 V, -40 C | +9.3e-5 | +9.3e-5 | 0.550, 0.545 |
+| ss, 1.08 V, 85 C | +2.44e-4 | +3.24e-4 | 0.551, 0.547 |
+
+Before OTA1's boosters got their level shift, the same bench read 9.37e-4 and 1.24e-3 at ss_cold
+on the drawing of commit f2868c0 (docs/failures.md).
 
 ## The real-number model (model/mash11_model.sv)
 
@@ -113,16 +130,18 @@ that gap by about 1 dB (tones of the undithered loop). These are the model at ty
 them instead from each corner's own transistor runs: int1_pole (signed beta, a1_eff), mod_dc at
 +0.25 and -0.5 FS (stage 2's fit, the counts the model is held to), the noise at 85 C at the
 corner's process and supply, cbuf's and the comparator's offsets, all on the kit's models, the
-whole runs in segments. In the CI run of commit c593289:
+whole runs in segments. In the CI run of commit 9d10075:
 
 | corner | SNDR, dB (row 80) | agree +0.25 / -0.5 | SQNR gap, dB (stretch 1) | noise at 85 C, uV | beta (signed) | a1_eff | stage-2 p | comparator offset, mV | power, mW |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 82.79 | 0 / 0 | 0.64 | 10.82 | -6.96e-5 | 0.5005 | 0.9993 | 0.50 | 0.872 |
-| ss_cold | 83.74 | 0 / 0 | 1.39 | 9.90 | +1.69e-4 | 0.5011 | 0.9993 | 0.50 | 0.753 |
-| ff_hot | 82.14 | 0 / 0 | 2.60 | 12.53 | -2.17e-4 | 0.4997 | 0.9993 | 0.50 | 0.992 |
+| tt | 83.49 | 1 / 1 | 0.71 | 11.00 | +1.11e-4 | 0.5001 | 0.9994 | 0.50 | 0.929 |
+| ss_cold | 84.07 | 0 / 1 | 1.13 | 10.32 | +1.62e-4 | 0.5008 | 0.9991 | 0.50 | 0.803 |
+| ff_hot | 83.67 | 1 / 1 | 0.73 | 11.76 | +9.2e-5 | 0.5000 | 0.9993 | 0.50 | 1.056 |
 
-The SNDR row is met at every corner with 2.1 dB or more of margin (the CI run of commit e8eef95
-read 79.65 dB at ff_hot, with 16.53 uV and beta -3.82e-4). Power is a row at tt only (1.0 mW).
+The SNDR row is met at every corner with 3.4 dB or more of margin (the CI run of commit e8eef95
+read 79.65 dB at ff_hot, with 16.53 uV and beta -3.82e-4). Power is a row at tt only (1.0 mW);
+OTA1's level shift and replica raised it from 0.872 to 0.929 mW there (CI runs of commits 93d60dc
+and 9d10075).
 
 The comparator offset is the nominal deck's reading, its 1 mV grid's half step (the design is
 symmetric; its mismatch sigma is 3.39 mV); cbuf's offset read below 1 nV at every corner (nominal).
@@ -130,10 +149,10 @@ symmetric; its mismatch sigma is 3.39 mV); cbuf's offset read below 1 nV at ever
 Stage 1's gain (design review R26). a1_eff had read 0.5175 at ss_cold, and the stretch row's gap
 there 5.70 dB. The cause was the pole bench, not the integrator: it shorted the input with int1's
 test-mode switches (8u, 7.8 kohm at ss_cold), which left part of the DAC level on Cs1's top plates
-(docs/failures.md). Driven through the input path, as in operation, int1 reads a1_eff 0.4997 to
-0.5011 at the three corners, and the model's gap to an ideal MASH 1-1 is 0.64 dB at tt, 1.39 dB at
-ss_cold and 2.60 dB at ff_hot (stretch aim 1 dB; the gap moves with the start states as above).
-ff_hot also has the largest beta, -2.17e-4; which of its figures sets its gap was not tested.
+(docs/failures.md). Driven through the input path, as in operation, int1 reads a1_eff 0.5000 to
+0.5008 at the three corners, and the model's gap to an ideal MASH 1-1 is 0.71 dB at tt, 1.13 dB at
+ss_cold and 0.73 dB at ff_hot (stretch aim 1 dB; the gap moves with the start states as above).
+It had read 2.60 dB at ff_hot with that corner's beta of -2.17e-4 (CI run of commit c593289).
 
 ![SNDR against input level, model at tt figures](img/model_sndr_vs_level.png)
 
@@ -170,30 +189,34 @@ results.
 
 ## The whole modulator on transistors
 
-The whole runs of the CI run of commit c593289 on the kit's models as loaded, in segments
+The whole runs of the CI run of commit 9d10075 on the kit's models as loaded, in segments
 (bench/segmented.py): mod_dc's typical sweep and the model bench's +0.25 and -0.5 FS runs at every
 corner, int1 as extracted. The last column is the longest delay from clk rising to a d1 edge.
 
 | corner | xin | ones1 (ideal) | ones2 | power, mW | stage-2 pole error | stage-2 gain error | y1 against v1's sign (largest v1) | clk to d1, ns | s a cycle |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -0.75 | 32 (32) | 126 | 0.869 | 0.065% | 0.123% | 1 (2.77 mV) | 5.35 | 7.6 |
-| tt | -0.5 | 64 (64) | 130 | 0.871 | 0.068% | 0.120% | 3 (3.10 mV) | 5.36 | |
-| tt | -0.25 | 96 (96) | 128 | 0.872 | 0.070% | 0.120% | 2 (2.34 mV) | 5.36 | 8.0 |
-| tt | 0.25 | 160 (160) | 130 | 0.872 | 0.064% | 0.120% | 1 (152 mV) | 34.07 | |
-| tt | 0.5 | 192 (192) | 153 | 0.871 | 0.068% | 0.119% | 0 | 5.25 | 8.1 |
-| tt | 0.75 | 224 (224) | 143 | 0.869 | 0.064% | 0.124% | 1 (0.30 mV) | 5.30 | 7.6 |
-| ss_cold | -0.5 | 64 (64) | 128 | 0.752 | 0.087% | 0.262% | 0 | 7.59 | |
-| ss_cold | 0.25 | 160 (160) | 127 | 0.753 | 0.058% | 0.255% | 1 (0.74 mV) | 7.76 | |
-| ff_hot | -0.5 | 64 (64) | 128 | 0.991 | 0.066% | 0.138% | 2 (3.82 mV) | 4.35 | |
-| ff_hot | 0.25 | 160 (160) | 130 | 0.992 | 0.069% | 0.139% | 3 (3.02 mV) | 4.41 | |
+| tt | -0.75 | 33 (32) | 127 | 0.927 | 0.064% | 0.120% | 0 | 5.39 | 10.8 |
+| tt | -0.5 | 65 (64) | 126 | 0.928 | 0.062% | 0.120% | 1 (0.03 mV) | 5.30 | |
+| tt | -0.25 | 97 (96) | 128 | 0.929 | 0.067% | 0.121% | 0 | 5.33 | 10.8 |
+| tt | 0.25 | 161 (160) | 129 | 0.929 | 0.066% | 0.122% | 1 (1.51 mV) | 5.28 | |
+| tt | 0.5 | 192 (192) | 126 | 0.928 | 0.063% | 0.124% | 1 (1.45 mV) | 5.26 | 10.9 |
+| tt | 0.75 | 224 (224) | 131 | 0.927 | 0.069% | 0.121% | 3 (1.39 mV) | 5.29 | 10.9 |
+| ss_cold | -0.5 | 65 (64) | 126 | 0.802 | 0.086% | 0.422% | 0 | 7.77 | |
+| ss_cold | 0.25 | 160 (160) | 129 | 0.803 | 0.091% | 0.419% | 0 | 7.57 | |
+| ff_hot | -0.5 | 65 (64) | 126 | 1.055 | 0.065% | 0.135% | 1 (0.80 mV) | 4.29 | |
+| ff_hot | 0.25 | 161 (160) | 129 | 1.056 | 0.070% | 0.134% | 2 (2.38 mV) | 4.23 | |
 
-The model bench prints one time for its four segmented runs together (8.0, 7.5 and 8.3 s a cycle
-at tt, ss_cold and ff_hot). Stage 2's comparator decided with v2's sign in every counted cycle.
-Stage 1's few decisions against v1's sign at a few millivolts are part of its quantisation error,
-which stage 2 measures from v1 and y1 as decided and the cancellation takes out. The one at 152 mV
-(tt, +0.25) is not the circuit's: d1 changed 34.07 ns after clk rose, where every other decision
-settles within 4.4-7.8 ns, which is the signature of the latch flipping inside one long simulator
-step, seen before at 20.1 and 204 mV (docs/failures.md; signoff/pending, latch_flip_step).
+The model bench prints one time for its four segmented runs together (10.7, 9.9 and 11.3 s a
+cycle at tt, ss_cold and ff_hot). Stage 2's comparator decided with v2's sign in every counted
+cycle. Stage 1's few decisions against v1's sign at a few millivolts are part of its quantisation
+error, which stage 2 measures from v1 and y1 as decided and the cancellation takes out. The tt
+-0.5 FS run holds two d1 or d2 edges 34.8 ns after clk rose, where every other decision settles
+within 4.2-7.8 ns: the signature of a latch flipping inside one long simulator step
+(docs/failures.md; signoff/pending, latch_late_model). ones1 reads one above the ideal count in
+seven of the ten runs, within the rows' 2 counts; on the OTA1 before its level shift every run
+read it exactly (CI run of commit c593289). One count of 256 stands for about 3.9 mV at the
+input, so this points at an input offset of a few millivolts that the runs do not locate; the
+model, which takes cbuf's and the comparators' offsets, reads the ideal counts.
 
 ![DC transfer on transistors (CI run of commit c593289)](img/dc_transfer.png)
 
@@ -202,7 +225,6 @@ step, seen before at 20.1 and 204 mV (docs/failures.md; signoff/pending, latch_f
 ## Simulation time (design review R14, R21, R37)
 
 docs/runs.md lists every long run of CI with its measured CPU time. A whole-modulator cycle took
-7.5-8.3 s of CPU in the CI run of commit c593289 (7.4-9.4 s in that of e8eef95), where up to
-thirteen runs shared eight cores,
-and 7.5 s alone in a design run (a 17-cycle copy of mod_dc at tt, 2026-12-24); most of its points sit at the clock's edges, and the segments
-add about 1.5 s of start-up to every four cycles.
+9.9-11.3 s of CPU in the CI run of commit 9d10075, where up to thirteen runs shared eight cores
+(7.5-8.3 s in that of c593289, before int1's redrawing). Most of its points sit at the clock's
+edges, and the segments add about 1.5 s of start-up to every four cycles.

@@ -112,9 +112,10 @@ It is three subcircuits, so that bench/ota1_loop.sp can break its loops with the
 
 The fold nodes therefore settle near fref, 0.20-0.24 V at every corner and crossing, whatever the
 boosters' own Vgs. A booster gated by its fold node directly held it at its Vgs (0.33 V at
-ss_cold, 0.14 V at ff_hot), and the outputs ran out of room below about 0.33 V at ss_cold: OTA1's
-gain fell from 1,200 at ±0.25 V differential to 100 at ±0.40 V there, and the pole error with it
-(docs/failures.md). The switched plates see nearly the same voltage in both phases (q against the
+ss_cold, 0.14 V at ff_hot), and the outputs ran out of room below about 0.37 V at ss_cold: OTA1's
+gain there fell from 876 at ±0.25 V differential to 49 at ±0.375 V, and the pole error with it
+(docs/failures.md). With the level shift it reads 1,030 at ±0.375 V there (DC sweeps of the
+amplifier with an ideal CMFB and level shift, design runs of 2026-12-25). The switched plates see nearly the same voltage in both phases (q against the
 booster gate, fref against the fold node), so they pump little charge into the booster gates
 through the drawing's parasitics.
 
@@ -345,20 +346,18 @@ that the table does not hold, or a record with no line, is refused. It exits wit
 (the largest load) and pc (the smallest) are the farthest from the mean lead.
 
 You run it at one corner with `signoff sim signoff/int1.toml int1_pole --corner tt` after
-`make layout`. In the run that closed int1.toml (`signoff run signoff/int1.toml` on the working
-tree of this bench, parent commit fecfc21, SIGNOFF PASS) it read:
+`make layout`. In the CI run of commit 9d10075 (SIGNOFF PASS) it read:
 
-| corner | beta_signed | a1_eff | xcm_err_mv | phase_err_ns | loop bench beta_signed, a1_eff (CI run of c593289) |
+| corner | beta_signed | a1_eff | xcm_err_mv | phase_err_ns | loop bench beta_signed, a1_eff (same run) |
 |---|---|---|---|---|---|
-| tt | -7.36e-5 | 0.50049 | 0.90 | 0.058 | -6.96e-5, 0.5005 |
-| ss_cold | +1.72e-4 | 0.50104 | 5.56 | 0.086 | +1.69e-4, 0.5011 |
-| ff_hot | -2.54e-4 | 0.49969 | 13.46 | 0.040 | -2.17e-4, 0.4997 |
+| tt | +1.13e-4 | 0.50010 | 11.54 | 0.062 | +1.11e-4, 0.5001 |
+| ss_cold | +1.55e-4 | 0.50073 | 10.01 | 0.092 | +1.62e-4, 0.5008 |
+| ff_hot | +8.36e-5 | 0.49998 | 15.93 | 0.043 | +9.15e-5, 0.5000 |
 
-Each corner took about 3 minutes (16 segments, 2.9-3.1 s a cycle, no retries). beta at ff_hot is
-3.7e-5 larger than on the loop with the transistor clkgen. This is below the bench's resolution
-at tt (about 5e-5) and has not been traced to a part. The bench differs from the loop in the bias
-currents (exactly 10 uA here, within 1.94% in the bias block), the comparator (input stage only)
-and the phases' loads.
+Each corner took 202-212 s of CPU (16 segments, 3.3-3.5 s a cycle, no retries), within 8e-6 of the
+loop with the transistor clkgen. The bench differs from the loop in the bias currents (exactly
+10 uA here, within 1.94% in the bias block), the comparator (input stage only) and the phases'
+loads.
 
 ### int1_pole_dc (bench/int1_pole_dc.sp, bench/post_pole_dc.py, bench/make_pattern.py)
 
@@ -369,8 +368,8 @@ y1 follows stage 1's own decisions at that input: cycle k gives y1 = +1 where
 floor(k·dens) - floor((k - 1)·dens) = 1, with dens = (1 + xin)/2, which is the loop's pattern from
 s1 = 0 at cycle 8, where run A leaves reset. Run A's v1 therefore follows the loop's own
 trajectory, and run B's lies one DAC step above it. At -0.5 FS the pattern has period 4 and the
-runs cover -0.38..0 V and 0..+0.37 V; at +0.25 FS it has period 8 and they cover -0.2..+0.27 V and
-0..+0.46 V. bench/make_pattern.py writes the source (bench/y1_pattern.inc, 60 cycles, then held;
+runs cover -0.37..+0.05 V and +0.01..+0.42 V at tt; at +0.25 FS it has period 8 and they cover
+-0.17..+0.30 V and +0.01..+0.48 V (CI run of commit 9d10075). bench/make_pattern.py writes the source (bench/y1_pattern.inc, 60 cycles, then held;
 `make stimulus`).
 
 post_pole_dc.py samples v1 at 33 clk falling edges after the first 12 (four periods of the +0.25

@@ -620,7 +620,8 @@ Attempts, each measured:
    its original's fingers) whose fold node is held at fref by a cascode on fref's own bias, so vrep
    is static: within 3 mV of vcm over the corners and crossings in a DC sweep of the amplifier.
 
-`signoff run signoff/int1.toml` on the final drawing (49,450 um^2, goal 50,000) ends SIGNOFF PASS:
+`signoff run signoff/int1.toml` on the final drawing (49,450 um^2, goal 50,000) ends SIGNOFF PASS,
+with the same figures in the CI run of commit 9d10075:
 int1_pole 1.13e-4, 1.55e-4, 8.4e-5 at tt, ss_cold, ff_hot; int1_pole_dc at most 1.06e-4 (tt),
 8.0e-5 (ss_cold), 8.9e-5 (ff_hot), 9.3e-5 (ss, 1.32 V, -40 C) and 3.24e-4 (ss, 1.08 V, 85 C); the
 output CM 0.541-0.551 V. The drawing first came out at 72,302 um^2 (the new capacitors in one row
@@ -629,3 +630,6 @@ drawn 27-30 um tall (TopMetal1 needs 2.4 um of width: 2.16 um failed TM1.a), eve
 fingers kept within the rows' heights, and cbuf's output resistors moved to the half-empty NMOS row
 before the chopper's brought it back.
 
+The redrawn int1 costs the whole runs about 35% more CPU a cycle (docs/runs.md): CI took 109.7
+minutes against 80.0, inside its 120-minute limit and over the 100-minute aim (ci_time in
+signoff/pending).

@@ -72,9 +72,38 @@ figure of the table above came again to the digit, with 249-253 s of segmented C
 and 205-217 s faulted, on a loaded machine. The fault moves the model's SNDR by
 8-16 dB below the clean one and 3.7-13.9 dB below the 80 dB row. At ss_cold it falls least with the
 same gb; which of stage 1's figures there (beta +1.72e-4, a1_eff 0.501) leaves less of the leak in
-band was not traced.
+band was not traced. In the CI run of commit 9d10075, with OTA1's level shift, model_short read
+83.17, 84.01 and 83.86 dB at tt, ss_cold and ff_hot, and 74.05, 75.56 and 73.26 dB under the fault
+(320-339 s of segmented CPU a corner clean, 274-295 s faulted).
 
 ## CI's long runs
+
+The CI run of commit 9d10075 (OTA1's level shift and replica, cbuf's chopper at p2 falling, int1
+redrawn, int1.toml's pole bench over stage 1's patterns added; `bash .ci/run` on a clean clone
+with an empty HOME, 8 cores, 2026-12-25 23:53 to 2026-12-26 01:43): 109.7 minutes of wall time and
+763 core-minutes of user time by `time`, against 80.0 and 552 for commit 93d60dc. signoff/int1.toml's
+spec check took 648 s, signoff/mash11.toml's 5072 s and its fault check 804 s. Every whole run went
+through, none with a step back. The CPU time below is what each segmented bench printed.
+
+| bench | runs in CI | length of a run | CPU a run, s | core-minutes |
+|---|---|---|---|---|
+| mod_dc | 4 at tt | 272 cycles | 2861-2893 (10.8-10.9 s a cycle; 1, 0, 2, 1 retries) | 192 |
+| model: its two mod_dc runs and the pole's two runs | 3 corners | 272 cycles each and 2 x 30 cycles | 5660-6397 a corner (9.9-11.3 s a cycle) | 303 |
+| int1_pole (mash11.toml) | 13: three corners, ten mismatch samples at tt | 2 x 30 cycles | 356-413 | 82 |
+| model_short | 3 corners | int1_pole alone, int2_fit, noise, offsets | 320-339 of segmented CPU | 16 |
+| int1.toml's int1_pole | 3 corners | 2 x 30 cycles | 202-212 (3.3-3.5 s a cycle) | 10 |
+| int1.toml's int1_pole_dc | 10: two levels at three corners and two crossings | 2 x 45 cycles | 309-348 (3.4-3.8 s a cycle) | 54 |
+| faults cbuf_outputs_crossed, int2_cb_unit_on_vcm | three corners each | as their benches | 359-431, 274-295 | 34 |
+
+A whole-modulator cycle costs about 35% more than before. The number of points did not change
+(261 rows a cycle in mod_dc's records against 266); the cost of each point did. One mod_dc segment
+(four cycles at tt, its deck from the run's folder) took 33.6 s of CPU on the design of commit
+f2868c0 and 44.3 s on this one, alone on an idle machine. The redrawn int1's extraction holds 198
+transistors and 2,519 wiring capacitors against 181 and 1,972, and most of the new capacitors are
+couplings under 0.2 fF: the same segment with the couplings under 0.2 fF dropped took 36.6 s, with
+those under 1 fF dropped 28.0 s (copies made to time them, not kept, since dropping them changes
+the circuit). The run is inside CI's 120-minute limit but over the 100-minute aim (ci_time in
+signoff/pending).
 
 The CI run of commit 93d60dc (the short model bench and its fault added; `bash .ci/run` on a clean
 clone with an empty HOME, 8 cores, 2026-12-25 04:38-05:58): 80.0 minutes of wall time and 552
