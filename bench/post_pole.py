@@ -10,13 +10,22 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 VREFN, VREF, SKIP, CYCLES = 0.30, 0.5, 12, 16
 
 
-def sampled(path, cycles=CYCLES):
+def fitted_edges(path, cycles=CYCLES):
+    """The run's columns and its fitted cycles' clk falling edges (the end of phi1, v1 held)."""
     data = measure.read_wrdata(path)
     times = measure.edges(data["time"], data["v(clk)"], VDD / 2, rising=False)
     times = times[SKIP:SKIP + cycles + 1]
     if len(times) < cycles + 1:
         raise measure.MeasureError(f"{path}: {len(times)} cycles, {cycles + 1} wanted")
-    # v1 at each clk falling edge (end of phi1, v1 held)
+    return data, times
+
+
+def sampled(path, cycles=CYCLES):
+    return samples(*fitted_edges(path, cycles))
+
+
+def samples(data, times):
+    """v1, x's common mode and y1 (+-1) at each of the edges."""
     v1 = measure.sample(data["time"], data["v1d"], times)
     xcm = measure.sample(data["time"], data["xcm"], times)
     y = np.where(measure.sample(data["time"], data["v(y1)"], times) > VDD / 2, 1, -1)

@@ -12,20 +12,18 @@ CYCLES = 32
 VCM = 0.55
 
 
-def output_common_mode(path):
-    """v1's common mode at the fitted cycles' clk falling edges (the end of phi1)."""
-    data = measure.read_wrdata(path)
-    times = measure.edges(data["time"], data["v(clk)"], post_pole.VDD / 2, rising=False)
-    times = times[post_pole.SKIP:post_pole.SKIP + CYCLES + 1]
-    if len(times) < CYCLES + 1 or "v1cm" not in data:
-        raise measure.MeasureError(f"{path}: no v1cm over {CYCLES + 1} cycles")
-    return measure.sample(data["time"], data["v1cm"], times)
+def sampled(path):
+    """post_pole's samples over the fitted cycles, with v1's common mode at the same edges."""
+    data, times = post_pole.fitted_edges(path, CYCLES)
+    if "v1cm" not in data:
+        raise measure.MeasureError(f"{path}: no v1cm column")
+    return (*post_pole.samples(data, times), measure.sample(data["time"], data["v1cm"], times))
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    va, xa, ya = post_pole.sampled(os.path.join(folder, "pole_a.txt"), CYCLES)
-    vb, xb, yb = post_pole.sampled(os.path.join(folder, "pole_b.txt"), CYCLES)
+    va, xa, ya, cma = sampled(os.path.join(folder, "pole_a.txt"))
+    vb, xb, yb, cmb = sampled(os.path.join(folder, "pole_b.txt"))
     if not np.array_equal(ya, yb):
         raise measure.MeasureError("the two runs saw different y1 patterns")
 
@@ -37,7 +35,7 @@ def main():
     print(f"beta = {abs(beta):.4e}")
     print(f"beta_signed = {beta:.4e}")
     print(f"period = {period}")
-    cm = np.concatenate([output_common_mode(os.path.join(folder, f"pole_{run}.txt")) for run in "ab"])
+    cm = np.concatenate([cma, cmb])
     print(f"v1_cm_v = {np.mean(cm):.5f}")
     print(f"v1_cm_err_mv = {abs(np.mean(cm) - VCM) * 1e3:.3f}")
     print(f"v1_a_min_v = {va.min():.4f}")

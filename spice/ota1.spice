@@ -40,14 +40,14 @@ xm2   fp inn tail vdd sg13_lv_pmos w=96u l=0.5u ng=12
 xm7   outn vbcp dn vdd sg13_lv_pmos w=80u l=0.3u ng=10
 xm8   outp vbcp dp vdd sg13_lv_pmos w=80u l=0.3u ng=10
 * --- CMFB reference: a quarter-scale replica of one side (tail, pair, load, cascode, sinks), each
-* device with its original's fingers, whose output drives its own controlled sink, so vrep is the
-* cmc that balances a branch. Its fold node is held at fref by an NMOS cascode on fg at the
-* density of xmnf. With vbref as the CMFB's reference, the output CM sat 14-27 mV below vcm over
-* the corners in the first cut (the mirrors' Vds differ from their diodes') and, with the sinks
-* sized to centre it, still moved from -14 to +12 mV with temperature on the drawn int1; with the
-* replica it is within 3 mV of vcm in a DC sweep over the corners and crossings. A replica whose
-* cascode sat on the boosters' outputs carried their phase-to-phase swings into vrep, and the CM
-* loop oscillated at fs/2 on the drawn int1 at ff_hot.
+* device with its original's finger width (the PMOS cascode in 3 fingers for 2.5), whose output
+* drives its own controlled sink, so vrep is the cmc that balances a branch. Its fold node is held
+* at fref by an NMOS cascode on fg at the density of xmnf. With vbref as the CMFB's reference, the
+* output CM sat 14-27 mV below vcm over the corners in the first cut (the mirrors' Vds differ from
+* their diodes') and, with the sinks sized to centre it, still moved from -14 to +12 mV with
+* temperature on the drawn int1; with the replica it is within 3 mV of vcm in a DC sweep over the
+* corners and crossings. A replica whose cascode sat on the boosters' outputs carried their
+* phase-to-phase swings into vrep, and the CM loop oscillated at fs/2 on the drawn int1 at ff_hot.
 xrt   rt ib vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xr1   rf vrefn rt vdd sg13_lv_pmos w=24u l=0.5u ng=3
 xr9   rd ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4
@@ -102,8 +102,9 @@ xmnfs fref vbref vss vss sg13_lv_nmos w=1u l=1u ng=1
 * to vcm/vref in p2, so that in steady state v(cmc) - vref = (outp+outn)/2 - vcm.
 * Cc = 200 fF against ~0.4 pF of sink-half gates (divider ~0.5); Cs = Cc/2 refreshes it. Drawn
 * about as tall as cbuf's capacitors beside them (Cs at the 2.4 um that TopMetal1 needs), so that
-* the row of capacitors stays as wide as the unit array. Small switches (wn = 0.5u): little charge injection, Ron*Cs < 1 ns. On the
-* cmc side every node sits near 0.45 V: single NMOS switches (about 0.1 fC each into 0.7 pF).
+* the row of capacitors stays as wide as the unit array. Small switches (wn = 0.5u): little charge
+* injection, Ron*Cs < 1 ns. On the cmc side every node sits near 0.45 V: single NMOS switches
+* (about 0.1 fC each into 0.7 pF).
 .subckt ota1_cmfb vdd vss outp outn cmc vref vcm p1 p1_b p2 p2_b
 xccp outp cmc cap_cmim w=4.39u l=30u
 xccn outn cmc cap_cmim w=4.39u l=30u
@@ -121,11 +122,11 @@ xs8 smn p2 vref vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ---------------------------------------------------------------------------------------------
 * The boosters' SC level shift, built as the CMFB: Cc from each fold node to its booster's gate,
-* always; Cs across the same two nodes in p1 and charged to q - fref in p2, so that in steady
-* state v(bg) - v(f) = v(q) - fref. Cc = 200 fF against ~0.12 pF at the booster's gate (mostly
-* its Miller capacitance); Cs = Cc/2 takes a third of the remaining error each period (1% after a
-* dozen). Drawn 30 um tall as the CMFB's, in the order that leaves the row of capacitors one track
-* fewer. The capacitors' lower plates sit on the low-impedance side (fold nodes, fref). Every
+* always; Cs across the same two nodes in p1 and charged to q - fref in p2, so that in steady state
+* v(bg) - v(f) = v(q) - fref. Cc = 200 fF against ~0.12 pF at the booster's gate (mostly its Miller
+* capacitance); Cs = Cc/2 takes a third of the remaining error each period (1% after a dozen). Drawn
+* as tall as the CMFB's (Cc 30 um, Cs 27.1 um), in the order that leaves the row of capacitors one
+* track fewer. The capacitors' lower plates sit on the low-impedance side (fold nodes, fref). Every
 * switched node sits at 0.15-0.5 V: single NMOS switches, minimum size.
 .subckt ota1_shift vss bgn bgp fn fp q fref p1 p2
 xccn bgn fn cap_cmim w=4.39u l=30u

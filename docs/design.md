@@ -320,7 +320,8 @@ comes from the bench:
 
 v1 is loaded by int2's sampling network as in int1_pole.sp and by comparator 1's input stage
 (tail, input pair and drain precharge of spice/comp.spice, the subcircuit comp_input of
-bench/comp_input.inc, which int2_fit loads v2 with too). The tail is
+bench/comp_input.inc, which int2_fit loads v2 with too), both in bench/int1_load.inc, which
+int1_pole_dc includes too. The tail is
 driven by pc from its own source and driver. The board's references and clock come from
 board.inc and clock.inc, and its unused ibias pin is tied to vdd. The two runs, their segments and
 post_pole.py are those of int1_pole.
