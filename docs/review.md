@@ -47,7 +47,7 @@ by the run that made them.
 | R35 end counts do not validate the joins; instance order fixes the mismatch draw | bench/check_joins.py judges each join from one saved state (docs/runs.md: pole bench within 0.01 mV; whole modulator 0.0005-0.08 mV, below a trtol change's own spread at every join); the end figures of a segmented ff_hot -0.5 FS run against a continuous one (docs/runs.md); segment decks change only source lines and add .ic lines (bench/segmented.py), and the mismatch sample whose unsegmented run stopped read its beta through segments | handled |
 | R36 a retried stop still voids the bench's figures | ngspice's output only in each try's log; the retries printed as figures and reasons in other words; tests/test_segmented.py passes a run's printed output, with a retried stop and a step back, through signoff's refusal patterns | handled |
 | R37 time figures read one segment | bench/segmented.py sums the CPU time of every try (os.wait4) and prints cpu_s and sec_per_cycle; post_mod_dc no longer reads a log's analysis time | handled: docs/runs.md takes its core-minutes from them |
-| C1 int1_pole kept v1 within ±0.25 V, hiding OTA1's lost gain below 0.33 V at ss_cold | int1_pole_dc at +0.25 and -0.5 FS, three corners, two slow crossings; row v1_cm; OTA1's boosters level-shifted, replica CMFB reference | handled: signoff/int1.toml SIGNOFF PASS |
+| C1 int1_pole kept v1 within ±0.25 V, hiding OTA1's lost gain below 0.33 V at ss_cold | int1_pole_dc at +0.25 and -0.5 FS, three corners, two slow crossings; row v1_cm; OTA1's boosters level-shifted, replica CMFB reference | handled: signoff/int1.toml SIGNOFF PASS in the CI run of commit 9d10075 |
 
 ## The closed design read by one reviewer (V1-V8)
 
