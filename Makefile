@@ -4,7 +4,9 @@
 #   make mod-gateoff   the same on a copy of the kit's MOS cards with the gate current off
 #                   (bench/gateoff.py), for diagnosis
 #   make test       unit tests of the measurement code, then `signoff run` on every configuration
-#   make layout     int1 drawn (layout/int1.py: build/int1.gds, docs/img/int1_layout.png), extracted by
+#   make layout     int1 drawn (layout/int1.py: build/int1.gds, docs/img/int1_layout.png), its wide-line
+#                   spaces checked (layout/wide_space.py: the kit's M1.e/f and Mn.e/f, which the kit's
+#                   deck as signoff runs it does not report between two wide lines), extracted by
 #                   signoff, its fingers merged (build/int1_extracted.spice: what the benches simulate)
 #   make bench B=int1_pole [C=ss_cold] [AT=xin=0.25]   one bench at one corner (while designing)
 #   make model      the real-number model at the design runs' tt figures: SNDR at -6 dBFS, the
@@ -45,6 +47,7 @@ signoff: layout
 
 layout:
 	$(PYTHON_EXE) layout/int1.py
+	$(PYTHON_EXE) layout/wide_space.py build/int1.gds int1
 	signoff extract signoff/int1.toml int1 -D int1_extracted=
 	$(PYTHON) layout/merge_fingers.py build/extracted/int1.spice build/int1_extracted.spice
 

@@ -20,12 +20,12 @@ TRACK, SPINE, WMAX, GAP = 0.41, 0.41, 152.0, 0.0   # track and spine pitch, row 
 # mirror-symmetric about the middle (Ci1p strips 0 3 8 11, Ci1n 2 5 6 9, Cs1p 1 10, Cs1n 4 7: mean
 # 5.5 for all four) and every strip spans the whole height, so Cs1p, Cs1n, Ci1p and Ci1n share one
 # centroid: a linear gradient in x or y moves all four alike, and a1 and the p/n match hold to first
-# order. The p and n nets have alike neighbours (the strips' plates couple ~70 fF to the next
-# strip's): Ci1p beside Cs1p, Cs1n and Ci1n, and Ci1n beside Cs1p, Cs1n and Ci1p; only the edge
-# strips (Ci1p, beside the dummies) and the middle pair (Ci1n, beside itself) differ. The order
-# xa xb bp bn xb xa ... put Cs1's top plates beside Ci1n's v1n only (123 and 71 fF against none
-# on v1p). A strip holds one capacitor only, so its plates join into one TopMetal1 and one Metal5
-# strip with one exit each.
+# order. The p and n nets have alike neighbours (a strip's plates couple about 40 fF to the next
+# strip's, 25 on TopMetal1 and 16 on Metal5, in Magic's extraction of this drawing): Ci1p beside
+# Cs1p, Cs1n and Ci1n, and Ci1n beside Cs1p, Cs1n and Ci1p; only the edge strips (Ci1p, beside
+# the dummies) and the middle pair (Ci1n, beside itself) differ. The order xa xb bp bn xb xa ...
+# put Cs1's top plates beside Ci1n's v1n only (123 and 71 fF against none on v1p). A strip holds
+# one capacitor only, so its plates join into one TopMetal1 and one Metal5 strip with one exit each.
 CAP_ROWS = ["xa", "bp", "xb", "xa", "bn", "xb", "xb", "bn", "xa", "xb", "bp", "xa"]
 # nets kept off neighbouring tracks: OTA1's inputs and outputs (their coupling adds to Ci1 on one
 # side only), and the plates of Cs1
@@ -212,36 +212,40 @@ def cap(d, dev, x0):
 def cap_array(d0, units):
     """The 96 units of Cs1/Ci1 (12 strips of 8) in a ring of narrow dummies, drawn with x and y
     swapped (strips upright): the plus plates leave each strip at its foot, the minus plates at its
-    head, on Metal4 under the dummies to Metal2 buses below and above the array; the buses turn up on
+    head, on Metal4 to Metal2 buses that run under the foot and head dummies; the buses turn up on
     Metal3 at the array's right to the channel above. Returns those terminals.
     Below, in the frame before the swap, a strip is a row and 'left' is the array's foot.
     Units stand 0.6 um apart along a strip (MIM.b; one Metal5 and one TopMetal1 join them) and
-    1.41 um apart across strips (their Metal5 plates 0.21 apart, Mn.b).
+    1.8 um apart across strips: each strip's Metal5 plate, 14.06 um wide (MIM.c 0.6 round the MIMs),
+    stands 0.6 um from the next (M5.f: 0.6 um beside a line over 10 um wide along a run over
+    10 um; M5.e, 0.24 um over 0.39 um and 1 um, is then met too). The kit's deck as signoff runs
+    it reports neither between two wide lines; layout/wide_space.py does (make layout).
     Dummies: DUMMY-wide MIMs (2 um), one beside each edge unit and as long as it, and a DUMMY-square
-    one at each corner, so the ring keeps the units' pitch: every edge unit has a MIM edge beside it
-    where an inner unit has its neighbour, which is what the etch and the fringe field at its edge
-    see; a full 12.86 um dummy unit would add 11 um to each side for the same edge. 2 um keeps the
-    ring's TopMetal1 over it 1.74 um wide (TM1.a 1.64). Along the strips' sides the dummies stand
-    1.8 um off, not 1.41: the kit's deck asks 0.6 um (M5.f) between their Metal5 and a strip's; at
-    the strips' ends they stand beyond the exits (3.6 um at the foot, past the plus plate's
-    TopMetal1 island at TM1.b 1.64; 2.4 um at the head, past the minus plate's Metal5 tab)."""
+    one at each corner, so the ring keeps the units' pitch: every edge unit has a MIM edge beside it,
+    1.8 um off across the strips as between strips, where an inner unit has its neighbour, which is
+    what the etch and the fringe field at its edge see; a full 12.86 um dummy unit would add 11 um
+    to each side for the same edge. 2 um keeps the ring's TopMetal1 over it 1.74 um wide (TM1.a
+    1.64) and its Metal5 3.2 um wide, room for the four buses under it. At the strips' ends the
+    dummies stand beyond the exits (3.6 um at the foot, past the plus plate's TopMetal1 island at
+    TM1.b 1.64; 2.4 um at the head, past the minus plate's Metal5 tab)."""
     d = Swap(d0)
     pair = {}
     for u in units:
         pair.setdefault(u["nets"][0], []).append(u["nets"][1])
     assert sorted(CAP_ROWS.count(k) * 8 for k in pair) == sorted(len(v) for v in pair.values())
     minus = {k: v[0] for k, v in pair.items()}
-    a, px, py, dw, gl, gr = 12.86, 13.46, 14.27, DUMMY, 3.6, 2.4
+    a, px, py, dw, gl, gr = 12.86, 13.46, 14.66, DUMMY, 3.6, 2.4   # py: a + 1.8
     order = ["xa", "bp", "bn", "xb"]                   # p and n mirrored
-    lbus = {k: 0.5 + 0.5 * i for i, k in enumerate(order)}
-    xd0 = 2.6                                          # foot dummies' MIM
+    xd0 = 0.6                                          # foot dummies' MIM, its Metal5 from 0
     xa0 = xd0 + dw + gl                                # first active column's MIM
     xd1 = xa0 + 7 * px + a + gr                        # head dummies' MIM
-    rbus = {minus[k]: xd1 + dw + 0.9 + 0.5 * i for i, k in enumerate(order)}
+    # the buses 0.5 um apart under the dummies' Metal5 (xd - 0.6 .. xd + dw + 0.6), centred on it
+    lbus = {k: xd0 + dw / 2 - 0.75 + 0.5 * i for i, k in enumerate(order)}
+    rbus = {minus[k]: xd1 + dw / 2 - 0.75 + 0.5 * i for i, k in enumerate(order)}
     unit = {"w": "12.86u", "l": "12.86u"}
     cols = [xa0 + i * px for i in range(8)]
     ys = [0.6 + dw + 1.8 + r * py for r in range(12)]  # the strips
-    yd = (0.6, ys[-1] + a + 1.8)                       # the side dummies (M5.f, see above)
+    yd = (0.6, ys[-1] + a + 1.8)                       # the side dummies, 1.8 um off as the strips
 
     def mim(x, y, wx, ly):                             # a MIM wx by ly in this frame
         d0.pcell("cmim", {"w": "%.2fu" % ly, "l": "%.2fu" % wx}, y, x)
@@ -283,7 +287,7 @@ def cap_array(d0, units):
     # ring's TopMetal1 and over its Metal5
     d.box("TV1", xt - 0.21, yt - 0.21, xt + 0.21, yt + 0.21)
     right, terms = yd[1] + dw + 0.6, []
-    head = max(rbus.values()) + 0.6
+    head = xd1 + dw + 0.6                              # the ring's Metal5 edge, over the buses
     up = [minus[order[0]], minus[order[1]]] + order + [minus[order[2]], minus[order[3]]]
     buses = [(n, lbus[n] if n in lbus else rbus[n]) for n in up]   # each net's neighbours mirrored
     for j, (n, yb) in enumerate(buses):

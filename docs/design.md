@@ -992,11 +992,14 @@ layout/int1.py draws int1 with the kit's SG13_dev PCells, placed in rows and wir
     $PYTHON_EXE layout/int1.py [CELL [OUT.gds]]
 
 By default it draws int1 into build/int1.gds and docs/img/int1_layout.png. `make layout` runs it,
-then the extraction and the finger merge below.
+then the wide-line space check, the extraction and the finger merge below.
 
 The floor plan is, from bottom to top, the Cs1/Ci1 unit array, a row of the other MIMs (OTA1's
 level shift and CMFB, cbuf's Miller and output caps), and then NMOS and PMOS rows of int1's
-switches and logic, OTA1 and cbuf, in that order. cbuf's output resistors end the NMOS row before
+switches and logic, OTA1 and cbuf, in that order. The array's twelve strips stand 1.8 um apart,
+as do the dummies beside them, so that each strip's Metal5 plate (14.06 um wide) is 0.6 um from
+the next (M5.f); the Metal2 buses that gather the strips' plates run under the foot and head
+dummies' Metal5. cbuf's output resistors end the NMOS row before
 the chopper's, which the chopper's logic otherwise makes the widest row and the cell's width. Each row sits in its own guard ring (ptap in pSD around NMOS, ntap
 in the row's NWell around PMOS).
 
@@ -1016,6 +1019,25 @@ spine. OTA1's booster gates (QUIET) have nothing beside them but a supply or the
 level-shift plate: no neighbouring track over the same x, and an empty spine column either side.
 
 The drawing's area is in the README's table of results (int1.area_um2, goal 50,000 um^2).
+
+## Wide-line spaces (layout/wide_space.py)
+
+    python3 layout/wide_space.py GDS [TOPCELL]
+
+The kit's rules M1.e, M1.f and Mn.e, Mn.f (Metal2-Metal5) ask a larger space beside a wide line:
+for Metal5, 0.24 um beside a line over 0.39 um wide along a run over 1 um, and 0.6 um beside a
+line over 10 um wide along a run over 10 um. The kit's deck (ihp-sg13g2.drc, which signoff's drc
+check runs) measures each as a separation of the metal from its own wide part, with KLayout's
+default shielding: the wide part's edge lies on the metal's own edge and screens the line across
+the gap, so it does not report a gap between two wide lines (a copy of wide_space.py with
+shielding on read every case of two wide lines in tests/cases/wide_space.json clean, 2026-12-26).
+wide_space.py makes the same separation, with the rule values read from the kit's rule table
+(sg13g2_tech_default.json) and shielding off, and counts each gap once. `make layout` runs it on
+build/int1.gds and stops on a violation (exit 1) or when it can't check (exit 2: no file, an
+unreadable file, no such cell, no metal, a rule missing from the table). tests/test_wide_space.py
+runs its drawn cases (tests/cases/wide_space.json): two 14.06 um Metal5 plates 0.21, 0.30 and
+0.60 um apart and three at 0.21 um, the width and run bars each side of the limit, a wide and a
+narrow line in both orders, and Metal1's own bar.
 
 ## Finger merge (layout/merge_fingers.py)
 

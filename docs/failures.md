@@ -633,3 +633,22 @@ before the chopper's brought it back.
 The redrawn int1 costs the whole runs about 35% more CPU a cycle (docs/runs.md): CI took 109.7
 minutes against 80.0, inside its 120-minute limit and over the 100-minute aim (ci_time in
 signoff/pending).
+
+## int1's strips 0.21 um apart on Metal5 (M5.e, M5.f)
+Found by a KLayout check run outside this repository on commit b3aa4ae: 11 places each of M5.e
+and M5.f, at (17.965, 61.74) and every 14.27 um to the right. The twelve strips' Metal5 plates
+(14.06 um wide, 108 um long) stood 0.21 um apart (Mn.b), where M5.f asks 0.6 um beside a line over
+10 um wide along a run over 10 um (M5.e 0.24 um over 0.39 um and 1 um). signoff's drc check read
+0: the kit's deck measures these rules as a separation of the metal from its own wide part with
+shielding on, and the wide part's edge, on the metal's own edge, screens the line across the gap
+(docs/design.md, layout/wide_space.py). Fix: the strips stand 1.8 um apart, as the dummies beside
+them already did, so the plates are 0.6 um apart. That alone made the block 187.2 x 269.5 um =
+50,436 um^2, over the 50,000 goal; the Metal2 buses that gather the plates moved under the foot
+and head dummies' Metal5, which gives 187.2 x 265.4 um = 49,679 um^2. layout/wide_space.py, run
+by `make layout`, measures M1.e/f and Mn.e/f with shielding off: 11 of each on the old drawing,
+none on the new one; the kit's deck, full (run_drc.py, no density), reads 0 on the new one too.
+Extracted, neighbouring strips' Metal5 plates couple about 16 fF instead of 31 (v1p-v1n 31.1 fF
+against 62.4). Design runs (signoff sim, 2026-12-26): int1_pole at tt 1.13e-4; int1_pole_dc at
+tt 1.03e-4 and 1.06e-4, at ss_cold 7.9e-5 and 5.9e-5, at ss, 1.32 V, -40 C 9.4e-5 and 9.3e-5, at
+ss, 1.08 V, 85 C 3.25e-4 and 2.46e-4; v1's CM within 8.3 mV. The larger of each pair is within
+2e-6 of the CI run of 9d10075's (1.06e-4, 8.0e-5, 9.3e-5, 3.24e-4), and int1_pole's too (1.13e-4).
