@@ -21,25 +21,28 @@ D[n] = y1[n-1] + y2[n] - y2[n-1] (values -3, -1, 1, 3) and the decimation filter
 ## Results
 
 signoff's spec tables of signoff/int1.toml and signoff/mash11.toml from the CI run of commit
-9d10075 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25/26, 109.7 minutes and 763
+b9df57d (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-26/27, 98.3 minutes and 667
 core-minutes by `time` on 8 cores; corners tt, ss_cold = ss/1.08 V/-40 C, ff_hot = ff/1.32 V/85 C;
 int1 as drawn and extracted, the other blocks schematics). Every whole-circuit run went through
 on the kit's models as loaded, in checkpointed segments (docs/runs.md).
 
-- int1 (signoff/int1.toml) ended **SIGNOFF PASS**: DRC 0, LVS match, 49,450 um^2, the layout
+- int1 (signoff/int1.toml) ended **SIGNOFF PASS**: DRC 0, LVS match, 49,679 um^2, the layout
   fault caught, and its pole error on the extracted int1 alone, with its phases from sources at
   clkgen's measured edges, met at every corner with the input shorted (tt 1.13e-4, ss_cold
-  1.55e-4, ff_hot 8.4e-5) and with stage 1's own patterns at +0.25 and -0.5 FS, where v1 covers
-  -0.37..+0.49 V (at most 1.06e-4 at the corners, 9.3e-5 at ss, 1.32 V, -40 C and 3.24e-4 at ss,
-  1.08 V, 85 C). OTA1's output common mode stays within 9.2 mV of vcm over those runs.
-- mash11 ended **SIGNOFF OPEN**: 34 of 35 spec items met, its three planted faults caught: cbuf's
-  outputs crossed (pole error 8.1e-4 to 1.13e-3), the test logic's window off by one (logic
-  bench), and one of stage 2's Cb units on vcm, which moves the model's SNDR on the short benches
-  (int1 and int2 alone) from 83.2-84.0 dB to 73.3-75.6 dB at the three corners. The one open row,
-  latch_late_model, counts a comparator latch that flipped inside a long simulator step in the
-  model bench's tt -0.5 FS run (two late edges, the later 34.8 ns after clk rose); it is not
-  the circuit, and its remedy is timed but not adopted (docs/failures.md). The stretch row's SQNR
-  gap, 0.71-1.13 dB against 1, is printed and does not gate.
+  1.69e-4, ff_hot 8.2e-5) and with stage 1's own patterns at +0.25 and -0.5 FS, where v1 covers
+  -0.37..+0.49 V (at most 1.06e-4 at the corners, 9.4e-5 at ss, 1.32 V, -40 C and 3.25e-4 at ss,
+  1.08 V, 85 C). OTA1's output common mode stays within 9.1 mV of vcm over those runs. The kit's
+  wide-line space rules (M1.e/f, Mn.e/f), which the kit's deck as signoff runs it does not report
+  between two wide lines, are checked by layout/wide_space.py in `make layout`: none violated.
+- mash11 ended **SIGNOFF FAIL** in that run: 34 of 36 spec items met, its three planted faults
+  caught: cbuf's outputs crossed, the test logic's window off by one (logic bench), and one of
+  stage 2's Cb units on vcm. The failed row, latch_late, counts one comparator latch that flipped
+  inside a long simulator step in mod_dc's tt +0.75 FS run (d1 34.1 ns after clk rose), with the
+  signature of the flip that earlier runs showed in the model bench's runs; there latch_late_model
+  read 0, so its pending row, under which nothing failed, was the other failed item. signoff/pending
+  now lists latch_late in its place; it is not the circuit, and its remedy is timed but not
+  adopted (docs/failures.md). The stretch row's SQNR gap, 0.85-1.82 dB against 1, is printed and
+  does not gate.
 
 What is open or not built yet stands in `signoff/pending`, with its reason. The verdicts judge the
 configured rows and faults; the specification's parts not built yet are listed there, not
@@ -49,19 +52,19 @@ signoff/int1.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first-integrator pole error, extracted layout | at most 0.0005 | 0.00015458 |  | ss_cold | 8.3556e-05 | 0.00015458 | met |
-| first-integrator pole error at the DC inputs +0.25 and -0.5 FS, v1 over the range stage 1 uses there, extracted layout | at most 0.0005 | 0.00010559 |  | tt xin=-0.5 | 5.3816e-05 | 0.00010559 | met |
-| first-integrator pole error at +0.25 and -0.5 FS, ss, 1.32 V, -40 C, extracted layout | at most 0.0005 | 9.2944e-05 |  | ss_cold vdd=1.32 xin=0.25 | 9.2514e-05 | 9.2944e-05 | met |
-| first-integrator pole error at +0.25 and -0.5 FS, ss, 1.08 V, 85 C, extracted layout | at most 0.0005 | 0.00032354 |  | ss_cold temp=85 xin=0.25 | 0.00024395 | 0.00032354 | met |
-| OTA1's output common mode off vcm at the end of phi1, over int1_pole_dc's runs, extracted layout | at most 10 | 9.153 | mV | ff_hot xin=0.25 | 0.575 | 9.153 | met |
+| first-integrator pole error, extracted layout | at most 0.0005 | 0.0001688 |  | ss_cold | 8.2174e-05 | 0.0001688 | met |
+| first-integrator pole error at the DC inputs +0.25 and -0.5 FS, v1 over the range stage 1 uses there, extracted layout | at most 0.0005 | 0.00010559 |  | tt xin=-0.5 | 5.8939e-05 | 0.00010559 | met |
+| first-integrator pole error at +0.25 and -0.5 FS, ss, 1.32 V, -40 C, extracted layout | at most 0.0005 | 9.359e-05 |  | ss_cold vdd=1.32 xin=0.25 | 9.2987e-05 | 9.359e-05 | met |
+| first-integrator pole error at +0.25 and -0.5 FS, ss, 1.08 V, 85 C, extracted layout | at most 0.0005 | 0.00032514 |  | ss_cold temp=85 xin=0.25 | 0.00024557 | 0.00032514 | met |
+| OTA1's output common mode off vcm at the end of phi1, over int1_pole_dc's runs, extracted layout | at most 10 | 9.141 | mV | ff_hot xin=0.25 | 0.535 | 9.141 | met |
 
 signoff/mash11.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| first-integrator pole error | at most 0.0005 | 0.00016237 |  | ss_cold | 9.1539e-05 | 0.00016237 | met on the schematic |
-| first-integrator pole error over the mismatch run | at most 0.0005 | 0.00012331 |  | tt sample 7 | 0.00010693 | 0.00012331 | met on the schematic |
-| first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 68.8 | ns | ss_cold | 59.33 | 68.8 | met on the schematic |
+| first-integrator pole error | at most 0.0005 | 0.0001799 |  | ss_cold | 9.2362e-05 | 0.0001799 | met on the schematic |
+| first-integrator pole error over the mismatch run | at most 0.0005 | 0.00013324 |  | tt sample 10 | 0.00010477 | 0.00013324 | met on the schematic |
+| first integrator settles to 0.1% after a full-scale feedback step | at most 80 | 67.64 | ns | ss_cold | 57.78 | 67.64 | met on the schematic |
 | OTA1 loop phase margin | at least 60 | 79.881 | deg | ss_cold | 79.881 | 95.476 | met |
 | OTA1 CMFB loop phase margin | at least 55 | 93.264 | deg | ss_cold | 93.264 | 97.271 | met |
 | OTA2 loop phase margin | at least 60 | 72.275 | deg | ss_cold | 72.275 | 74.286 | met |
@@ -74,28 +77,27 @@ signoff/mash11.toml:
 | stage-1 ones in 256 cycles at +0.25 FS, off ideal 160 | at most 2 | 1 | counts | tt | 0 | 1 | met on the schematic |
 | stage-1 ones in 256 cycles at -0.5 FS, off ideal 64 | at most 2 | 1 | counts | tt | 1 | 1 | met on the schematic |
 | stage-1 ones in 256 cycles, DC sweep at typical | at most 2 | 1 | counts | tt xin=-0.75 | 0 | 1 | met on the schematic |
-| power from supply, bias and references | at most 1 | 0.92891 | mW | tt | 0.92891 | 0.92891 | met on the schematic |
-| input-referred in-band noise at 85 C, estimated from .noise and sampled kT/C | at most 14 | 11.756 | uV | ff_hot temp=85 | 10.318 | 11.756 | met |
-| model SNDR at -6 dBFS, 5 kHz, with the estimated noise | at least 80 | 83.49 | dB | tt | 83.49 | 84.07 | met on the schematic |
+| power from supply, bias and references | at most 1 | 0.92889 | mW | tt | 0.92889 | 0.92889 | met on the schematic |
+| input-referred in-band noise at 85 C, estimated from .noise and sampled kT/C | at most 14 | 11.89 | uV | ff_hot temp=85 | 10.35 | 11.89 | met |
+| model SNDR at -6 dBFS, 5 kHz, with the estimated noise | at least 80 | 82.89 | dB | ff_hot | 82.89 | 83.57 | met on the schematic |
 | model against transistors, stage-1 ones in 256 cycles at +0.25 FS | at most 2 | 1 | counts | tt | 0 | 1 | met on the schematic |
 | model against transistors, stage-1 ones in 256 cycles at -0.5 FS | at most 2 | 1 | counts | tt | 1 | 1 | met on the schematic |
-| noiseless model SQNR at -6 dBFS, below an ideal MASH 1-1 | at most 1 | 1.13 | dB | ss_cold | 0.71 | 1.13 | missed on the schematic (stretch) |
+| noiseless model SQNR at -6 dBFS, below an ideal MASH 1-1 | at most 1 | 1.82 | dB | ss_cold | 0.85 | 1.82 | missed on the schematic (stretch) |
 | self-checking bench of the test logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs after reset that are unknown | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 57.68 | ns | tt | 57.68 | 57.68 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.19 | ns | tt | 0.19 | 0.19 | met |
-| int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 | 15.715 | mV | ff_hot | 10.064 | 15.715 | met on the schematic |
+| int1_pole's x common mode off vrefn (design review R1: beta is measured at the operating point) | at most 20 | 15.718 | mV | ff_hot | 10.077 | 15.718 | met on the schematic |
 | p1b width, the time cbuf has to settle (design review R2) | at least 50 | 57.672 | ns | ss_cold | 57.672 | 64.501 | met on the schematic |
 | smallest non-overlap gap between phases (design review R2) | at least 1 | 1.54 | ns | ff_hot | 1.54 | 2.0692 | met on the schematic |
-| stage-2 pole error fitted from the whole modulator's v2, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.005 | 0.00091 |  | ss_cold | 0.00066 | 0.00091 | met on the schematic |
-| stage-2 input and DAC gains fitted from the whole modulator, largest relative error, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.02 | 0.00422 |  | ss_cold | 0.00122 | 0.00422 | met on the schematic |
-| d1 and d2 edges later than 20 ns after clk rises in mod_dc's runs (a latch flipped inside one simulator step) | at most 0 | 0 | edges | tt xin=-0.75 | 0 | 0 | met on the schematic |
-| d1 and d2 edges later than 20 ns after clk rises in the model bench's +0.25 and -0.5 runs (a latch flipped inside one simulator step) | at most 0 | 2 | edges | tt | 0 | 2 | missed on the schematic |
-| model SNDR at -6 dBFS, 5 kHz, with the estimated noise, fed by the short benches (int1 and int2 alone) in place of the whole runs | at least 80 | 83.17 | dB | tt | 83.17 | 84.01 | met on the schematic |
-| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count) | at most 390 | 153.53 | uV | ff_hot temp=85 | 46.174 | 153.53 | met on the schematic |
+| stage-2 pole error fitted from the whole modulator's v2, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.005 | 0.00092 |  | ss_cold | 0.00067 | 0.00092 | met on the schematic |
+| stage-2 input and DAC gains fitted from the whole modulator, largest relative error, the worse of the model bench's +0.25 and -0.5 runs (second review case 1) | at most 0.02 | 0.00433 |  | ss_cold | 0.00121 | 0.00433 | met on the schematic |
+| d1 and d2 edges later than 20 ns after clk rises in mod_dc's runs (a latch flipped inside one simulator step) | at most 0 | 1 | edges | tt xin=0.75 | 0 | 1 | missed on the schematic |
+| d1 and d2 edges later than 20 ns after clk rises in the model bench's +0.25 and -0.5 runs (a latch flipped inside one simulator step) | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
+| model SNDR at -6 dBFS, 5 kHz, with the estimated noise, fed by the short benches (int1 and int2 alone) in place of the whole runs | at least 80 | 82.68 | dB | ff_hot | 82.68 | 83.71 | met on the schematic |
+| OTA1's x leakage over a period as charge on Cs1, in input volts, bounded at a tenth of a count (3.9 mV a count) | at most 390 | 153.53 | uV | ff_hot temp=85 | 46.175 | 153.53 | met on the schematic |
 | cbuf's offset as it reaches the input (mean of the two chopper states), sigma (design review R10) | at most 1 | 3.9633e-07 | mV | tt, sigma of 30 samples | 3.9633e-07 | 3.9633e-07 | met |
-
 
 ## Use
 
@@ -166,7 +168,7 @@ Measured figures, with the run that made them, are in the table of results above
 ## Status
 
 A first cut on transistors with its first integrator drawn: every analog block is a circuit of
-the kit's devices, int1 is drawn (layout/int1.py: DRC clean, LVS matched, 49,450 um^2) and every
+the kit's devices, int1 is drawn (layout/int1.py: DRC clean, LVS matched, 49,679 um^2) and every
 bench that holds it simulates its extraction; the other blocks are schematics (int2, OTA2 and the
 clock lines with estimated wire loads). What is open is exactly what `signoff/pending` lists (CI
 prints it), each row with its figure and reason.
@@ -183,7 +185,7 @@ error and the end figures against a continuous run are in docs/runs.md.
 | view | state |
 |---|---|
 | schematic (spice/) | all blocks; simulated at tt, ss_cold, ff_hot |
-| layout, DRC, LVS, extraction | int1 drawn (layout/int1.py, signoff/int1.toml): DRC 0, LVS match, 49,450 um^2 (budget 50,000); extracted int1 in every bench; the other blocks not drawn |
+| layout, DRC, LVS, extraction | int1 drawn (layout/int1.py, signoff/int1.toml): DRC 0 and no wide-line space violation (layout/wide_space.py), LVS match, 49,679 um^2 (budget 50,000); extracted int1 in every bench; the other blocks not drawn |
 | model (SystemVerilog) | model/mash11_model.sv, fed at each corner by that corner's transistor runs on the kit's models (the `model` bench) |
 | production-test logic | rtl/mash_test.sv; self-checking bench and reset test around the model (logic_tb) |
 | flow | the stock OpenROAD flow on rtl/mash_test.sv (flow/), slow and fast corners, 5% derate |

@@ -347,16 +347,16 @@ that the table does not hold, or a record with no line, is refused. It exits wit
 (the largest load) and pc (the smallest) are the farthest from the mean lead.
 
 You run it at one corner with `signoff sim signoff/int1.toml int1_pole --corner tt` after
-`make layout`. In the CI run of commit 9d10075 (SIGNOFF PASS) it read:
+`make layout`. In the CI run of commit b9df57d (SIGNOFF PASS) it read:
 
 | corner | beta_signed | a1_eff | xcm_err_mv | phase_err_ns | loop bench beta_signed, a1_eff (same run) |
 |---|---|---|---|---|---|
-| tt | +1.13e-4 | 0.50010 | 11.54 | 0.062 | +1.11e-4, 0.5001 |
-| ss_cold | +1.55e-4 | 0.50073 | 10.01 | 0.092 | +1.62e-4, 0.5008 |
-| ff_hot | +8.36e-5 | 0.49998 | 15.93 | 0.043 | +9.15e-5, 0.5000 |
+| tt | +1.13e-4 | 0.50011 | 11.54 | 0.062 | +1.11e-4, 0.5001 |
+| ss_cold | +1.69e-4 | 0.50069 | 10.03 | 0.092 | +1.80e-4, 0.5007 |
+| ff_hot | +8.22e-5 | 0.49999 | 15.93 | 0.043 | +9.24e-5, 0.5000 |
 
-Each corner took 202-212 s of CPU (16 segments, 3.3-3.5 s a cycle, no retries), within 8e-6 of the
-loop with the transistor clkgen. The bench differs from the loop in the bias currents (exactly
+Each corner took 205-222 s of CPU (16 segments, 3.4-3.7 s a cycle, no retries), within 1.1e-5 of
+the loop with the transistor clkgen. The bench differs from the loop in the bias currents (exactly
 10 uA here, within 1.94% in the bias block), the comparator (input stage only) and the phases'
 loads.
 
@@ -370,7 +370,7 @@ floor(k·dens) - floor((k - 1)·dens) = 1, with dens = (1 + xin)/2, which is the
 s1 = 0 at cycle 8, where run A leaves reset. Run A's v1 therefore follows the loop's own
 trajectory, and run B's lies one DAC step above it. At -0.5 FS the pattern has period 4 and the
 runs cover -0.37..+0.05 V and +0.01..+0.42 V at tt; at +0.25 FS it has period 8 and they cover
--0.17..+0.30 V and +0.01..+0.48 V (CI run of commit 9d10075). bench/make_pattern.py writes the source (bench/y1_pattern.inc, 60 cycles, then held;
+-0.17..+0.30 V and +0.01..+0.48 V (CI run of commit b9df57d). bench/make_pattern.py writes the source (bench/y1_pattern.inc, 60 cycles, then held;
 `make stimulus`).
 
 post_pole_dc.py samples v1 at 33 clk falling edges after the first 12 (four periods of the +0.25

@@ -552,7 +552,11 @@ with the 0.5 ns grid (1.24 times), 10.69 with 0.25 ns (1.50 times), and 18.34 wi
 times, run beside the plain one at 6.95). Not adopted yet: the 0.5 ns grid is the candidate, but
 one cured case does not show that it rules the flip out, it adds about a quarter to CI's whole
 runs (ci_time is already over its budget), and it changes every whole run's numerics, so it
-wants a CI run of its own.
+wants a CI run of its own. Where the flip lands moves with the extracted int1: one edge in the
+model bench's tt +0.25 FS run in the CI runs of c593289, fa32900 and 93d60dc, two in its tt -0.5
+FS run in that of 9d10075, and one in mod_dc's tt +0.75 FS run in that of b9df57d (d1 34.11 ns
+after clk rose, y1 against v1 at 89.7 mV), with none in the model bench's runs there; the row
+that holds it is the one listed in signoff/pending.
 
 ## int1_pole on int1 alone: every phase 0.2-0.3 ns early at the pins
 Runs: bench/int1_pole_alone.sp's first two segments (run A only) at tt, ss_cold and ff_hot,
@@ -652,3 +656,6 @@ against 62.4). Design runs (signoff sim, 2026-12-26): int1_pole at tt 1.13e-4; i
 tt 1.03e-4 and 1.06e-4, at ss_cold 7.9e-5 and 5.9e-5, at ss, 1.32 V, -40 C 9.4e-5 and 9.3e-5, at
 ss, 1.08 V, 85 C 3.25e-4 and 2.46e-4; v1's CM within 8.3 mV. The larger of each pair is within
 2e-6 of the CI run of 9d10075's (1.06e-4, 8.0e-5, 9.3e-5, 3.24e-4), and int1_pole's too (1.13e-4).
+The CI run of commit b9df57d read the same int1_pole_dc figures, and int1_pole 1.13e-4, 1.69e-4 and
+8.2e-5 at tt, ss_cold and ff_hot (1.13e-4, 1.55e-4 and 8.4e-5 in that of 9d10075); int1.toml ends
+SIGNOFF PASS there.

@@ -36,7 +36,7 @@ by the run that made them.
 | R24 the model-moving fault is not in CI | the short bench model_short (bench/model_bench.py --short): int1_pole on int1 alone (bench/int1_pole_alone.sp through bench/alone.py) and int2_fit (int2 alone, its phases, v1, y1 and y2 from sources, stage 2's update fitted over 20 cycles: bench/int2_fit.sp, bench/post_int2_fit.py) feed the model with the noise and the offsets; row sndr_short (at least 80 dB); tests/test_int2_fit.py (the committed stimulus is its generator's; the post script reads unequal known gains back in both orders; a missing record and one without y2 refused), tests/test_model_bench.py (the short bench takes stage 2 from int2_fit and int1 from the pole bench; a missing figure of either fails) | handled: in the CI run of commit 93d60dc model_short read 82.98 dB at tt, 84.21 at ss_cold, 81.92 at ff_hot (row sndr_short met), about 4 CPU minutes a corner (docs/runs.md) |
 | R25 the drawn block's own row cannot pass | int1.toml's int1_pole runs bench/int1_pole_alone.sp through bench/alone.py: int1 alone, extracted, its phases and y1 from sources through drivers at clkgen's measured edges at each corner (checked at the pins to 0.1 ns), ibias from sources, v1 loaded by int2's sampling network and a comparator's input stage written in the deck, the same two-run method in segments (docs/design.md) | handled: signoff/int1.toml ends SIGNOFF PASS in the CI runs of commits fa32900 and 93d60dc (beta -7.36e-5 at tt, +1.72e-4 at ss_cold, -2.54e-4 at ff_hot) |
 | R26 a1_eff 3.5% high at ss_cold | int1_pole at ss_cold on the schematic with the input short at 8u, at 40u, and with the input through the input path (docs/failures.md, "a1_eff 3.5% high at ss_cold came from the bench's input short"): 0.5235, 0.4998, 0.4999; int1_pole now drives the input through the input path | handled: a1_eff in the CI run of commit c593289: 0.5005 at tt, 0.5011 at ss_cold, 0.4997 at ff_hot; the model's stretch gap at each corner in docs/datasheet.md |
-| R27 a held decision flips inside one long step | post_mod_dc prints late_edges, the d1 and d2 edges more than 20 ns after clk rises, in every whole run; rows latch_late (mod_dc's sweep) and latch_late_model (the model bench's runs at every corner) hold it at 0 (docs/failures.md, "The latch flip, counted by its signature") | open: 1 at tt +0.25 FS in the model bench's run, the same in the CI runs of c593289, fa32900 and 93d60dc, 0 in every other whole run (signoff/pending, mash11:spec:latch_late_model); a 0.5 ns step bound over phi1's first 40 ns timed at 1.24 times a cycle and cured the recorded flip from its saved state, not adopted yet (docs/failures.md) |
+| R27 a held decision flips inside one long step | post_mod_dc prints late_edges, the d1 and d2 edges more than 20 ns after clk rises, in every whole run; rows latch_late (mod_dc's sweep) and latch_late_model (the model bench's runs at every corner) hold it at 0 (docs/failures.md, "The latch flip, counted by its signature") | open: 1 in mod_dc's tt +0.75 FS run in the CI run of b9df57d, 0 in every other whole run there (signoff/pending, mash11:spec:latch_late); before, 2 in the model bench's tt -0.5 FS run (9d10075) and 1 in its tt +0.25 FS run (c593289, fa32900, 93d60dc); a 0.5 ns step bound over phi1's first 40 ns timed at 1.24 times a cycle and cured the recorded flip from its saved state, not adopted yet (docs/failures.md) |
 | R28 CI time set by device evaluations and duplicated runs | the stand-in's duplicate runs left CI; the kit's pole runs at three corners and the fault run on the kit's pole row | ci_time still open (docs/runs.md) |
 | R29 stopped kit runs can be carried through from checkpoints | bench/segmented.py (tests/test_segmented.py: a latch and an RC of the kit's devices segmented against continuous; a stopped try retried; all steps stopped, one join back; every try stopped fails the run; a garbled or missing state fails); mod_dc, int1_pole and the model bench run through it; the lock's density, power and stage-2 figures come from the model bench | handled: every whole run of the CI run went through (docs/runs.md) |
 | R30 the noise aim leaves too little SNDR with the kit's beta | the noise design of R23 (ff_hot 12.53 uV on the drawn int1, design run 2026-12-24) and beta at ff_hot from -3.82e-4 to about -2.2e-4 (cbuf's output RC adds beta0·rho, docs/datasheet.md) | handled: the model bench's SNDR in the CI run of commit c593289: 82.79 dB at tt, 83.74 at ss_cold, 82.14 at ff_hot with the kit's beta (-2.17e-4 there; row 80, aim 81.5) |

@@ -78,6 +78,28 @@ band was not traced. In the CI run of commit 9d10075, with OTA1's level shift, m
 
 ## CI's long runs
 
+The CI run of commit b9df57d (int1's strips 1.8 um apart and the plates' buses under the dummies;
+`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-26 22:27 to 2026-12-27
+00:06): 98.3 minutes of wall time and 667 core-minutes of user time by `time`, against 109.7 and
+763 for commit 9d10075 on an extraction of the same size (198 transistors, 2,519 wiring
+capacitors). signoff/int1.toml's spec check took 636 s, signoff/mash11.toml's 4408 s and its fault
+check 802 s. Every whole run went through, none with a step back. The CPU time below is what each
+segmented bench printed.
+
+| bench | runs in CI | length of a run | CPU a run, s | core-minutes |
+|---|---|---|---|---|
+| mod_dc | 4 at tt | 272 cycles | 2357-2478 (8.9-9.3 s a cycle; 1, 0, 1, 3 retries) | 161 |
+| model: its two mod_dc runs and the pole's two runs | 3 corners | 272 cycles each and 2 x 30 cycles | 4740-5478 a corner (8.3-9.7 s a cycle) | 256 |
+| int1_pole (mash11.toml) | 13: three corners, ten mismatch samples at tt | 2 x 30 cycles | 316-368 | 73 |
+| model_short | 3 corners | int1_pole alone, int2_fit, noise, offsets | 259-287 of segmented CPU | 14 |
+| int1.toml's int1_pole | 3 corners | 2 x 30 cycles | 205-222 (3.4-3.7 s a cycle) | 11 |
+| int1.toml's int1_pole_dc | 10: two levels at three corners and two crossings | 2 x 45 cycles | 298-344 (3.2-3.7 s a cycle) | 54 |
+| faults cbuf_outputs_crossed, int2_cb_unit_on_vcm | three corners each | as their benches | 386-402, 281-310 | 35 |
+
+The netlists are the size of 9d10075's, and the whole runs took 13-18% less CPU a cycle. No run
+was timed alone on an idle machine to find why, so the cause is not known; the figures are what
+this run printed.
+
 The CI run of commit 9d10075 (OTA1's level shift and replica, cbuf's chopper at p2 falling, int1
 redrawn, int1.toml's pole bench over stage 1's patterns added; `bash .ci/run` on a clean clone
 with an empty HOME, 8 cores, 2026-12-25 23:53 to 2026-12-26 01:43): 109.7 minutes of wall time and
