@@ -74,7 +74,7 @@ def check(path, top=None, table=None):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print(__doc__.strip().splitlines()[-4], file=sys.stderr)
+        print(next(l for l in __doc__.splitlines() if l.startswith("usage:")), file=sys.stderr)
         return 2
     try:
         found = check(argv[1], argv[2] if len(argv) > 2 else None)

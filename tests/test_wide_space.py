@@ -1,13 +1,13 @@
 """layout/wide_space.py: the kit's wide-line space rules counted gap by gap on drawn cases
-(tests/cases/wide_space.json), int1's old strip gap among them; exit codes; a missing, garbled or
-empty layout and a rule missing from the table can't be checked."""
+(tests/cases/wide_space.json), two wide Metal5 plates 0.21 um apart among them; exit codes; a
+missing, garbled or empty layout and a rule missing from the table can't be checked."""
 import json
 import os
 import sys
 
+import klayout.db as db
 import pytest
 
-db = pytest.importorskip("klayout.db")
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import wide_space  # noqa: E402
@@ -46,6 +46,7 @@ def test_exit_codes(tmp_path, capsys):
     assert "M5.f: 1 at (14.165, 54.000)" in capsys.readouterr().out
     assert wide_space.main(["x", good, "case"]) == 0
     assert wide_space.main(["x"]) == 2
+    assert capsys.readouterr().err.startswith("usage: python3 layout/wide_space.py GDS [TOPCELL]")
 
 
 def test_cannot_check(tmp_path):

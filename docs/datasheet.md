@@ -103,7 +103,7 @@ On the loop with the transistor clkgen, bias and comparator (signoff/mash11.toml
 same corners read +1.11e-4, +1.80e-4 and +9.2e-5, within 1.1e-5 of these.
 
 The pole error over the range of v1 that stage 1 uses (int1_pole_dc: y1 in stage 1's own pattern
-at the DC input, that input applied, docs/design.md), same run. v1 covers -0.37..+0.05 V and
+at the DC input, that input applied, docs/design.md), same run. v1 covers -0.37..+0.06 V and
 -0.02..+0.43 V in the two runs at -0.5 FS, -0.19..+0.30 V and -0.01..+0.49 V at +0.25 FS.
 
 | condition | beta at -0.5 FS | beta at +0.25 FS | OTA1's output CM, V |
