@@ -41,8 +41,10 @@ on the kit's models as loaded, in checkpointed segments (docs/runs.md).
   signature of the flip that earlier runs showed in the model bench's runs; there latch_late_model
   read 0, so its pending row, under which nothing failed, was the other failed item. signoff/pending
   now lists latch_late in its place; it is not the circuit, and its remedy is timed but not
-  adopted (docs/failures.md). The stretch row's SQNR gap, 0.85-1.82 dB against 1, is printed and
-  does not gate.
+  adopted (docs/failures.md). The CI run of commit 0f00102, with that list, printed the same
+  figures in every row and ended **SIGNOFF OPEN** (34 of 35 items met, latch_late open), int1
+  SIGNOFF PASS, in 120.1 minutes and 817 core-minutes. The stretch row's SQNR gap, 0.85-1.82 dB
+  against 1, is printed and does not gate.
 
 What is open or not built yet stands in `signoff/pending`, with its reason. The verdicts judge the
 configured rows and faults; the specification's parts not built yet are listed there, not

@@ -229,7 +229,7 @@ the comparators' offsets, reads the ideal counts.
 ## Simulation time (design review R14, R21, R37)
 
 docs/runs.md lists every long run of CI with its measured CPU time. A whole-modulator cycle took
-8.3-9.7 s of CPU in the CI run of commit b9df57d, where up to thirteen runs shared eight cores
-(9.9-11.3 s in that of 9d10075 on the same extraction size, 7.5-8.3 s in that of c593289, before
-int1's redrawing). Most of its points sit at the clock's
+8.3-9.7 s of CPU in the CI run of commit b9df57d, where up to thirteen runs shared eight cores,
+and 10.2-11.5 s in that of 0f00102, which printed the same figures (9.9-11.3 s in that of 9d10075
+on the same extraction size, 7.5-8.3 s in that of c593289, before int1's redrawing). Most of its points sit at the clock's
 edges, and the segments add about 1.5 s of start-up to every four cycles.

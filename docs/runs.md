@@ -96,9 +96,15 @@ segmented bench printed.
 | int1.toml's int1_pole_dc | 10: two levels at three corners and two crossings | 2 x 45 cycles | 298-344 (3.2-3.7 s a cycle) | 54 |
 | faults cbuf_outputs_crossed, int2_cb_unit_on_vcm | three corners each | as their benches | 386-402, 281-310 | 35 |
 
-The netlists are the size of 9d10075's, and the whole runs took 13-18% less CPU a cycle. No run
-was timed alone on an idle machine to find why, so the cause is not known; the figures are what
-this run printed.
+The netlists are the size of 9d10075's, and the whole runs took 13-18% less CPU a cycle. The CI
+run of commit 0f00102 (the pending row above and docs changed, wide_space.py's usage line;
+2026-12-27 00:24 to 02:24) printed the same figures to the last digit in every row, and took
+120.1 minutes of wall time and 817 core-minutes: its whole runs took 10.7-11.1 s a cycle (mod_dc,
+2848-2946 s a run) and 10.2-11.5 (the model bench, 5811-6581 s a corner), int1.toml's
+int1_pole_dc 390-451 s a run, mash11.toml's spec check 5391 s and its fault check 920 s. The same
+computation thus took a fifth more CPU in one run than in the other: the machine's speed, not the
+design, moves CI's time by that much, and the second run ended at CI's 120-minute limit (ci_time
+in signoff/pending).
 
 The CI run of commit 9d10075 (OTA1's level shift and replica, cbuf's chopper at p2 falling, int1
 redrawn, int1.toml's pole bench over stage 1's patterns added; `bash .ci/run` on a clean clone
