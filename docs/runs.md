@@ -97,7 +97,7 @@ segmented bench printed.
 | faults cbuf_outputs_crossed, int2_cb_unit_on_vcm | three corners each | as their benches | 386-402, 281-310 | 35 |
 
 The netlists are the size of 9d10075's, and the whole runs took 13-18% less CPU a cycle. The CI
-run of commit 0f00102 (the pending row above and docs changed, wide_space.py's usage line;
+run of commit 0f00102 (latch_late listed in signoff/pending, docs, wide_space.py's usage line;
 2026-12-27 00:24 to 02:24) printed the same figures to the last digit in every row, and took
 120.1 minutes of wall time and 817 core-minutes: its whole runs took 10.7-11.1 s a cycle (mod_dc,
 2848-2946 s a run) and 10.2-11.5 (the model bench, 5811-6581 s a corner), int1.toml's
